@@ -1,0 +1,51 @@
+// ============================================================================
+// ring_model.sv  behavioural ring and event path for logic tests
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module ring_model (
+    input  logic       en,
+    input  real        period_ns,
+    output logic       ring_clk,
+    output logic [7:1] latch_now,
+    output real        first_edge_ns
+);
+
+    real  start_ns;
+    int   state;
+    int   steps;
+
+    function automatic logic [6:0] word_of(input int s);
+        logic [6:0] normal;
+        for (int node = 0; node < 7; node++)
+            normal[node] = (s < 7) ? (node <= s) : (node > s - 7);
+        return normal ^ 7'b0101010;
+    endfunction
+
+    // States advance every period / 14 while enabled; ring_clk is high in
+    // states 0 to 6, so its rising edge opens state 0
+    initial begin
+        ring_clk      = 1'b0;
+        state         = 13;
+        latch_now     = word_of(13);
+        first_edge_ns = -1.0;
+        forever begin
+            @(posedge en);
+            start_ns = $realtime;
+            steps    = 0;
+            while (en) begin
+                // Absolute step times, so rounding to the time precision
+                // does not accumulate
+                steps++;
+                #(start_ns + steps * period_ns / 14.0 - $realtime);
+                if (!en) break;
+                state = (state + 1) % 14;
+                latch_now = word_of(state);
+                ring_clk  = (state < 7);
+                if (state == 0 && first_edge_ns < 0.0) first_edge_ns = $realtime;
+            end
+        end
+    end
+
+endmodule
