@@ -5,18 +5,51 @@
 SHELL    := /bin/bash
 TCLSH    ?= tclsh
 BUILD    := build
+CONFIG   := signoff/wetick.toml
+CORNER   ?= tt
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all setup netlists logic channel bench test own-tests signoff pending clean
 
-all: netlists
+all: netlists logic
+
+# Tools
+setup:
+	$(TCLSH) scripts/setup.tcl
 
 # Leaf netlists
 netlists: $(NETLISTS)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl $< $@
+
+# Logic: compiles in Icarus and synthesises in Yosys
+logic:
+	@mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/wetick_logic.vvp rtl/*.sv
+	yosys -q -l $(BUILD)/logic/synth.log -p "read_slang rtl/*.sv --top wetick_logic; synth -top wetick_logic; stat"
+
+# Main job: the whole channel at one corner, with its event list
+channel: setup netlists
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+# One bench at one corner while designing (make bench BENCH=comp CORNER=ss)
+bench: setup netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Tests: the project's own, then the whole sign-off run
+test: setup netlists logic
+	$(TCLSH) scripts/test.tcl
+
+own-tests:
+	$(TCLSH) tests/run.tcl
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
 
 clean:
 	rm -rf $(BUILD)

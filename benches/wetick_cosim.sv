@@ -6,7 +6,7 @@
 
 module wetick_cosim (
     input  logic [20:0] pins_in,
-    output logic [5:0]  pins_out
+    output logic [6:0]  pins_out
 );
 
     logic        clk_ref;
@@ -29,7 +29,7 @@ module wetick_cosim (
 
     // d_cosim passes one input and one output vector, most significant first
     assign {clk_ref, rst_n, cal_load, cal_code_in, ring_clk, latch_word, evt, level, dir} = pins_in;
-    assign pins_out = {ring_en, code};
+    assign pins_out = {ring_en, code, cal_done};
 
     wetick_logic logic_core (
         .clk_ref      (clk_ref),
@@ -55,21 +55,31 @@ module wetick_cosim (
     // event decoder of the channel and calibration benches.
     initial log_file = $fopen("logic.log", "w");
 
-    always @(posedge rst_n)
+    always @(posedge rst_n) begin
         $fwrite(log_file, "reset_release %0.3f\n", $realtime);
+        $fflush(log_file);
+    end
 
-    always @(posedge cal_done)
+    always @(posedge cal_done) begin
         $fwrite(log_file, "cal_done %0.3f code %0d count_pass %0d count_fail %0d\n",
                 $realtime, code, count_pass, count_fail);
+        $fflush(log_file);
+    end
 
-    always @(posedge ring_en)
+    always @(posedge ring_en) begin
         $fwrite(log_file, "ring_start %0.3f code %0d\n", $realtime, code);
+        $fflush(log_file);
+    end
 
     always @(posedge ring_clk)
-        if (record_valid)
+        if (record_valid) begin
             $fwrite(log_file, "record %0.3f %06h\n", $realtime, record);
+            $fflush(log_file);
+        end
 
-    always @(posedge evt)
+    always @(posedge evt) begin
         $fwrite(log_file, "evt %0.3f level %0d dir %0d word %07b\n", $realtime, level, dir, latch_word);
+        $fflush(log_file);
+    end
 
 endmodule

@@ -4,9 +4,7 @@
 
 `timescale 1ns / 1ps
 
-module wetick_capture #(
-    parameter int PHASE_OFFSET = 0
-) (
+module wetick_capture (
     input  logic        ring_clk,
     input  logic        rst_n,
     input  logic        evt,
@@ -50,7 +48,7 @@ module wetick_capture #(
         end
     end
 
-    wetick_phase #(.OFFSET(PHASE_OFFSET)) decoder (
+    wetick_phase decoder (
         .word  (word_held),
         .phase (phase)
     );

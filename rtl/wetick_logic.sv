@@ -4,9 +4,7 @@
 
 `timescale 1ns / 1ps
 
-module wetick_logic #(
-    parameter int PHASE_OFFSET = 0
-) (
+module wetick_logic (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        cal_load,
@@ -52,7 +50,7 @@ module wetick_logic #(
         .coarse   (coarse)
     );
 
-    wetick_capture #(.PHASE_OFFSET(PHASE_OFFSET)) capture (
+    wetick_capture capture (
         .ring_clk     (ring_clk),
         .rst_n        (rst_n),
         .evt          (evt),

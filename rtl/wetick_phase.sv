@@ -4,23 +4,22 @@
 
 `timescale 1ns / 1ps
 
-module wetick_phase #(
-    parameter int OFFSET = 0
-) (
+module wetick_phase (
     input  logic [7:1] word,
     output logic [3:0] phase
 );
 
-    // Ring state of a word
-    // Even nodes are inverted so that a ring state reads as a run of ones
-    // from node 1 (states 0 to 6) or a run of zeros (states 7 to 13).
-    function automatic logic [6:0] state_word(input int state);
-        logic [6:0] normal;
+    // Word of each phase
+    // The stopped ring reads 1010101 (q7 to q1), which is phase 13. From
+    // there node 1 moves first, just after ring_clk rises, and phase k has
+    // moved node (k mod 7) + 1.
+    function automatic logic [6:0] phase_word(input int index);
+        logic [6:0] moved;
         for (int node = 0; node < 7; node++) begin
-            if (state < 7) normal[node] = (node <= state);
-            else           normal[node] = (node > state - 7);
+            if (index < 7) moved[node] = (node <= index);
+            else           moved[node] = (node > index - 7);
         end
-        return normal ^ 7'b0101010;
+        return 7'b1010101 ^ moved;
     endfunction
 
     function automatic int distance(input logic [6:0] a, input logic [6:0] b);
@@ -31,23 +30,23 @@ module wetick_phase #(
         return total;
     endfunction
 
-    // Nearest state
+    // Nearest phase
     // A latch caught mid-swing gives a word outside the 14 states, and the
-    // first state at the least distance is taken.
+    // first phase at the least distance is taken.
     always_comb begin
-        int best_state;
+        int best_phase;
         int best_distance;
         int here;
-        best_state    = 0;
+        best_phase    = 0;
         best_distance = 8;
-        for (int state = 0; state < 14; state++) begin
-            here = distance(word, state_word(state));
+        for (int index = 0; index < 14; index++) begin
+            here = distance(word, phase_word(index));
             if (here < best_distance) begin
                 best_distance = here;
-                best_state    = state;
+                best_phase    = index;
             end
         end
-        phase = 4'((best_state - OFFSET + 14) % 14);
+        phase = 4'(best_phase);
     end
 
 endmodule

@@ -16,11 +16,13 @@ module ring_model (
     int   state;
     int   steps;
 
+    // The stopped ring reads 1010101 (state 13); state k has moved node
+    // (k mod 7) + 1
     function automatic logic [6:0] word_of(input int s);
-        logic [6:0] normal;
+        logic [6:0] moved;
         for (int node = 0; node < 7; node++)
-            normal[node] = (s < 7) ? (node <= s) : (node > s - 7);
-        return normal ^ 7'b0101010;
+            moved[node] = (s < 7) ? (node <= s) : (node > s - 7);
+        return 7'b1010101 ^ moved;
     endfunction
 
     // States advance every period / 14 while enabled; ring_clk is high in

@@ -10,6 +10,10 @@ module tb_phase;
     logic [3:0] phase;
     logic [7:1] states [0:13];
     int         failures = 0;
+    logic [7:1] measured [0:13] = '{7'b1010100, 7'b1010110, 7'b1010010, 7'b1011010,
+                                    7'b1001010, 7'b1101010, 7'b0101010, 7'b0101011,
+                                    7'b0101001, 7'b0101101, 7'b0100101, 7'b0110101,
+                                    7'b0010101, 7'b1010101};
 
     wetick_phase decoder (
         .word  (word),
@@ -27,9 +31,9 @@ module tb_phase;
         logic [7:1] nodes;
         int         least;
 
-        // Ring sequence: the settled ring has node 1 about to rise, and one
-        // node flips a step in stage order
-        nodes = 7'b0101010;
+        // Ring sequence: the stopped ring reads 1010101 with node 1 about to
+        // fall, and one node moves a step in stage order
+        nodes = 7'b1010101;
         for (int step = 0; step < 14; step++) begin
             nodes[(step % 7) + 1] = ~nodes[(step % 7) + 1];
             states[step] = nodes;
@@ -53,6 +57,16 @@ module tb_phase;
             #1;
             if (phase != state) begin
                 $display("FAIL state %0d (word %07b) decoded as %0d", state, word, phase);
+                failures++;
+            end
+        end
+
+        // Words read off the ring at typical, phase 0 first
+        foreach (measured[index]) begin
+            word = measured[index];
+            #1;
+            if (phase != index) begin
+                $display("FAIL measured word %07b decoded as %0d, expected %0d", word, phase, index);
                 failures++;
             end
         end

@@ -1,0 +1,145 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# channel.tcl  whole channel on one sine period from the calibrated code
+# ============================================================================
+
+source [file join [file dirname [info script]] cosim.tcl]
+source [file join [file dirname [info script]] cal.tcl]
+source [file join [file dirname [info script]] events.tcl]
+
+namespace eval channel {
+    # Sine from its minimum at 5 us, records checked up to 107 us
+    variable sine_start_us 5.0
+    variable stop_us       107.0
+}
+
+proc channel::deck {settings image code} {
+    variable sine_start_us
+    variable stop_us
+    set vdd  [dict get $settings vdd]
+    set half [expr {$vdd / 2}]
+    set text [format {* wetick channel bench
+.include %s
+.include %s
+.include %s
+.include %s
+
+* Supplies, ladder references and bias input
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vref_lo vref_lo 0 {vref_lo}
+vref_hi vref_hi 0 {vref_hi}
+ibias_in vdd ibias {ibias}
+
+* Input: 10 kHz, 1.2 Vpp from its minimum, through 10 kOhm
+vsignal source 0 sin(0.9 0.6 10k %gu 0 -90)
+rsource source vin 10k
+
+xchannel vin vref_lo vref_hi ibias en d0 d1 d2 d3 d4 ring_clk q1 q2 q3 q4 q5 q6 q7
++ level0 level1 level2 dir evt vdd vss wetick_channel
+
+* Encoder outputs into the logic's pins
+xload_level0 level0 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xload_level1 level1 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xload_level2 level2 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xload_dir    dir    vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xload_evt    evt    vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+} [dict get $settings header] [dict get $settings netlist] \
+        [file join $::cosim::root spice core.spice] [file join $::cosim::root spice channel.spice] \
+        $sine_start_us]
+    append text [cosim::input_lines $settings 1 $code]
+    append text [cosim::logic_lines $image $vdd]
+
+    # Crossing times of the input at each tap, power over the sine period
+    set measures ""
+    foreach level {1 2 3 4 5 6 7} {
+        append measures "meas tran cross_up_$level when v(vin)=v(xchannel.l$level) rise=1\n"
+        append measures "meas tran cross_down_$level when v(vin)=v(xchannel.l$level) fall=1\n"
+    }
+    set from [format %gu $sine_start_us]
+    set to   [format %gu [expr {$sine_start_us + 100.0}]]
+    append text [format {
+.control
+set num_threads=1
+save vin ring_clk en xchannel.l1 xchannel.l2 xchannel.l3 xchannel.l4 xchannel.l5 xchannel.l6 xchannel.l7
++ vvdd#branch vref_lo#branch vref_hi#branch
+tran 1n %gu
+rusage totiter accept rejected time
+%smeas tran t_start when v(en)=%g rise=1
+meas tran t_first when v(ring_clk)=%g rise=1 td=$&t_start
+meas tran t_last when v(ring_clk)=%g rise=701 td=$&t_start
+meas tran i_vdd avg vvdd#branch from=%s to=%s
+meas tran i_vref_lo avg vref_lo#branch from=%s to=%s
+meas tran i_vref_hi avg vref_hi#branch from=%s to=%s
+.endc
+.end
+} $stop_us $measures $half $half $half $from $to $from $to $from $to]
+    return $text
+}
+
+proc channel::main {} {
+    set settings [cosim::settings]
+    set folder [dict get $settings dir]
+    set vdd [dict get $settings vdd]
+    set image [cosim::compile $folder]
+    cd $folder
+
+    # Search on the core alone
+    file mkdir search
+    set deck [file join $folder search cal.sp]
+    cosim::write $deck [cal::deck $settings $image 95]
+    cd search
+    set text [cosim::run [file join $folder search] $deck]
+    set search [cosim::read_log [file join $folder search]]
+    cd $folder
+    if {![dict exists $search cal_done]} {
+        error "the search did not finish"
+    }
+    set code [dict get $search code]
+    lassign [cosim::rusage $text] search_seconds search_steps
+    puts "code = $code"
+
+    # Whole channel from that code
+    set deck [file join $folder channel.sp]
+    cosim::write $deck [channel::deck $settings $image $code]
+    set text [cosim::run $folder $deck]
+    set log [cosim::read_log $folder]
+    lassign [cosim::rusage $text] seconds steps
+
+    set first [cosim::measure $text t_first]
+    set last  [cosim::measure $text t_last]
+    set lines [list [format "period_ns %.6f" [expr {($last - $first) / 700.0 * 1e9}]] \
+        [format "first_edge_ns %.3f" [expr {$first * 1e9}]]]
+    foreach level {1 2 3 4 5 6 7} {
+        lappend lines [format "crossing %d 1 %.3f" $level [expr {[cosim::measure $text cross_up_$level] * 1e9}]]
+    }
+    foreach level {7 6 5 4 3 2 1} {
+        lappend lines [format "crossing %d 0 %.3f" $level [expr {[cosim::measure $text cross_down_$level] * 1e9}]]
+    }
+    foreach record [dict get $log records] {
+        lappend lines "record [lindex $record 0] [lindex $record 1]"
+    }
+    cosim::write [file join $folder events.txt] [join $lines \n]
+
+    set result [events::check [events::read [file join $folder events.txt]]]
+    foreach line [dict get $result report] { puts "event $line" }
+
+    set power [expr {-([cosim::measure $text i_vdd] * $vdd
+        + [cosim::measure $text i_vref_lo] * [dict get $settings vref_lo]
+        + [cosim::measure $text i_vref_hi] * [dict get $settings vref_hi]) * 1e6}]
+
+    puts "crossings_correct = [dict get $result correct]"
+    puts "crossings_wrong = [dict get $result wrong]"
+    puts [format "worst_delay_ns = %.1f" [dict get $result worst_delay_ns]]
+    puts [format "power_uw = %.2f" $power]
+    puts [format "period_ns = %.4f" [expr {($last - $first) / 700.0 * 1e9}]]
+    puts [format "cpu_s = %.1f" $seconds]
+    puts "steps = $steps"
+    puts [format "search_cpu_s = %.1f" $search_seconds]
+    puts "search_steps = $search_steps"
+}
+
+if {[catch channel::main message]} {
+    puts stderr "channel: $message"
+    exit 1
+}

@@ -1,0 +1,167 @@
+# ============================================================================
+# cosim.tcl  shared steps of the benches that run the logic in ngspice
+# ============================================================================
+
+namespace eval cosim {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+# The corner's settings from signoff; a missing one stops the bench
+proc cosim::settings {} {
+    global env
+    set result [dict create]
+    foreach {key name} {
+        dir SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST
+        corner SIGNOFF_CORNER vdd SIGNOFF_VDD ibias SIGNOFF_IBIAS fref SIGNOFF_FREF
+        vref_lo SIGNOFF_VREF_LO vref_hi SIGNOFF_VREF_HI
+    } {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$name is not set"
+        }
+        dict set result $key $env($name)
+    }
+    foreach key {vdd ibias fref vref_lo vref_hi} {
+        if {![string is double -strict [dict get $result $key]]} {
+            error "$key is not a number: [dict get $result $key]"
+        }
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+proc cosim::compile {folder} {
+    variable root
+    set image [file join $folder wetick_cosim.vvp]
+    exec iverilog -g2012 -o $image [file join $root benches wetick_cosim.sv] \
+        {*}[lsort [glob [file join $root rtl *.sv]]] 2>@1
+    return $image
+}
+
+# Bridges and the logic instance. The logic's pins are bench nodes named
+# as in wetick_cosim.sv; analog nodes load the circuit's outputs with the
+# logic's pin and wire capacitance.
+proc cosim::logic_lines {image vdd} {
+    set low  [expr {0.4 * $vdd}]
+    set high [expr {0.6 * $vdd}]
+    return [string map [list @IMAGE@ $image @LOW@ $low @HIGH@ $high @VDD@ $vdd] {
+* Logic under d_cosim
+* XSPICE devices cut trtol from 7 to 1, which triples the time points of
+* the ring. It is set back to ngspice's default, as in the benches without
+* XSPICE; the ring period then reads 0.7 % long against trtol 1.
+.option xtrtol=7 klu
+.model logic_model d_cosim simulation="ivlng" sim_args=["@IMAGE@"] delay=1e-10
+.model to_logic adc_bridge(in_low=@LOW@ in_high=@HIGH@ rise_delay=1e-10 fall_delay=1e-10)
+.model from_logic dac_bridge(out_low=0 out_high=@VDD@ out_undef=0 t_rise=2e-10 t_fall=2e-10)
+ain [clk_ref rst_n cal_load cal4 cal3 cal2 cal1 cal0 ring_clk q7 q6 q5 q4 q3 q2 q1 evt level2 level1 level0 dir]
++ [d_clk_ref d_rst_n d_cal_load d_cal4 d_cal3 d_cal2 d_cal1 d_cal0 d_ring_clk d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1
++ d_evt d_level2 d_level1 d_level0 d_dir] to_logic
+alogic [d_clk_ref d_rst_n d_cal_load d_cal4 d_cal3 d_cal2 d_cal1 d_cal0 d_ring_clk d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1
++ d_evt d_level2 d_level1 d_level0 d_dir] [d_en d_d4 d_d3 d_d2 d_d1 d_d0 d_cal_done] logic_model
+aout [d_en d_d4 d_d3 d_d2 d_d1 d_d0 d_cal_done] [en d4 d3 d2 d1 d0 cal_done] from_logic
+
+* Logic pin and wire loads
+xload_clk ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xload_q1  q1 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xload_q2  q2 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xload_q3  q3 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xload_q4  q4 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xload_q5  q5 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xload_q6  q6 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xload_q7  q7 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+}]
+}
+
+# Reference clock, reset and the stored code inputs
+proc cosim::input_lines {settings load code} {
+    set vdd    [dict get $settings vdd]
+    set period [expr {1.0 / [dict get $settings fref]}]
+    set lines [format {
+* Reference clock, reset and stored code
+vclk_ref clk_ref 0 pulse(0 %g %g 1n 1n %g %g)
+vrst_n rst_n 0 pwl(0 0 1u 0 1.001u %g)
+vcal_load cal_load 0 %g
+} $vdd [expr {$period / 2}] [expr {$period / 2 - 1e-9}] $period $vdd [expr {$load ? $vdd : 0}]]
+    for {set index 0} {$index < 5} {incr index} {
+        append lines [format "vcal%d cal%d 0 %g\n" $index $index [expr {($code >> $index) & 1 ? $vdd : 0}]]
+    }
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+proc cosim::run {folder deck} {
+    set path [file join $folder [file rootname [file tail $deck]].log]
+    set status [catch {exec ngspice -b $deck >& $path} message]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "ngspice failed on $deck: $message\n[string range $text end-2000 end]"
+    }
+    foreach pattern {{^Error} {failed!$} {^ERROR} {simulation interrupted}} {
+        if {[regexp -line -nocase $pattern $text line]} {
+            error "ngspice reported a fault in $deck: $line"
+        }
+    }
+    return $text
+}
+
+# A measure printed as "name = value"; a missing one stops the bench
+proc cosim::measure {text name} {
+    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text - value] || ![string is double -strict $value]} {
+        error "measure $name did not run"
+    }
+    return $value
+}
+
+proc cosim::rusage {text} {
+    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $text - seconds]
+            || ![regexp -line {^Accepted timepoints = (\d+)} $text - steps]} {
+        error "no run statistics in the ngspice log"
+    }
+    return [list $seconds $steps]
+}
+
+# The logic's log: reset release, calibration result and records
+proc cosim::read_log {folder} {
+    set path [file join $folder logic.log]
+    if {![file exists $path]} {
+        error "the logic wrote no log"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set result [dict create records {}]
+    foreach line $lines {
+        if {[regexp {^reset_release (\S+)$} $line - time]} {
+            dict set result reset_release $time
+        } elseif {[regexp {^cal_done (\S+) code (\d+) count_pass (\d+) count_fail (\d+)$} $line - time code pass fail]} {
+            dict set result cal_done $time
+            dict set result code $code
+            dict set result count_pass $pass
+            dict set result count_fail $fail
+        } elseif {[regexp {^record (\S+) ([0-9a-f]{6})$} $line - time word]} {
+            dict lappend result records [list $time $word]
+        } elseif {[regexp {^ring_start (\S+) code (\d+)$} $line - time code]} {
+            dict lappend result starts [list $time $code]
+        } elseif {$line ne "" && ![regexp {^evt } $line]} {
+            error "unknown line in the logic's log: $line"
+        }
+    }
+    return $result
+}
+
+proc cosim::write {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}

@@ -1,0 +1,96 @@
+.. ===========================================================================
+.. design_review.rst  faults found in the plan and where each is covered
+.. ===========================================================================
+
+=====================
+Wetick design review
+=====================
+
+1 Plan review
+=============
+
+The plan was reviewed before any circuit was drawn. Each fault was worked
+through on a concrete case and fixed in the plan, with no limit eased. The
+table below gives each fault with its failing case, its severity, its fix
+and the bench or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - A mirror-loaded stage 2 cannot pull its output past its own tail, so at
+       ff (1.9 V, 85 C) c4 to c7 never toggle.
+     - high
+     - Stage 2 is a current-mirror OTA that swings to within 0.2 V of both
+       rails, and the inverter trips at least 100 mV inside that swing.
+     - comp bench: stage-2 minimum and maximum and the trip point of each
+       instance, and their worst margin ``comp.s2_margin_v``, at every corner.
+   * - R2
+     - A linear ring model and one delay a level put model time stamps
+       hundreds of ns off after 88 us.
+     - high
+     - The model reads a 32-code frequency table, the start delay and a
+       slope-dependent comparator delay. A latch's input load does not change
+       with hold.
+     - Latch input load is fixed by the latch's input stage (ring bench).
+       The model and ``channel.ts_error_ns`` are not built yet and are on the
+       pending list.
+   * - R3
+     - With the FIFO written only at evt, a resting input passes coarse wraps
+       unrecorded.
+     - high
+     - Records are built in the ring_clk domain, and the timer writes a wrap
+       record at every wrap.
+     - Records are built in the ring_clk domain (logic test
+       ``logic_capture``). The FIFO and the wrap record are not built yet and
+       are on the pending list.
+   * - R4
+     - Two 16-bit counters at 8 MHz and an under-booked ring take the
+       reserve, and a bench with logic that draws nothing hides it.
+     - high
+     - Only the 2-bit prescaler runs at ring_clk, ring_bias mirrors the DAC
+       1:4, and the channel bench loads ring_clk and q1 to q7 with the
+       logic's pin and wire capacitance.
+     - ``channel.power_uw`` with those loads. The flow's logic power and the
+       goal on the sum are not built yet and are on the pending list.
+   * - R5
+     - At 2 um2 a device the comparator's offset sigma reaches 9.4 to
+       10.6 mV against 10 mV.
+     - medium
+     - Input pairs of 4 um2 or more, comp_n loads of 16 um2 or more and
+       stage-2 devices of 8 um2 or more.
+     - offset bench, 30 fixed-seed samples at typical.
+   * - R6
+     - The first DAC range misses 8 MHz at the slow end, and keeping the
+       largest code below 128 can land 15 kHz inside the limit.
+     - medium
+     - A range of 5.9 to 11.4 MHz at typical, and the search keeps both
+       counts of codes c and c + 1 and picks the one nearer 128.
+     - cal bench (code, both counts, frequency) and logic test ``logic_cal``
+       with the nearer code below and, in the other order, above.
+   * - R7
+     - A truncated event list cannot be told from a resting input.
+     - medium
+     - A lost-records marker and a trailer with the record count, end time
+       and marker count, checked by the reconstruction.
+     - Not built yet (FIFO and reconstruction), on the pending list.
+   * - R8
+     - Search and sine in one whole-channel run take 20 to 45 minutes a
+       corner.
+     - medium
+     - The channel bench runs the search on the core and then the whole
+       channel from that code, and records its CPU time and steps.
+     - channel bench prints ``cpu_s``, ``steps``, ``search_cpu_s`` and
+       ``search_steps`` at every corner.
+   * - R9
+     - At ss the pfet_01v8 pair at 0.75 V leaves no room for its tail.
+     - high
+     - Deep weak inversion, forward body bias of the n-well and a tail sized
+       for 100 mV.
+     - comp bench prints ``comp.tail_vds_c3_mv`` at every corner.

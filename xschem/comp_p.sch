@@ -1,0 +1,187 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {comp_p.sch  comparator, pfet_01v8 input pair} -200 -300 0 0 0.4 0.4 {}
+C {devices/ipin.sym} -600 -500 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -500 -500 0 0 {name=p2 lab=inm}
+C {devices/ipin.sym} -400 -500 0 0 {name=p3 lab=ib}
+C {devices/opin.sym} -300 -500 0 0 {name=p4 lab=out}
+C {devices/iopin.sym} -200 -500 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -100 -500 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=M1 L=2 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 -270 0 0 {name=l1 lab=ib}
+C {devices/lab_pin.sym} -420 -300 0 0 {name=l2 lab=ib}
+C {devices/lab_pin.sym} -380 -330 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} -380 -300 0 0 {name=l4 lab=vdd}
+T {bias diode, 200 nA} -360 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M2 L=2 W=2 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -180 -270 0 0 {name=l5 lab=tail}
+C {devices/lab_pin.sym} -220 -300 0 0 {name=l6 lab=ib}
+C {devices/lab_pin.sym} -180 -330 0 0 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} -180 -300 0 0 {name=l8 lab=vdd}
+T {stage 1 tail, 400 nA} -160 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M3 L=2 W=2 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -270 0 0 {name=l9 lab=tail2}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l10 lab=ib}
+C {devices/lab_pin.sym} 420 -330 0 0 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=l12 lab=vdd}
+T {stage 2 tail, 200 nA} 440 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -150 0 0 {name=M4 L=0.2 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 -120 0 0 {name=l13 lab=a}
+C {devices/lab_pin.sym} -320 -150 0 0 {name=l14 lab=inp}
+C {devices/lab_pin.sym} -280 -180 0 0 {name=l15 lab=tail}
+C {devices/lab_pin.sym} -280 -150 0 0 {name=l16 lab=tail}
+T {W/L 200, weak inversion} -260 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -150 0 0 {name=M5 L=0.2 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 -120 0 0 {name=l17 lab=b}
+C {devices/lab_pin.sym} -120 -150 0 0 {name=l18 lab=inm}
+C {devices/lab_pin.sym} -80 -180 0 0 {name=l19 lab=tail}
+C {devices/lab_pin.sym} -80 -150 0 0 {name=l20 lab=tail}
+T {W/L 200, weak inversion} -60 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 100 0 0 {name=M6 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -380 70 0 0 {name=l21 lab=a}
+C {devices/lab_pin.sym} -420 100 0 0 {name=l22 lab=a}
+C {devices/lab_pin.sym} -380 130 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} -380 100 0 0 {name=l24 lab=vss}
+T {diode load, 8 um2} -360 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M7 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l25 lab=b}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l26 lab=b}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l28 lab=vss}
+T {diode load, 8 um2} 40 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -250 100 0 0 {name=M8 L=2 W=2.8 nf=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -230 70 0 0 {name=l29 lab=a}
+C {devices/lab_pin.sym} -270 100 0 0 {name=l30 lab=b}
+C {devices/lab_pin.sym} -230 130 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} -230 100 0 0 {name=l32 lab=vss}
+T {cross pair, ratio 0.7} -210 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -150 250 0 0 {name=M9 L=2 W=2.8 nf=1 mult=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -130 220 0 0 {name=l33 lab=b}
+C {devices/lab_pin.sym} -170 250 0 0 {name=l34 lab=a}
+C {devices/lab_pin.sym} -130 280 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} -130 250 0 0 {name=l36 lab=vss}
+T {cross pair, ratio 0.7} -110 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -450 0 0 {name=M10a L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -680 -420 0 0 {name=l37 lab=hd_1}
+C {devices/lab_pin.sym} -720 -450 0 0 {name=l38 lab=ib}
+C {devices/lab_pin.sym} -680 -480 0 0 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} -680 -450 0 0 {name=l40 lab=vdd}
+T {series stack, 20 nA} -660 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -850 -450 0 0 {name=M10b L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -830 -420 0 0 {name=l41 lab=hd_2}
+C {devices/lab_pin.sym} -870 -450 0 0 {name=l42 lab=ib}
+C {devices/lab_pin.sym} -830 -480 0 0 {name=l43 lab=hd_1}
+C {devices/lab_pin.sym} -830 -450 0 0 {name=l44 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 -450 0 0 {name=M10c L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -980 -420 0 0 {name=l45 lab=hd_3}
+C {devices/lab_pin.sym} -1020 -450 0 0 {name=l46 lab=ib}
+C {devices/lab_pin.sym} -980 -480 0 0 {name=l47 lab=hd_2}
+C {devices/lab_pin.sym} -980 -450 0 0 {name=l48 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -1150 -450 0 0 {name=M10d L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1130 -420 0 0 {name=l49 lab=hd_4}
+C {devices/lab_pin.sym} -1170 -450 0 0 {name=l50 lab=ib}
+C {devices/lab_pin.sym} -1130 -480 0 0 {name=l51 lab=hd_3}
+C {devices/lab_pin.sym} -1130 -450 0 0 {name=l52 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -1300 -450 0 0 {name=M10e L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1280 -420 0 0 {name=l53 lab=hd}
+C {devices/lab_pin.sym} -1320 -450 0 0 {name=l54 lab=ib}
+C {devices/lab_pin.sym} -1280 -480 0 0 {name=l55 lab=hd_4}
+C {devices/lab_pin.sym} -1280 -450 0 0 {name=l56 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -700 400 0 0 {name=M11 L=2 W=2 nf=1 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -680 370 0 0 {name=l57 lab=hd}
+C {devices/lab_pin.sym} -720 400 0 0 {name=l58 lab=hd}
+C {devices/lab_pin.sym} -680 430 0 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} -680 400 0 0 {name=l60 lab=vss}
+T {divides the stack current} -660 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 400 0 0 {name=M12 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -480 370 0 0 {name=l61 lab=hyst_a}
+C {devices/lab_pin.sym} -520 400 0 0 {name=l62 lab=hd}
+C {devices/lab_pin.sym} -480 430 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} -480 400 0 0 {name=l64 lab=vss}
+T {sink for side a, 3 nA} -460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 400 0 0 {name=M23 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 370 0 0 {name=l65 lab=hyst_b}
+C {devices/lab_pin.sym} -320 400 0 0 {name=l66 lab=hd}
+C {devices/lab_pin.sym} -280 430 0 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} -280 400 0 0 {name=l68 lab=vss}
+T {sink for side b, 3 nA} -260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -680 70 0 0 {name=l69 lab=a}
+C {devices/lab_pin.sym} -720 100 0 0 {name=l70 lab=out}
+C {devices/lab_pin.sym} -680 130 0 0 {name=l71 lab=hyst_a}
+C {devices/lab_pin.sym} -680 100 0 0 {name=l72 lab=vss}
+T {on while out high} -660 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 250 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -680 220 0 0 {name=l73 lab=b}
+C {devices/lab_pin.sym} -720 250 0 0 {name=l74 lab=s2}
+C {devices/lab_pin.sym} -680 280 0 0 {name=l75 lab=hyst_b}
+C {devices/lab_pin.sym} -680 250 0 0 {name=l76 lab=vss}
+T {on while out low} -660 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=M13 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -120 0 0 {name=l77 lab=c}
+C {devices/lab_pin.sym} 280 -150 0 0 {name=l78 lab=a}
+C {devices/lab_pin.sym} 320 -180 0 0 {name=l79 lab=tail2}
+C {devices/lab_pin.sym} 320 -150 0 0 {name=l80 lab=tail2}
+T {stage 2 pair, 8 um2} 340 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -150 0 0 {name=M14 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -120 0 0 {name=l81 lab=d}
+C {devices/lab_pin.sym} 480 -150 0 0 {name=l82 lab=b}
+C {devices/lab_pin.sym} 520 -180 0 0 {name=l83 lab=tail2}
+C {devices/lab_pin.sym} 520 -150 0 0 {name=l84 lab=tail2}
+T {stage 2 pair, 8 um2} 540 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M15 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 0 {name=l85 lab=c}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l86 lab=c}
+C {devices/lab_pin.sym} 320 130 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 320 100 0 0 {name=l88 lab=vss}
+T {mirror diode, 8 um2} 340 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M16 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 70 0 0 {name=l89 lab=d}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l90 lab=d}
+C {devices/lab_pin.sym} 520 130 0 0 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 520 100 0 0 {name=l92 lab=vss}
+T {mirror diode, 8 um2} 540 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M17 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 70 0 0 {name=l93 lab=s2}
+C {devices/lab_pin.sym} 680 100 0 0 {name=l94 lab=c}
+C {devices/lab_pin.sym} 720 130 0 0 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 720 100 0 0 {name=l96 lab=vss}
+T {output pull-down, 8 um2} 740 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M18 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 70 0 0 {name=l97 lab=e}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l98 lab=d}
+C {devices/lab_pin.sym} 920 130 0 0 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 920 100 0 0 {name=l100 lab=vss}
+T {folds side d up} 940 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M19 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -270 0 0 {name=l101 lab=e}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l102 lab=e}
+C {devices/lab_pin.sym} 920 -330 0 0 {name=l103 lab=vdd}
+C {devices/lab_pin.sym} 920 -300 0 0 {name=l104 lab=vdd}
+T {mirror diode, 8 um2} 940 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=M20 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -270 0 0 {name=l105 lab=s2}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=l106 lab=e}
+C {devices/lab_pin.sym} 720 -330 0 0 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 720 -300 0 0 {name=l108 lab=vdd}
+T {output pull-up, 8 um2} 740 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -20 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -50 0 0 {name=l109 lab=out}
+C {devices/lab_pin.sym} 1400 10 0 0 {name=l110 lab=vss}
+T {out wire to pulse generator} 1420 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=M30 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -120 0 0 {name=l111 lab=out}
+C {devices/lab_pin.sym} 1180 -150 0 0 {name=l112 lab=s2}
+C {devices/lab_pin.sym} 1220 -180 0 0 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 1220 -150 0 0 {name=l114 lab=vdd}
+T {trip near mid-rail} 1240 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 70 0 0 {name=l115 lab=out}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l116 lab=s2}
+C {devices/lab_pin.sym} 1220 130 0 0 {name=l117 lab=vss}
+C {devices/lab_pin.sym} 1220 100 0 0 {name=l118 lab=vss}
+T {long L, low crowbar} 1240 80 0 0 0.2 0.2 {}
