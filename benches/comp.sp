@@ -7,11 +7,9 @@ comp.sp  comparator delay, swing, hysteresis and chatter
 * Input timeline
 * ----------------------------------------------------------------------------
 * A fast triangle at 50 mV/us from 2 us and a slow one at 5 mV/us from 60 us
-* give the delays. From 490 us each level is swept at 0.25 mV/us through
-* +-3 mV, up in order and then down, one 35 us window a level, for the
-* hysteresis. Last come 38 uV/us crawls up through l3 (from 1000 us) and down
-* through l7 (from 1180 us) for chatter. The control block repeats these
-* anchor times.
+* give the delays. From 490 us the input crawls at 38 uV/us through +-2 mV of
+* each level, up in order and then down, one 118 us window a level, for the
+* hysteresis and for chatter. The control block repeats these anchor times.
 
 .param step      = {(vref_hi - vref_lo) / 8}
 .param lo        = {vref_lo + 0.5 * step}
@@ -26,96 +24,84 @@ comp.sp  comparator delay, swing, hysteresis and chatter
 .param span      = {hi - lo}
 .param fast      = 50e3
 .param slow      = 5e3
-.param sweep     = 250
 .param crawl     = 38
-.param near      = 3m
+.param near      = 2m
 .param lead      = 20m
 .param t_fast    = 2u
 .param t_slow    = 60u
-.param t_hyst    = 490u
-.param t_window  = 35u
-.param t_crawl3  = 1000u
-.param t_crawl7  = 1180u
-.param t_end     = 1345u
+.param t_crawl   = 490u
+.param t_window  = 118u
+.param t_end     = 2145u
 .param t_lead    = {(lead - near) / slow}
-.param t_sweep   = {2 * near / sweep}
-.param t_crawl   = {2 * near / crawl}
+.param t_near    = {2 * near / crawl}
 
 vwave wave 0 pwl(
-+ {0}                                          {lo}
-+ {t_fast}                                     {lo}
-+ {t_fast + span / fast}                       {hi}
-+ {t_fast + span / fast + 2u}                  {hi}
-+ {t_fast + 2 * span / fast + 2u}              {lo}
-+ {t_slow}                                     {lo}
-+ {t_slow + span / slow}                       {hi}
-+ {t_slow + span / slow + 2u}                  {hi}
-+ {t_slow + 2 * span / slow + 2u}              {lo}
-+ {t_hyst + 0 * t_window}                      {lev1 - lead}
-+ {t_hyst + 0 * t_window + t_lead}             {lev1 - near}
-+ {t_hyst + 0 * t_window + t_lead + t_sweep}   {lev1 + near}
-+ {t_hyst + 0 * t_window + 2 * t_lead + t_sweep} {lev1 + lead}
-+ {t_hyst + 1 * t_window}                      {lev2 - lead}
-+ {t_hyst + 1 * t_window + t_lead}             {lev2 - near}
-+ {t_hyst + 1 * t_window + t_lead + t_sweep}   {lev2 + near}
-+ {t_hyst + 1 * t_window + 2 * t_lead + t_sweep} {lev2 + lead}
-+ {t_hyst + 2 * t_window}                      {lev3 - lead}
-+ {t_hyst + 2 * t_window + t_lead}             {lev3 - near}
-+ {t_hyst + 2 * t_window + t_lead + t_sweep}   {lev3 + near}
-+ {t_hyst + 2 * t_window + 2 * t_lead + t_sweep} {lev3 + lead}
-+ {t_hyst + 3 * t_window}                      {lev4 - lead}
-+ {t_hyst + 3 * t_window + t_lead}             {lev4 - near}
-+ {t_hyst + 3 * t_window + t_lead + t_sweep}   {lev4 + near}
-+ {t_hyst + 3 * t_window + 2 * t_lead + t_sweep} {lev4 + lead}
-+ {t_hyst + 4 * t_window}                      {lev5 - lead}
-+ {t_hyst + 4 * t_window + t_lead}             {lev5 - near}
-+ {t_hyst + 4 * t_window + t_lead + t_sweep}   {lev5 + near}
-+ {t_hyst + 4 * t_window + 2 * t_lead + t_sweep} {lev5 + lead}
-+ {t_hyst + 5 * t_window}                      {lev6 - lead}
-+ {t_hyst + 5 * t_window + t_lead}             {lev6 - near}
-+ {t_hyst + 5 * t_window + t_lead + t_sweep}   {lev6 + near}
-+ {t_hyst + 5 * t_window + 2 * t_lead + t_sweep} {lev6 + lead}
-+ {t_hyst + 6 * t_window}                      {lev7 - lead}
-+ {t_hyst + 6 * t_window + t_lead}             {lev7 - near}
-+ {t_hyst + 6 * t_window + t_lead + t_sweep}   {lev7 + near}
-+ {t_hyst + 6 * t_window + 2 * t_lead + t_sweep} {lev7 + lead}
-+ {t_hyst + 7 * t_window}                      {lev7 + lead}
-+ {t_hyst + 7 * t_window + t_lead}             {lev7 + near}
-+ {t_hyst + 7 * t_window + t_lead + t_sweep}   {lev7 - near}
-+ {t_hyst + 7 * t_window + 2 * t_lead + t_sweep} {lev7 - lead}
-+ {t_hyst + 8 * t_window}                      {lev6 + lead}
-+ {t_hyst + 8 * t_window + t_lead}             {lev6 + near}
-+ {t_hyst + 8 * t_window + t_lead + t_sweep}   {lev6 - near}
-+ {t_hyst + 8 * t_window + 2 * t_lead + t_sweep} {lev6 - lead}
-+ {t_hyst + 9 * t_window}                      {lev5 + lead}
-+ {t_hyst + 9 * t_window + t_lead}             {lev5 + near}
-+ {t_hyst + 9 * t_window + t_lead + t_sweep}   {lev5 - near}
-+ {t_hyst + 9 * t_window + 2 * t_lead + t_sweep} {lev5 - lead}
-+ {t_hyst + 10 * t_window}                     {lev4 + lead}
-+ {t_hyst + 10 * t_window + t_lead}            {lev4 + near}
-+ {t_hyst + 10 * t_window + t_lead + t_sweep}  {lev4 - near}
-+ {t_hyst + 10 * t_window + 2 * t_lead + t_sweep} {lev4 - lead}
-+ {t_hyst + 11 * t_window}                     {lev3 + lead}
-+ {t_hyst + 11 * t_window + t_lead}            {lev3 + near}
-+ {t_hyst + 11 * t_window + t_lead + t_sweep}  {lev3 - near}
-+ {t_hyst + 11 * t_window + 2 * t_lead + t_sweep} {lev3 - lead}
-+ {t_hyst + 12 * t_window}                     {lev2 + lead}
-+ {t_hyst + 12 * t_window + t_lead}            {lev2 + near}
-+ {t_hyst + 12 * t_window + t_lead + t_sweep}  {lev2 - near}
-+ {t_hyst + 12 * t_window + 2 * t_lead + t_sweep} {lev2 - lead}
-+ {t_hyst + 13 * t_window}                     {lev1 + lead}
-+ {t_hyst + 13 * t_window + t_lead}            {lev1 + near}
-+ {t_hyst + 13 * t_window + t_lead + t_sweep}  {lev1 - near}
-+ {t_hyst + 13 * t_window + 2 * t_lead + t_sweep} {lev1 - lead}
-+ {t_crawl3 - t_lead}                          {lev3 - lead}
-+ {t_crawl3}                                   {lev3 - near}
-+ {t_crawl3 + t_crawl}                         {lev3 + near}
-+ {t_crawl3 + t_crawl + t_lead}                {lev3 + lead}
-+ {t_crawl7 - t_lead}                          {lev7 + lead}
-+ {t_crawl7}                                   {lev7 + near}
-+ {t_crawl7 + t_crawl}                         {lev7 - near}
-+ {t_crawl7 + t_crawl + t_lead}                {lev7 - lead}
-+ {t_end}                                      {lev7 - lead})
++ {0}                                            {lo}
++ {t_fast}                                       {lo}
++ {t_fast + span / fast}                         {hi}
++ {t_fast + span / fast + 2u}                    {hi}
++ {t_fast + 2 * span / fast + 2u}                {lo}
++ {t_slow}                                       {lo}
++ {t_slow + span / slow}                         {hi}
++ {t_slow + span / slow + 2u}                    {hi}
++ {t_slow + 2 * span / slow + 2u}                {lo}
++ {t_crawl + 0 * t_window}                       {lev1 - lead}
++ {t_crawl + 0 * t_window + t_lead}              {lev1 - near}
++ {t_crawl + 0 * t_window + t_lead + t_near}     {lev1 + near}
++ {t_crawl + 0 * t_window + 2 * t_lead + t_near} {lev1 + lead}
++ {t_crawl + 1 * t_window}                       {lev2 - lead}
++ {t_crawl + 1 * t_window + t_lead}              {lev2 - near}
++ {t_crawl + 1 * t_window + t_lead + t_near}     {lev2 + near}
++ {t_crawl + 1 * t_window + 2 * t_lead + t_near} {lev2 + lead}
++ {t_crawl + 2 * t_window}                       {lev3 - lead}
++ {t_crawl + 2 * t_window + t_lead}              {lev3 - near}
++ {t_crawl + 2 * t_window + t_lead + t_near}     {lev3 + near}
++ {t_crawl + 2 * t_window + 2 * t_lead + t_near} {lev3 + lead}
++ {t_crawl + 3 * t_window}                       {lev4 - lead}
++ {t_crawl + 3 * t_window + t_lead}              {lev4 - near}
++ {t_crawl + 3 * t_window + t_lead + t_near}     {lev4 + near}
++ {t_crawl + 3 * t_window + 2 * t_lead + t_near} {lev4 + lead}
++ {t_crawl + 4 * t_window}                       {lev5 - lead}
++ {t_crawl + 4 * t_window + t_lead}              {lev5 - near}
++ {t_crawl + 4 * t_window + t_lead + t_near}     {lev5 + near}
++ {t_crawl + 4 * t_window + 2 * t_lead + t_near} {lev5 + lead}
++ {t_crawl + 5 * t_window}                       {lev6 - lead}
++ {t_crawl + 5 * t_window + t_lead}              {lev6 - near}
++ {t_crawl + 5 * t_window + t_lead + t_near}     {lev6 + near}
++ {t_crawl + 5 * t_window + 2 * t_lead + t_near} {lev6 + lead}
++ {t_crawl + 6 * t_window}                       {lev7 - lead}
++ {t_crawl + 6 * t_window + t_lead}              {lev7 - near}
++ {t_crawl + 6 * t_window + t_lead + t_near}     {lev7 + near}
++ {t_crawl + 6 * t_window + 2 * t_lead + t_near} {lev7 + lead}
++ {t_crawl + 7 * t_window}                       {lev7 + lead}
++ {t_crawl + 7 * t_window + t_lead}              {lev7 + near}
++ {t_crawl + 7 * t_window + t_lead + t_near}     {lev7 - near}
++ {t_crawl + 7 * t_window + 2 * t_lead + t_near} {lev7 - lead}
++ {t_crawl + 8 * t_window}                       {lev6 + lead}
++ {t_crawl + 8 * t_window + t_lead}              {lev6 + near}
++ {t_crawl + 8 * t_window + t_lead + t_near}     {lev6 - near}
++ {t_crawl + 8 * t_window + 2 * t_lead + t_near} {lev6 - lead}
++ {t_crawl + 9 * t_window}                       {lev5 + lead}
++ {t_crawl + 9 * t_window + t_lead}              {lev5 + near}
++ {t_crawl + 9 * t_window + t_lead + t_near}     {lev5 - near}
++ {t_crawl + 9 * t_window + 2 * t_lead + t_near} {lev5 - lead}
++ {t_crawl + 10 * t_window}                      {lev4 + lead}
++ {t_crawl + 10 * t_window + t_lead}             {lev4 + near}
++ {t_crawl + 10 * t_window + t_lead + t_near}    {lev4 - near}
++ {t_crawl + 10 * t_window + 2 * t_lead + t_near} {lev4 - lead}
++ {t_crawl + 11 * t_window}                      {lev3 + lead}
++ {t_crawl + 11 * t_window + t_lead}             {lev3 + near}
++ {t_crawl + 11 * t_window + t_lead + t_near}    {lev3 - near}
++ {t_crawl + 11 * t_window + 2 * t_lead + t_near} {lev3 - lead}
++ {t_crawl + 12 * t_window}                      {lev2 + lead}
++ {t_crawl + 12 * t_window + t_lead}             {lev2 + near}
++ {t_crawl + 12 * t_window + t_lead + t_near}    {lev2 - near}
++ {t_crawl + 12 * t_window + 2 * t_lead + t_near} {lev2 - lead}
++ {t_crawl + 13 * t_window}                      {lev1 + lead}
++ {t_crawl + 13 * t_window + t_lead}             {lev1 + near}
++ {t_crawl + 13 * t_window + t_lead + t_near}    {lev1 - near}
++ {t_crawl + 13 * t_window + 2 * t_lead + t_near} {lev1 - lead}
++ {t_end}                                        {lev1 - lead})
 
 rsource wave vin 10k
 
@@ -170,39 +156,54 @@ xcp7 p7 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
 set num_threads=1
 save vin wave vdd l1 l2 l3 l4 l5 l6 l7 c1 c2 c3 c4 c5 c6 c7
 +    xc1.s2 xc2.s2 xc3.s2 xc4.s2 xc5.s2 xc6.s2 xc7.s2 xc3.tail
-+    xc1.a xc1.b xc2.a xc2.b xc3.a xc3.b xc4.a xc4.b xc5.a xc5.b xc6.a xc6.b xc7.a xc7.b
 
 * results that outlive their own plot
 setplot const
 let hyst_at  = vector(8) * 0
 let spread_at = vector(8) * 0
 let room_at  = vector(8) * 0
+let extra_at = vector(8) * 0
 
-* ramps, sweeps and crawl
-tran 100n 1345u
+* ramps and crawls
+tran 100n 2145u
 let half_v = v(vdd)[0] / 2
 set half = $&half_v
 
-* hysteresis from the input at which stage 1 balances, which lags the
-* 0.25 mV/us sweep by well under 0.1 mV where the output would lag by several
+* hysteresis and edges in each crawl window; the output lags the input
+* by about 1 us, which adds under 0.1 mV to each threshold
+let count = length(time)
 foreach k 1 2 3 4 5 6 7
-  let from_up   = 490u + ($k - 1) * 35u
-  let from_down = 490u + (14 - $k) * 35u
+  let from_up   = 490u + ($k - 1) * 118u
+  let from_down = 490u + (14 - $k) * 118u
   set from_up   = $&from_up
   set from_down = $&from_down
-  meas tran m_up find v(vin) when v(xc{$k}.a)=v(xc{$k}.b) cross=1 td=$from_up
-  meas tran m_down find v(vin) when v(xc{$k}.a)=v(xc{$k}.b) cross=1 td=$from_down
+  meas tran m_up find v(vin) when v(c$k)=$half rise=1 td=$from_up
+  meas tran m_down find v(vin) when v(c$k)=$half fall=1 td=$from_down
   meas tran m_tap find v(l$k) at=$from_up
   let hyst_mv   = (m_up - m_down) * 1000
   let center_mv = ((m_up + m_down) / 2 - m_tap) * 1000
   let const.hyst_at[$k] = hyst_mv
   echo "c{$k}_hyst_mv = $&hyst_mv"
   echo "c{$k}_center_mv = $&center_mv"
+
+  let high  = v(c$k) gt $half
+  let flips = abs(high[1,count-1] - high[0,count-2])
+  let in_up   = (time gt from_up) * (time lt from_up + 116u)
+  let in_down = (time gt from_down) * (time lt from_down + 116u)
+  let edges_up   = nint(mean(flips * in_up[1,count-1] * in_up[0,count-2]) * (count - 1))
+  let edges_down = nint(mean(flips * in_down[1,count-1] * in_down[0,count-2]) * (count - 1))
+  let const.extra_at[$k] = abs(edges_up - 1) + abs(edges_down - 1)
+  echo "c{$k}_crawl_up_edges = $&edges_up"
+  echo "c{$k}_crawl_down_edges = $&edges_down"
 end
 let hyst_min = vecmin(const.hyst_at[1,7])
 let hyst_max = vecmax(const.hyst_at[1,7])
+let extra    = mean(const.extra_at[1,7]) * 7
 echo "hyst_min_mv = $&hyst_min"
 echo "hyst_max_mv = $&hyst_max"
+
+* a missing edge counts as well as an extra one
+echo "slow_extra_edges = $&extra"
 
 * delay at 50 and 5 mV/us, both directions, and stage 2 swing
 foreach k 1 2 3 4 5 6 7
@@ -250,25 +251,6 @@ meas tran m_tail_down find v(xc3.tail) when v(vin)=v(l3) fall=1 td=271u
 let tail_top    = (m_tail_up + m_tail_down + abs(m_tail_up - m_tail_down)) / 2
 let tail_vds_mv = (v(vdd)[0] - tail_top) * 1000
 echo "tail_vds_c3_mv = $&tail_vds_mv"
-
-* edges on the crawl up through l3 and down through l7, one each expected
-let count   = length(time)
-let inside3 = (time gt 1000u) * (time lt 1165u)
-let inside7 = (time gt 1180u) * (time lt 1343u)
-let pair3   = inside3[1,count-1] * inside3[0,count-2]
-let pair7   = inside7[1,count-1] * inside7[0,count-2]
-let high3   = v(c3) gt $half
-let high7   = v(c7) gt $half
-let flips3  = abs(high3[1,count-1] - high3[0,count-2]) * pair3
-let flips7  = abs(high7[1,count-1] - high7[0,count-2]) * pair7
-let edges3  = nint(mean(flips3) * (count - 1))
-let edges7  = nint(mean(flips7) * (count - 1))
-echo "c3_slow_edges = $&edges3"
-echo "c7_slow_edges = $&edges7"
-
-* a missing edge counts as well as an extra one
-let extra = abs(edges3 - 1) + abs(edges7 - 1)
-echo "slow_extra_edges = $&extra"
 .endc
 
 .end

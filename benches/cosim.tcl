@@ -48,8 +48,10 @@ proc cosim::compile {folder} {
 # as in wetick_cosim.sv; analog nodes load the circuit's outputs with the
 # logic's pin and wire capacitance.
 proc cosim::logic_lines {image vdd} {
-    set low  [expr {0.4 * $vdd}]
-    set high [expr {0.6 * $vdd}]
+    # One threshold at mid-supply. Between two thresholds the bridge gives
+    # x, and Verilog takes 0 to x and x to 1 as two rising edges.
+    set low  [expr {0.5 * $vdd}]
+    set high [expr {0.5 * $vdd}]
     return [string map [list @IMAGE@ $image @LOW@ $low @HIGH@ $high @VDD@ $vdd] {
 * Logic under d_cosim
 * XSPICE devices cut trtol from 7 to 1, which triples the time points of

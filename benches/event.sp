@@ -101,7 +101,7 @@ xwire_evt    evt    0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
 .control
 set num_threads=1
-option method=gear trtol=2
+option method=gear reltol=1e-4 trtol=2
 save v(vdd) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(hit) v(evt)
 +    v(level0) v(level1) v(level2) v(dir) i(vevent)
 tran 10n 45u
@@ -134,6 +134,7 @@ let evt_count = mean(abs(evt_high[1,last] - evt_high[0,last-1])) * last / 2
 let delay_min = 1
 let delay_max = 0
 let setup_min = 1
+let hit_max = 0
 let wrong = 0
 let lost = 0
 let i = 1
@@ -149,6 +150,12 @@ while i <= 14
   let bit1 = floor(level / 2) - 2 * floor(level / 4)
   let bit2 = floor(level / 4)
 
+  if i <= 7
+    meas tran hit_run trig v(p$&level) val=$&half rise=1 targ v(hit) val=$&half rise=$&i
+  else
+    meas tran hit_run trig v(p$&level) val=$&half rise=2 targ v(hit) val=$&half rise=$&i
+  end
+  let hit_max = max(hit_max, hit_run)
   meas tran delay_run trig v(hit) val=$&half rise=$&i targ v(evt) val=$&half rise=$&i
   meas tran strobe_run when v(evt)=$&half rise=$&i
   let delay_min = min(delay_min, delay_run)
@@ -178,11 +185,13 @@ let width_max_ns = width_max * 1e9
 let delay_min_ns = delay_min * 1e9
 let delay_max_ns = delay_max * 1e9
 let setup_min_ns = setup_min * 1e9
+let hit_max_ns = hit_max * 1e9
 echo "pulse_width_min_ns = $&width_min_ns"
 echo "pulse_width_max_ns = $&width_max_ns"
 echo "evt_delay_min_ns = $&delay_min_ns"
 echo "evt_delay_max_ns = $&delay_max_ns"
 echo "setup_min_ns = $&setup_min_ns"
+echo "hit_delay_max_ns = $&hit_max_ns"
 echo "wrong_codes = $&wrong"
 echo "hold_errors = $&lost"
 echo "hit_pulses = $&hit_count"

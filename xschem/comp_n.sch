@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} -1380 520 0 0 {name=l61 lab=hd}
 C {devices/lab_pin.sym} -1420 550 0 0 {name=l62 lab=nb}
 C {devices/lab_pin.sym} -1380 580 0 0 {name=l63 lab=hd_4}
 C {devices/lab_pin.sym} -1380 550 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -300 0 0 {name=M13 L=2 W=2 nf=1 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -300 0 0 {name=M13 L=2 W=2 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -270 0 0 {name=l65 lab=hd}
 C {devices/lab_pin.sym} -820 -300 0 0 {name=l66 lab=hd}
 C {devices/lab_pin.sym} -780 -330 0 0 {name=l67 lab=vdd}
@@ -114,13 +114,13 @@ C {devices/lab_pin.sym} -980 -270 0 0 {name=l69 lab=hyst_b}
 C {devices/lab_pin.sym} -1020 -300 0 0 {name=l70 lab=hd}
 C {devices/lab_pin.sym} -980 -330 0 0 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} -980 -300 0 0 {name=l72 lab=vdd}
-T {source for side b, 4 nA} -960 -320 0 0 0.2 0.2 {}
+T {source for side b, 5 nA} -960 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -300 0 0 {name=M25 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -270 0 0 {name=l73 lab=hyst_a}
 C {devices/lab_pin.sym} -1220 -300 0 0 {name=l74 lab=hd}
 C {devices/lab_pin.sym} -1180 -330 0 0 {name=l75 lab=vdd}
 C {devices/lab_pin.sym} -1180 -300 0 0 {name=l76 lab=vdd}
-T {source for side a, 4 nA} -1160 -320 0 0 0.2 0.2 {}
+T {source for side a, 5 nA} -1160 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -150 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -980 -120 0 0 {name=l77 lab=b}
 C {devices/lab_pin.sym} -1020 -150 0 0 {name=l78 lab=s2}

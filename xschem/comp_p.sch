@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} -1280 -420 0 0 {name=l53 lab=hd}
 C {devices/lab_pin.sym} -1320 -450 0 0 {name=l54 lab=ib}
 C {devices/lab_pin.sym} -1280 -480 0 0 {name=l55 lab=hd_4}
 C {devices/lab_pin.sym} -1280 -450 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -700 400 0 0 {name=M11 L=2 W=2 nf=1 mult=9 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -700 400 0 0 {name=M11 L=2 W=2 nf=1 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -680 370 0 0 {name=l57 lab=hd}
 C {devices/lab_pin.sym} -720 400 0 0 {name=l58 lab=hd}
 C {devices/lab_pin.sym} -680 430 0 0 {name=l59 lab=vss}
@@ -102,13 +102,13 @@ C {devices/lab_pin.sym} -480 370 0 0 {name=l61 lab=hyst_a}
 C {devices/lab_pin.sym} -520 400 0 0 {name=l62 lab=hd}
 C {devices/lab_pin.sym} -480 430 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} -480 400 0 0 {name=l64 lab=vss}
-T {sink for side a, 3 nA} -460 380 0 0 0.2 0.2 {}
+T {sink for side a, 4 nA} -460 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 400 0 0 {name=M23 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 370 0 0 {name=l65 lab=hyst_b}
 C {devices/lab_pin.sym} -320 400 0 0 {name=l66 lab=hd}
 C {devices/lab_pin.sym} -280 430 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} -280 400 0 0 {name=l68 lab=vss}
-T {sink for side b, 3 nA} -260 380 0 0 0.2 0.2 {}
+T {sink for side b, 4 nA} -260 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -680 70 0 0 {name=l69 lab=a}
 C {devices/lab_pin.sym} -720 100 0 0 {name=l70 lab=out}

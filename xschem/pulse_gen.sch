@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 440 950 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 400 920 0 0 {name=l31 lab=nbias}
 C {devices/lab_pin.sym} 440 920 0 1 {name=l32 lab=vss}
 T {short L, 4x diode current} 320 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 700 0 0 {name=C1 model=cap_mim_m3_1 W=1.75 L=1.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 700 0 0 {name=C1 model=cap_mim_m3_1 W=1.65 L=1.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 670 0 1 {name=l33 lab=slow}
 C {devices/lab_pin.sym} 840 730 0 1 {name=l34 lab=vss}
 T {sets 40 ns with starve} 740 745 0 0 0.2 0.2 {}

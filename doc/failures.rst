@@ -1,0 +1,96 @@
+.. ===========================================================================
+.. failures.rst  design failures met, with cause and fix
+.. ===========================================================================
+
+=========================
+Wetick design failures
+=========================
+
+Each failure met while the channel was designed is listed with its cause and
+its fix, or with the reason it is still open. Figures name the run that
+gave them.
+
+1 Comparators and bias
+======================
+
+1.1 Mirror ratio set by width in weak inversion
+-----------------------------------------------
+
+A stage tail mirrored by a wider device gave 745 nA where 400 nA was
+intended, because of the narrow-width effect in weak inversion. Every ratio
+is now set by counts of equal unit devices.
+
+1.2 Hysteresis current from one long, narrow device
+---------------------------------------------------
+
+A W 0.42 um, L 20 um source was four to seven times off its W/L ratio and
+moved with the corner. Its nfet_01v8 model bin also has a negative Pclm at
+ss and -20 C, which stops plain ngspice and leaves the operating point
+unconverged under signoff. A series stack of five W 2 um, L 2 um units
+into a multi-unit diode, with a single-unit output, replaced it.
+
+1.3 Shared steering node oscillated at ff
+-----------------------------------------
+
+While stage 2 sat at the inverter's trip point, both hysteresis switches
+were partly on and formed a conductance between the stage-1 outputs. The
+result was a 0.6 us limit cycle (189 edges on the slow ramp). Each side now
+has its own current source with no common node.
+
+1.4 Hysteresis lost in DC sweeps
+--------------------------------
+
+With ngbehavior=hsa every DC point restarts with gmin stepping, so a sweep
+does not follow the hysteretic branch. Both comparator benches use
+transient ramps instead.
+
+1.5 Stage-1 balance misread the hysteresis
+------------------------------------------
+
+Reading the input where the stage-1 outputs cross gave 0.19 mV at ff against
+a true 0.85 mV, because stage 2 flips away from that balance. Hysteresis is
+measured at the output on 38 uV/us ramps.
+
+2 Time base
+===========
+
+2.1 Ring 13 % fast at first
+---------------------------
+
+The first DAC (6.25 nA LSB, 38-unit base) gave 6.80 to 12.82 MHz at tt,
+because each ring node came out near 12 fF instead of the planned 20 fF.
+A 35-unit reference diode (5.71 nA LSB) and a 37-unit base give 6.02 to
+11.51 MHz (32-code sweep at tt on the schematic core).
+
+2.2 Uneven phases (open)
+------------------------
+
+The latch input and dummy inverters trip near 0.75 V, because pfet_01v8 is
+in weak inversion at mid-rail. Rising and falling nodes are read about 3 ns
+apart, so the phase steps alternate near 5.7 ns and 11.9 ns (ring period
+123 ns, tt, code 12). A pfet_01v8_lvt input device with a longer nfet puts
+the trip near 0.90 V in a DC check, at an estimated 3 uA more. It is not
+applied yet, so a time stamp can be up to 3 ns off an ideal 14-phase
+reading.
+
+3 Benches
+=========
+
+3.1 Mixed-signal runs three times slower than the ring alone
+-------------------------------------------------------------
+
+ngspice cuts trtol from 7 to 1 as soon as an XSPICE device is present, so
+the calibration deck took 10,830 time points for 5 us against 3,300 without
+the logic. The cosimulated benches set xtrtol to 7, as in every other bench.
+Against trtol 1 (and against reltol 1e-4) the ring period then reads about
+0.7 % long (54.94 ns against 54.55 ns, 5 us runs of the calibration deck at
+tt with an early ring).
+
+3.2 Double clock edges into the logic
+-------------------------------------
+
+The first calibration run at tt stopped each counting window after 24 to
+29 reference cycles instead of 32 and chose code 25 (10.43 MHz). The
+bridges into the logic had separate low and high thresholds, so an edge
+sampled between them passed through x, and Verilog counts 0 to x and x to 1
+as two rising edges. The bridges now have one threshold at mid-supply.
