@@ -77,8 +77,8 @@ xenc  p1 p2 p3 p4 p5 p6 p7 c1 c2 c3 c4 c5 c6 c7 hit
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* hit closes the seven phase latches and runs about 15 um2 of wire (30 fF).
-* Each logic input is about 5 fF of pin and 5 fF of wire.
+* hit drives the seven phase latches and about 30 fF of wire. Each logic
+* input is taken as 5 fF of pin and 5 fF of wire.
 
 xlatch1 0 hit q1 vdd 0 phase_latch
 xlatch2 0 hit q2 vdd 0 phase_latch
@@ -101,6 +101,9 @@ xwire_evt    evt    0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
 .control
 set num_threads=1
+
+* Gear with a tight reltol is used because trapezoidal steps of about 1 ns
+* were seen to flip the encoder's hold latches while evt was still high.
 option method=gear reltol=1e-4 trtol=2
 save v(vdd) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(hit) v(evt)
 +    v(level0) v(level1) v(level2) v(dir) i(vevent)

@@ -32,13 +32,14 @@ module wetick_cal #(
 
     state_t      state;
     logic [1:0]  reset_sync;
-    logic [5:0]  cycles;
+    logic [5:0]  window;
     logic [2:0]  bit_index;
     logic [4:0]  trial;
     logic        have_pass;
     logic        have_fail;
     logic [4:0]  code_pass;
     logic [4:0]  code_fail;
+    logic [15:0] ring_cycles;
     logic [8:0]  count_sat;
     logic        pass;
 
@@ -48,8 +49,12 @@ module wetick_cal #(
         else        reset_sync <= {reset_sync[0], 1'b1};
     end
 
-    assign count_sat = (count > 16'd511) ? 9'd511 : count[8:0];
-    assign pass      = (count < TARGET);
+    // Ring cycles in the window
+    // The first ring_clk edge comes about one stage delay after the
+    // restart and is counted, so whole cycles are one less than edges.
+    assign ring_cycles = (count == 16'd0) ? 16'd0 : count - 16'd1;
+    assign count_sat   = (ring_cycles > 16'd511) ? 9'd511 : ring_cycles[8:0];
+    assign pass        = (ring_cycles < TARGET);
 
     // Search
     // The ring is stopped for two reference cycles between windows. The
@@ -62,7 +67,7 @@ module wetick_cal #(
             count_clear <= 1'b1;
             code        <= 5'd0;
             trial       <= 5'd0;
-            cycles      <= 6'd0;
+            window      <= 6'd0;
             bit_index   <= 3'd4;
             cal_done    <= 1'b0;
             have_pass   <= 1'b0;
@@ -88,13 +93,13 @@ module wetick_cal #(
                 LOAD: begin
                     ring_en     <= 1'b1;
                     count_clear <= 1'b0;
-                    cycles      <= 6'd0;
+                    window      <= 6'd0;
                     state       <= RUN;
                 end
 
                 RUN: begin
-                    cycles <= cycles + 6'd1;
-                    if (cycles == WINDOW - 1) begin
+                    window <= window + 6'd1;
+                    if (window == WINDOW - 1) begin
                         ring_en <= 1'b0;
                         state   <= DECIDE;
                     end

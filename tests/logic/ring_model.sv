@@ -47,6 +47,11 @@ module ring_model (
                 ring_clk  = (state < 7);
                 if (state == 0 && first_edge_ns < 0.0) first_edge_ns = $realtime;
             end
+
+            // The stopped ring settles in state 13 with ring_clk low
+            state     = 13;
+            latch_now = word_of(13);
+            ring_clk  = 1'b0;
         end
     end
 
