@@ -94,3 +94,60 @@ and the bench or test that covers it.
      - Deep weak inversion, forward body bias of the n-well and a tail sized
        for 100 mV.
      - comp bench prints ``comp.tail_vds_c3_mv`` at every corner.
+
+2 Second review
+===============
+
+A second reading of the plan found the four cases below. Each was run on
+the shortest bench that shows it, and the table gives what was found and
+what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - Stage 1's cross-coupled pair has a ratio below 1 and gives no
+       hysteresis, so a resting or very slow input chatters. On a 38 uV/us
+       ramp the pfet comparators with their hysteresis reversed gave 11 to
+       35 output edges a crossing (comp bench at tt with the planted fault).
+     - high
+     - Each comparator steers a few nA from its output into one side of
+       stage 1 for 1 to 2 mV of hysteresis, with one current source a side.
+     - comp bench rows ``comp_hysteresis_min`` (1 mV), ``comp_hysteresis_max``
+       (2 mV) and ``comp_slow_ramp`` (no extra edge on 38 uV/us ramps) at
+       every corner, and the planted fault that reverses the feedback.
+   * - S2
+     - The coarse count is read when the record is built, about three ring
+       cycles after the event, so an event late in a prescaler cycle is
+       stamped one coarse step (56 units, 500 ns) late.
+     - high
+     - The record takes the current coarse count less one when the current
+       prescaler value is below the event's.
+     - logic test ``logic_capture``: an event swept over four ring periods in
+       steps of 0.7 phase, every stamp exact and rising, all four prescaler
+       values met. It fails 42 of 80 stamps without the correction.
+   * - S3
+     - A FIFO written in the ring_clk domain takes about 31 uW of clock power
+       alone at 8 MHz, and the channel bench, whose logic draws nothing,
+       cannot show it.
+     - high
+     - The FIFO and record registers are clocked through gates that open only
+       for a write, and the logic's power is budgeted by flop count and
+       clock rate.
+     - Not built yet. The FIFO is on the pending list with this rule.
+   * - S4
+     - An event just before a coarse wrap can be written after the wrap
+       record, so the reader places it one wrap (8.19 ms) late.
+     - medium
+     - A wrap record waits until every event captured before the wrap is
+       written, and an event and a wrap due together are written event
+       first.
+     - Not built yet. The FIFO and wrap record are on the pending list with
+       this rule and its test (events in each of the last four ring cycles
+       before a wrap).

@@ -1,0 +1,166 @@
+.. ===========================================================================
+.. datasheet.rst  wetick channel datasheet
+.. ===========================================================================
+
+=========================================
+Wetick level-crossing ADC channel
+=========================================
+
+1 Description
+=============
+
+Wetick converts a slow sensor signal into crossing records. Seven
+continuous-time comparators compare the input with the taps of a
+res_high_po ladder at 0.45 V to 1.35 V in 150 mV steps. A crossing makes a
+current-starved XOR pulse, the pulses of all levels meet in a
+delay-balanced OR tree, and its output (hit) closes seven latches on the
+nodes of a 7-stage current-starved ring. The latch word gives the phase of
+the ring to 1/14 of a period. An encoder gives the level and direction and
+a strobe (evt) 10 ns after hit, at which the logic takes the prescaler.
+
+The ring is trimmed by a 5-bit current DAC. After reset the logic counts
+ring cycles over 32 cycles of the 2 MHz reference and searches the code for
+128 cycles, which sets 8 MHz. The same counter, a 2-bit prescaler at the
+ring frequency and a 14-bit coarse count at a quarter of it, supplies the
+coarse time stamp.
+
+All figures below are from schematic netlists with junction areas and
+estimated wire loads. No block is drawn yet.
+
+2 Pins
+======
+
+The channel's pins are listed in the following table.
+
+=============================  =====  ==============  ==========================================
+Pin                            Dir    Level           Meaning
+=============================  =====  ==============  ==========================================
+vin                            in     0.3 to 1.5 V    signal, from a 10 kOhm source
+vref_lo, vref_hi               in     0.3 V, 1.5 V    ladder ends
+ibias                          in     1 uA            bias current into a diode-connected nfet
+clk_ref                        in     2 MHz CMOS      calibration reference
+rst_n                          in     CMOS            asynchronous reset, released on clk_ref
+cal_load, cal_code_in[4:0]     in     CMOS            load a stored code in place of the search
+cal_done, cal_code[4:0]        out    CMOS            search status and result
+record[23:0], record_valid     out    CMOS            event record in the ring_clk domain
+vdd, vss                       --     1.7 to 1.9 V    supply
+=============================  =====  ==============  ==========================================
+
+A record holds coarse[13:0], pre[1:0], phase[3:0], level[2:0] and dir, from
+the most significant bit down. Level 1 to 7 is a crossing, and dir is 1 for
+a rising one. The time stamp is coarse x 56 + pre x 14 + phase, in units of
+1/14 of a ring period, and the first ring_clk edge after the ring starts is
+stamp 14. The handshake into the clk_ref domain (rec, rec_valid, rec_ack)
+and the record FIFO are not built yet.
+
+3 Operating conditions
+======================
+
+The channel is specified over the corners in the next table.
+
+======  =======  ======  =====  =============
+Corner  Process  Supply  Temp   R and C
+======  =======  ======  =====  =============
+tt      tt       1.8 V   27 C   typical
+ss      ss       1.7 V   -20 C  high
+ff      ff       1.9 V   85 C   low
+======  =======  ======  =====  =============
+
+4 Characteristics
+=================
+
+CHARACTERISTICS_TABLE
+
+5 Blocks
+========
+
+5.1 Comparators
+---------------
+
+Each comparator has a differential input stage with diode loads and a
+cross-coupled pair of ratio 0.7, a current-mirror OTA as stage 2 and an
+output inverter. The three lower levels use a pfet_01v8 pair (W 40 um,
+L 0.2 um, bulk tied to the common source) with nfet_01v8_lvt loads. The
+four upper levels use an nfet_01v8_lvt pair (W 8 um, L 1 um) with
+pfet_01v8_lvt loads of 16 um2. Each takes 200 nA from the bias cell and
+draws 1.0 to 1.2 uA in all. A few nA steered by the output into one side of
+stage 1 give 1 to 2 mV of hysteresis, so a resting input does not chatter.
+
+5.2 Event path
+--------------
+
+The pulse generator is an XOR of the comparator output and a copy delayed
+by a current-starved inverter pair, biased by 50 nA. Every OR-tree input
+passes a NOR2, a NAND4 and two inverters. The encoder holds level and dir
+in NAND latches while evt is high, so the code is stable from before evt
+rises until it falls.
+
+5.3 Time base
+-------------
+
+The ring has six starved inverters and a starved NAND for en. Each node
+carries the next stage, one latch input, one buffer or dummy inverter and
+about 2.8 fF of wire, so every node has the same load. The DAC gives
+37 + code units of 5.71 nA, and ring_bias mirrors it 1:4 into the ring's
+starve devices. With en low the ring stops with r1 high and ring_clk low,
+and the latch word reads 1010101 (phase 13). Each latch has an input
+inverter, so its load on the ring does not change with hold.
+
+The latch word over one period is given in the next table, for code 12 at
+tt (ring period 123.06 ns).
+
+=====  ========  ============
+Phase  q7..q1    Starts (ns)
+=====  ========  ============
+0      1010100   0.3
+1      1010110   6.1
+2      1010010   17.9
+3      1011010   23.6
+4      1001010   35.5
+5      1101010   41.2
+6      0101010   53.1
+7      0101011   58.7
+8      0101001   70.8
+9      0101101   76.4
+10     0100101   88.3
+11     0110101   94.0
+12     0010101   105.9
+13     1010101   111.6
+=====  ========  ============
+
+The phases are uneven (steps near 5.7 ns and 11.9 ns) because the latch and
+dummy inverters trip near 0.75 V. A word outside the 14 states is decoded to
+its nearest state.
+
+5.4 Logic
+---------
+
+The logic is synthesisable SystemVerilog in four modules, given in the next
+table.
+
+===============  =========  ====================================================
+Module           Clock      Function
+===============  =========  ====================================================
+wetick_cal       clk_ref    reset release, code search or stored code, ring start
+wetick_timer     ring_clk   2-bit prescaler on both edges, 14-bit coarse count
+wetick_capture   evt        level, dir, latch word and prescaler copies at evt
+wetick_phase     --         latch word to phase 0 to 13
+===============  =========  ====================================================
+
+Each search step stops the ring for two reference cycles, changes the code,
+restarts the ring on a clk_ref edge and counts for 32 cycles. The search
+keeps the counts of its last passing and last failing trials, which are
+codes c and c + 1, and keeps the code whose count lies nearer 128. The
+search ends 86.75 us after reset release. At evt the capture takes both
+prescaler copies, and the decoded phase selects the copy whose edge lies
+farther from the event. The record is built in the ring_clk domain two or
+three cycles later, and its coarse count is taken one lower when the
+prescaler has wrapped since the event.
+
+6 Status
+========
+
+The pending list (signoff/pending) names every row that is not met and
+every part that is not built yet. The drawn core, the record FIFO with its
+wrap and lost-record markers, the real-number model, the reconstruction
+filter and the logic flow are not built yet.
