@@ -69,7 +69,24 @@ ff      ff       1.9 V   85 C   low
 4 Characteristics
 =================
 
-CHARACTERISTICS_TABLE
+The figures of every row, at each corner, are in the results table of the
+README, with the run that made each. The supply current of each block at
+tt, from the block benches of 2026-12-19, is given in the next table.
+
+======================================  ============  ======================
+Block                                   Current       Run
+======================================  ============  ======================
+ladder, from the references             2.0 uA        comp bench, tt
+comparator, comp_p (with 200 nA bias)   1.03 uA       comparator operating point, tt
+comparator, comp_n (with 200 nA bias)   1.16 uA       comparator operating point, tt
+pulse generators, OR tree and encoder   0.72 uA       event bench, tt (idle)
+core at 8.1 MHz (ring, DAC, latches)    6.2 uA        32-code ring sweep, tt
+whole channel                           29.6 uW       channel bench, tt
+======================================  ============  ======================
+
+The idle current of the event path is 2.39 uA at ff, over its 1.5 uA share
+of the power budget, because of leakage at 85 C. The whole channel still
+draws 45.0 uW at ff (channel bench, ff).
 
 5 Blocks
 ========

@@ -32,7 +32,58 @@ more than the bias and the ring. At reset the logic searches the ring's
 
 ## 1 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification with its figure at
+each corner. Every figure is from the schematic netlists (no block is drawn
+yet) and was printed by `signoff sim signoff/wetick.toml BENCH --corner C`
+on 2026-12-19, on the tree that is committed with this table; offset used
+`--samples 30`. The runs are named by bench in the last column.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| channel crossings correct | at least 14 | 14 | 14 | 14 | channel |
+| channel crossings wrong | at most 0 | 0 | 0 | 0 | channel |
+| calibrated code | | 11 | 9 | 21 | channel (search on the core) |
+| calibrated frequency | 7.68 to 8.32 MHz | 7.946 | 7.968 | 7.979 | cal |
+| search done after reset release | at most 100 us | 86.75 | 86.75 | 86.75 | cal |
+| ring cycles at code 0, 5 to 10 us after the supply ramp | at least 10 | 31 | 33 | 25 | ring |
+| ring cycles at code 31 | at least 10 | 58 | 58 | 48 | ring |
+| comparator delay spread, pfet_01v8 pair | at most 1 us | 0.517 | 0.406 | 0.608 | comp |
+| comparator delay spread, nfet_01v8_lvt pair | at most 1 us | 0.288 | 0.173 | 0.497 | comp |
+| offset sigma, pfet_01v8 pair (30 samples) | at most 10 mV | 4.39 | | | offset |
+| offset sigma, nfet_01v8_lvt pair (30 samples) | at most 10 mV | 3.72 | | | offset |
+| power, all supplies, ladder and bias input | at most 60 uW at tt | 29.6 | 24.8 | 45.0 | channel |
+| model time stamps against transistors | at most 100 ns | not measured | | | model not built |
+| SNDR, 2 kHz tone, 5 kHz band (stretch) | at least 35 dB | not measured | | | model not built |
+| logic bench failures | at most 0 | not measured | | | model not built |
+| logic outputs unknown after reset | at most 0 | 0 | | | logic |
+| flow slack and route rows | | not measured | | | flow not built |
+
+The channel bench also prints its run statistics. At tt the search on the
+core took 443 s of CPU time for 107,201 time points, and the channel took
+2,998 s for 120,941 time points (57 minutes of wall time in all). The event
+list of that run is drawn in doc/channel_tt.png, which
+scripts/plot_channel.tcl made from the run's events.txt.
+
+The project's own rows hold the plan's budgets that the specification
+leaves to the design. Their figures are given in the next table, from the
+same runs.
+
+| Own row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| stage-2 swing past the inverter trip point (R1) | at least 0.1 V | 0.626 | 0.691 | 0.760 |
+| tail drain-source voltage at 0.75 V (R9) | at least 100 mV | 501 | 235 | 793 |
+| least hysteresis | at least 1 mV | 1.243 | 1.344 | 1.028 |
+| largest hysteresis | at most 2 mV | 1.572 | 1.496 | 1.237 |
+| extra edges on 38 uV/us ramps | at most 0 | 0 | 0 | 0 |
+| pulse width, shortest | at least 25 ns | 37.4 | 48.4 | 31.3 |
+| pulse width, longest | at most 60 ns | 41.7 | 51.3 | 36.1 |
+| hit to evt | 5 to 20 ns | 10.3 | 15.5 | 7.1 |
+| level and dir valid before evt | at least 3 ns | 10.2 | 15.4 | 7.0 |
+| wrong codes at evt, of 14 | at most 0 | 0 | 0 | 0 |
+
+Everything not met or not built yet is on the pending list
+(signoff/pending). The whole `signoff run` of the CI is the check of
+record; it prints SIGNOFF OPEN while that list has rows.
 
 ## 2 Tools
 
