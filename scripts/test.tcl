@@ -7,7 +7,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
 # Own tests
-set own_status [catch {exec tclsh tests/run.tcl >@stdout 2>@stderr}]
+set own_status [catch {exec tclsh tests/run.tcl 2>@1} output]
+puts $output
+if {![regexp -line {^tests: \d+ passed, \d+ failed$} $output summary]} {
+    set summary "tests: 0 passed, 1 failed"
+    set own_status 1
+}
 
 # Sign-off, each configuration whole
 set signoff_status 0
@@ -25,6 +30,6 @@ set handle [open signoff/pending]
 puts -nonewline [read $handle]
 close $handle
 
-if {$own_status} { puts "own tests failed" }
-if {$signoff_status} { puts "signoff failed" }
+if {$signoff_status} { puts "\nsignoff run failed" }
+puts "\n$summary"
 exit [expr {$own_status || $signoff_status}]
