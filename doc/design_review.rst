@@ -38,9 +38,11 @@ and the bench or test that covers it.
      - The model reads a 32-code frequency table, the start delay and a
        slope-dependent comparator delay. A latch's input load does not change
        with hold.
-     - Latch input load is fixed by the latch's input stage (ring bench).
-       The model and ``channel.ts_error_ns`` are not built yet and are on the
-       pending list.
+     - Each latch has an input inverter, and the ring period moved by 0.1 ns
+       or less with 40 ns hold pulses present (design runs of the core at
+       tt, ss and ff, kept outside the project). The model and
+       ``channel.ts_error_ns`` are not built yet and are on the pending
+       list.
    * - R3
      - With the FIFO written only at evt, a resting input passes coarse wraps
        unrecorded.

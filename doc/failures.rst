@@ -51,10 +51,50 @@ Reading the input where the stage-1 outputs cross gave 0.19 mV at ff against
 a true 0.85 mV, because stage 2 flips away from that balance. Hysteresis is
 measured at the output on 38 uV/us ramps.
 
-2 Time base
+2 Event path
+============
+
+2.1 Pulse of 6.6 ns instead of 40 ns
+------------------------------------
+
+Large starve mirrors (four W 1 um, L 2 um devices) sat between the rail and
+the switch of the delay cell. When the switch closed, their drain charge
+was shared onto the delay node and their gates were disturbed. One small
+starve device a side (W 0.42 um, L 2 um) and about 100 fF of decoupling on
+ib and on the inner nfet gate give 37 to 42 ns at tt (event bench).
+
+2.2 Switch on the rail side bent the ramp
+-----------------------------------------
+
+With the switch moved to the rail side the pulses were 125 ns and 169 ns.
+The mirror of the side being turned off kept feeding the delay node from
+its charged source node, and the source step on the other side pulled the
+nfet gate down by 25 to 65 mV. The mirror is back at the rail with the
+switch at the output.
+
+2.3 Hold latches flipped by the solver
+--------------------------------------
+
+With trapezoidal integration and steps near 1 ns, the encoder's hold
+latches flipped while evt was still high (11 to 14 of 14 codes), which the
+circuit cannot do while both NAND inputs are high. A run with 0.05 ns steps
+held every code. The event bench runs with gear integration, reltol 1e-4
+and trtol 2, and its pulse widths agree within 0.1 ns with a 1 ns-step gear
+run. The channel bench, with trapezoidal integration, recorded no wrong
+code at any corner.
+
+2.4 Strobe delay doubled
+------------------------
+
+A buffer added on the encoder's hit input inverted the edges, so the weak
+pfets instead of the weak nfets set the rising delay of evt, which went
+from 10.5 ns to 22.8 ns. The weak pfets were widened to 2.2 um and the
+delay capacitors reduced, for 10.3 ns at tt.
+
+3 Time base
 ===========
 
-2.1 Ring 13 % fast at first
+3.1 Ring 13 % fast at first
 ---------------------------
 
 The first DAC (6.25 nA LSB, 38-unit base) gave 6.80 to 12.82 MHz at tt,
@@ -62,7 +102,7 @@ because each ring node came out near 12 fF instead of the planned 20 fF.
 A 35-unit reference diode (5.71 nA LSB) and a 37-unit base give 6.02 to
 11.51 MHz (32-code sweep at tt on the schematic core).
 
-2.2 Uneven phases (open)
+3.2 Uneven phases (open)
 ------------------------
 
 The latch input and dummy inverters trip near 0.75 V, because pfet_01v8 is
@@ -73,10 +113,10 @@ the trip near 0.90 V in a DC check, at an estimated 3 uA more. It is not
 applied yet, so a time stamp can be up to 3 ns off an ideal 14-phase
 reading.
 
-3 Benches
+4 Benches
 =========
 
-3.1 Mixed-signal runs three times slower than the ring alone
+4.1 Mixed-signal runs three times slower than the ring alone
 -------------------------------------------------------------
 
 ngspice cuts trtol from 7 to 1 as soon as an XSPICE device is present, so
@@ -86,7 +126,7 @@ Against trtol 1 (and against reltol 1e-4) the ring period then reads about
 0.7 % long (54.94 ns against 54.55 ns, 5 us runs of the calibration deck at
 tt with an early ring).
 
-3.2 Double clock edges into the logic
+4.2 Double clock edges into the logic
 -------------------------------------
 
 The first calibration run at tt stopped each counting window after 24 to
@@ -94,3 +134,13 @@ The first calibration run at tt stopped each counting window after 24 to
 bridges into the logic had separate low and high thresholds, so an edge
 sampled between them passed through x, and Verilog counts 0 to x and x to 1
 as two rising edges. The bridges now have one threshold at mid-supply.
+
+4.3 Calibration count one high
+------------------------------
+
+The first ring_clk edge comes about 10 ns after each restart and was
+counted as a cycle, so a window read one edge more than its whole cycles
+and the search aimed at 127 cycles. The logic now takes whole cycles as
+edges less one, and the test ring restarts from its stopped state as the
+circuit does. The calibration bench then gave 7.946 MHz at code 11 at tt
+(count 127 at code 11 and 129 at code 12).
