@@ -33,6 +33,8 @@ logic:
 # Main job: the whole channel at one corner, with its event list
 channel: setup netlists
 	signoff sim $(CONFIG) channel --corner $(CORNER)
+	@echo "Event list ($(BUILD)/signoff/wetick.sim.channel/spec/channel/$(CORNER)/command.log):"
+	@grep '^event ' $(BUILD)/signoff/wetick.sim.channel/spec/channel/$(CORNER)/command.log
 
 # One bench at one corner while designing (make bench BENCH=comp CORNER=ss)
 bench: setup netlists
