@@ -72,7 +72,7 @@ proc cal::main {} {
     lassign [cosim::rusage $text] seconds steps
 
     puts [format "done_us = %.3f" [expr {($done - $release) * 1e6}]]
-    puts [format "freq_mhz = %.4f" [expr {40.0 / ($last - $first) / 1e6}]]
+    puts [format "freq_mhz = %.4f" [cosim::frequency_mhz $first $last 40]]
     puts "code = [dict get $log code]"
     puts "count_pass = [dict get $log count_pass]"
     puts "count_fail = [dict get $log count_fail]"

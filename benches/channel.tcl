@@ -124,9 +124,9 @@ proc channel::main {} {
     set result [events::check [events::read [file join $folder events.txt]]]
     foreach line [dict get $result report] { puts "event $line" }
 
-    set power [expr {-([cosim::measure $text i_vdd] * $vdd
-        + [cosim::measure $text i_vref_lo] * [dict get $settings vref_lo]
-        + [cosim::measure $text i_vref_hi] * [dict get $settings vref_hi]) * 1e6}]
+    set power [cosim::power_uw [list $vdd [cosim::measure $text i_vdd] \
+        [dict get $settings vref_lo] [cosim::measure $text i_vref_lo] \
+        [dict get $settings vref_hi] [cosim::measure $text i_vref_hi]]]
 
     puts "crossings_correct = [dict get $result correct]"
     puts "crossings_wrong = [dict get $result wrong]"

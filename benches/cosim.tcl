@@ -119,10 +119,36 @@ proc cosim::run {folder deck} {
 
 # A measure printed as "name = value"; a missing one stops the bench
 proc cosim::measure {text name} {
-    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text - value] || ![string is double -strict $value]} {
+    # Tcl takes nan and inf as numbers, so the form is checked instead
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text - value] || ![regexp $number $value]} {
         error "measure $name did not run"
     }
     return $value
+}
+
+# Power delivered by the sources, in uW, from pairs of source voltage and
+# average current into the source's positive node (ngspice's sign)
+proc cosim::power_uw {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "power needs voltage and current pairs"
+    }
+    set total 0.0
+    foreach {volts amps} $pairs {
+        if {![string is double -strict $volts] || ![string is double -strict $amps]} {
+            error "power: '$volts' or '$amps' is not a number"
+        }
+        set total [expr {$total - $volts * $amps}]
+    }
+    return [expr {$total * 1e6}]
+}
+
+# Frequency in MHz from the times of two rising edges cycles apart
+proc cosim::frequency_mhz {first last cycles} {
+    if {$last <= $first || $cycles <= 0} {
+        error "frequency: edges at $first and $last s for $cycles cycles"
+    }
+    return [expr {$cycles / ($last - $first) / 1e6}]
 }
 
 proc cosim::rusage {text} {

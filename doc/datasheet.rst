@@ -96,12 +96,15 @@ draws 45.0 uW at ff (channel bench, ff).
 
 Each comparator has a differential input stage with diode loads and a
 cross-coupled pair of ratio 0.7, a current-mirror OTA as stage 2 and an
-output inverter. The three lower levels use a pfet_01v8 pair (W 40 um,
+output chain of an inverter, a Schmitt trigger and a driver. The Schmitt
+trigger gives a sharp output edge even on very slow inputs, so the pulse
+generator always sees a clean edge. The three lower levels use a pfet_01v8 pair (W 40 um,
 L 0.2 um, bulk tied to the common source) with nfet_01v8_lvt loads. The
 four upper levels use an nfet_01v8_lvt pair (W 8 um, L 1 um) with
 pfet_01v8_lvt loads of 16 um2. Each takes 200 nA from the bias cell and
-draws 1.0 to 1.2 uA in all. A few nA steered by the output into one side of
-stage 1 give 1 to 2 mV of hysteresis, so a resting input does not chatter.
+draws 1.0 to 1.2 uA in all. A few nA steered by the first inverter's node into one
+side of stage 1 give 1 to 2 mV of hysteresis, so a resting input does not
+chatter.
 
 5.2 Event path
 --------------

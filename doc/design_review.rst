@@ -121,9 +121,14 @@ what was done.
      - high
      - Each comparator steers a few nA from its output into one side of
        stage 1 for 1 to 2 mV of hysteresis, with one current source a side.
+       On such ramps the output edge was still slow and the pulse came out
+       10 ns wide, so a Schmitt trigger and a driver now follow the first
+       output inverter.
      - comp bench rows ``comp_hysteresis_min`` (1 mV), ``comp_hysteresis_max``
-       (2 mV) and ``comp_slow_ramp`` (no extra edge on 38 uV/us ramps) at
-       every corner, and the planted fault that reverses the feedback.
+       (2 mV) and ``comp_slow_ramp`` (no extra edge on 38 uV/us ramps), the
+       crawl bench rows ``comp_slow_pulses``, ``comp_slow_pulse_min`` and
+       ``comp_slow_pulse_max`` (one pulse of 25 to 60 ns a crossing) at every
+       corner, and the planted fault that reverses the feedback.
    * - S2
      - The coarse count is read when the record is built, about three ring
        cycles after the event, so an event late in a prescaler cycle is

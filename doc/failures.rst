@@ -51,6 +51,29 @@ Reading the input where the stage-1 outputs cross gave 0.19 mV at ff against
 a true 0.85 mV, because stage 2 flips away from that balance. Hysteresis is
 measured at the output on 38 uV/us ramps.
 
+1.6 Pulse lost or cut short on very slow ramps
+-----------------------------------------------
+
+On a 38 uV/us ramp the stage-2 output crosses the output inverter's trip
+point slowly, so the comparator output fell over about 300 ns and the
+pulse generator gave a 10 ns pulse on the falling crossing (comp_p at
+0.45 V, tt, design run with a 2 ns step). A Schmitt trigger at the stage-2
+output then snapped the edges but added up to 0.65 mV of hysteresis and
+still stretched pulses to 65 ns (ss) and 160 ns (ff). The Schmitt trigger
+now follows the first inverter, where its threshold split is worth little
+at the input, and a driver follows it. The crawl bench gives one pulse a
+crossing of 30 to 51 ns at every corner.
+
+1.7 Fast output edge kicked the comparator back
+-----------------------------------------------
+
+With the sharp output, the falling crossing of the 0.45 V and 0.60 V
+comparators gave three edges (tt and ff, comp bench), and a 2 ns-step run
+showed the output rising again 76 ns after it fell. The output edge coupled
+through the gate of the hysteresis switch into stage 1. The switch is now
+driven from the first inverter's node, which has the same polarity and a
+slower edge, and the comp bench counts one edge a crossing at every corner.
+
 2 Event path
 ============
 

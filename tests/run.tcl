@@ -65,15 +65,20 @@ foreach {name files} {
 }
 
 # ----------------------------------------------------------------------------
-# Event decoder
+# Event decoder and bench readers
 # ----------------------------------------------------------------------------
 
-set status [catch {exec tclsh tests/events/test_events.tcl 2>@1} output]
-puts [string trimright $output]
-if {![regexp -line {^events: (\d+) passed, (\d+) failed$} $output - good bad]} {
-    outcome events 0 "no summary line"
-} else {
-    outcome events [expr {$status == 0 && $bad == 0 && $good > 0}] "$bad of [expr {$good + $bad}] cases failed"
+foreach {name script} {
+    events tests/events/test_events.tcl
+    cosim  tests/events/test_cosim.tcl
+} {
+    set status [catch {exec tclsh $script 2>@1} output]
+    puts [string trimright $output]
+    if {![regexp -line "^$name: (\\d+) passed, (\\d+) failed\$" $output - good bad]} {
+        outcome $name 0 "no summary line"
+    } else {
+        outcome $name [expr {$status == 0 && $bad == 0 && $good > 0}] "$bad of [expr {$good + $bad}] cases failed"
+    }
 }
 
 puts "tests: $passed passed, $failed failed"

@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} -280 400 0 0 {name=l68 lab=vss}
 T {sink for side b, 4 nA} -260 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 100 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -680 70 0 0 {name=l69 lab=a}
-C {devices/lab_pin.sym} -720 100 0 0 {name=l70 lab=out}
+C {devices/lab_pin.sym} -720 100 0 0 {name=l70 lab=first}
 C {devices/lab_pin.sym} -680 130 0 0 {name=l71 lab=hyst_a}
 C {devices/lab_pin.sym} -680 100 0 0 {name=l72 lab=vss}
 T {on while out high} -660 80 0 0 0.2 0.2 {}
@@ -174,14 +174,62 @@ C {devices/lab_pin.sym} 1400 -50 0 0 {name=l109 lab=out}
 C {devices/lab_pin.sym} 1400 10 0 0 {name=l110 lab=vss}
 T {out wire to pulse generator} 1420 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=M30 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -120 0 0 {name=l111 lab=out}
+C {devices/lab_pin.sym} 1220 -120 0 0 {name=l111 lab=first}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l112 lab=s2}
 C {devices/lab_pin.sym} 1220 -180 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 1220 -150 0 0 {name=l114 lab=vdd}
 T {trip near mid-rail} 1240 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=M31 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 70 0 0 {name=l115 lab=out}
+C {devices/lab_pin.sym} 1220 70 0 0 {name=l115 lab=first}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l116 lab=s2}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l118 lab=vss}
 T {long L, low crowbar} 1240 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -150 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -180 0 0 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} 1420 -120 0 0 {name=l301 lab=sp}
+C {devices/lab_pin.sym} 1380 -150 0 0 {name=l302 lab=first}
+C {devices/lab_pin.sym} 1420 -150 0 0 {name=l303 lab=vdd}
+T {Schmitt stack, snaps slow edges} 1440 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -50 0 0 {name=M41 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -80 0 0 {name=l304 lab=sp}
+C {devices/lab_pin.sym} 1420 -20 0 0 {name=l305 lab=snap}
+C {devices/lab_pin.sym} 1380 -50 0 0 {name=l306 lab=first}
+C {devices/lab_pin.sym} 1420 -50 0 0 {name=l307 lab=vdd}
+T {Schmitt stack} 1440 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -150 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -180 0 0 {name=l308 lab=sp}
+C {devices/lab_pin.sym} 1620 -120 0 0 {name=l309 lab=vss}
+C {devices/lab_pin.sym} 1580 -150 0 0 {name=l310 lab=snap}
+C {devices/lab_pin.sym} 1620 -150 0 0 {name=l311 lab=vdd}
+T {feedback, thresholds near 0.6 and 1.2 V} 1640 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 170 0 0 {name=l312 lab=sn}
+C {devices/lab_pin.sym} 1420 230 0 0 {name=l313 lab=vss}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l314 lab=first}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l315 lab=vss}
+T {Schmitt stack} 1440 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 70 0 0 {name=l316 lab=snap}
+C {devices/lab_pin.sym} 1420 130 0 0 {name=l317 lab=sn}
+C {devices/lab_pin.sym} 1380 100 0 0 {name=l318 lab=first}
+C {devices/lab_pin.sym} 1420 100 0 0 {name=l319 lab=vss}
+T {Schmitt stack} 1440 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 170 0 0 {name=l320 lab=vdd}
+C {devices/lab_pin.sym} 1620 230 0 0 {name=l321 lab=sn}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l322 lab=snap}
+C {devices/lab_pin.sym} 1620 200 0 0 {name=l323 lab=vss}
+T {feedback, thresholds near 0.6 and 1.2 V} 1640 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -150 0 0 {name=M46 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -180 0 0 {name=l324 lab=vdd}
+C {devices/lab_pin.sym} 1820 -120 0 0 {name=l325 lab=out}
+C {devices/lab_pin.sym} 1780 -150 0 0 {name=l326 lab=snap}
+C {devices/lab_pin.sym} 1820 -150 0 0 {name=l327 lab=vdd}
+T {output driver, pulse generator and encoder} 1840 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=M47 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 70 0 0 {name=l328 lab=out}
+C {devices/lab_pin.sym} 1820 130 0 0 {name=l329 lab=vss}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l330 lab=snap}
+C {devices/lab_pin.sym} 1820 100 0 0 {name=l331 lab=vss}
+T {output driver} 1840 80 0 0 0.2 0.2 {}
