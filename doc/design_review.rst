@@ -116,8 +116,8 @@ what was done.
    * - S1
      - Stage 1's cross-coupled pair has a ratio below 1 and gives no
        hysteresis, so a resting or very slow input chatters. On a 38 uV/us
-       ramp the pfet comparators with their hysteresis reversed gave 11 to
-       35 output edges a crossing (comp bench at tt with the planted fault).
+       ramp the pfet comparators with their hysteresis reversed gave 128
+       extra output edges in all (comp bench at tt with the planted fault).
      - high
      - Each comparator steers a few nA from its output into one side of
        stage 1 for 1 to 2 mV of hysteresis, with one current source a side.
