@@ -100,14 +100,77 @@ vcal_load cal_load 0 %g
 # Runs
 # ----------------------------------------------------------------------------
 
+# ngspice's Icarus shim can deadlock at a hand-over between its two
+# threads, which leaves ngspice asleep with no CPU time spent. A run whose
+# CPU time stops for stall_polls polls in a row is killed and started
+# again, at most attempts times in all.
+namespace eval cosim {
+    variable attempts   3
+    variable stall_polls 12
+    variable poll_ms    5000
+}
+
+proc cosim::cpu_ticks {pid} {
+    if {[catch {open /proc/$pid/stat} handle]} {
+        return -1
+    }
+    set fields [split [lindex [split [read $handle] )] end] " "]
+    close $handle
+    # utime and stime are fields 14 and 15, the 12th and 13th after ")"
+    return [expr {[lindex $fields 12] + [lindex $fields 13]}]
+}
+
+proc cosim::run_once {deck path status_path} {
+    variable stall_polls
+    variable poll_ms
+    file delete -force $status_path
+    set pid [exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $path $status_path &]
+    set last -2
+    set still 0
+    while {![file exists $status_path]} {
+        after $poll_ms
+        if {[catch {exec pgrep -P $pid -x ngspice} child]} {
+            set child ""
+        }
+        set ticks [expr {$child eq "" ? -1 : [cosim::cpu_ticks $child]}]
+        if {$ticks >= 0 && $ticks == $last} {
+            incr still
+        } else {
+            set still 0
+        }
+        set last $ticks
+        if {$still >= $stall_polls} {
+            # The shell goes first, so it never writes a status for this run
+            catch {exec kill -KILL $pid}
+            catch {exec kill -KILL $child}
+            return stalled
+        }
+    }
+    after 200
+    set handle [open $status_path]
+    set code [string trim [read $handle]]
+    close $handle
+    return $code
+}
+
 proc cosim::run {folder deck} {
+    variable attempts
     set path [file join $folder [file rootname [file tail $deck]].log]
-    set status [catch {exec ngspice -b $deck >& $path} message]
+    set status_path $path.status
+    for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
+        set code [cosim::run_once $deck $path $status_path.$attempt]
+        if {$code ne "stalled"} break
+        puts stderr "cosim: ngspice stalled on $deck (attempt $attempt of $attempts)"
+        file delete -force [file join [file dirname $deck] logic.log]
+    }
+    if {$code eq "stalled"} {
+        error "ngspice stalled $attempts times on $deck"
+    }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    if {$status} {
-        error "ngspice failed on $deck: $message\n[string range $text end-2000 end]"
+    if {$code ne "0"} {
+        error "ngspice failed on $deck with status $code\n[string range $text end-2000 end]"
     }
     foreach pattern {{^Error} {failed!$} {^ERROR} {simulation interrupted}} {
         if {[regexp -line -nocase $pattern $text line]} {

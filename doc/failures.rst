@@ -167,3 +167,14 @@ and the search aimed at 127 cycles. The logic now takes whole cycles as
 edges less one, and the test ring restarts from its stopped state as the
 circuit does. The calibration bench then gave 7.946 MHz at code 11 at tt
 (count 127 at code 11 and 129 at code 12).
+
+4.4 Icarus shim deadlock under load
+-----------------------------------
+
+In the first whole sign-off run, the three cosimulated runs that started
+together (calibration at tt, channel searches at ss and ff) stopped after
+one second of CPU time and never went on. Both threads of ngspice's Icarus
+shim were waiting on their condition variables, a lost hand-over that ran
+alone did not show. The cosimulated benches now watch the CPU time of
+ngspice, kill a run whose CPU time stops for 60 s and start it again, at
+most three times in all. A run that stalls three times fails its bench.
