@@ -81,12 +81,12 @@ comparator, comp_p (with 200 nA bias)   1.03 uA       comparator operating point
 comparator, comp_n (with 200 nA bias)   1.16 uA       comparator operating point, tt
 pulse generators, OR tree and encoder   0.72 uA       event bench, tt (idle)
 core at 8.1 MHz (ring, DAC, latches)    6.2 uA        32-code ring sweep, tt
-whole channel                           29.6 uW       channel bench, tt
+whole channel                           29.6 uW       channel bench, tt, CI run
 ======================================  ============  ======================
 
 The idle current of the event path is 2.39 uA at ff, over its 1.5 uA share
 of the power budget, because of leakage at 85 C. The whole channel still
-draws 45.0 uW at ff (channel bench, ff).
+draws 45.4 uW at ff (channel bench, ff, CI run of commit 0732868).
 
 5 Blocks
 ========

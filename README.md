@@ -34,56 +34,61 @@ more than the bias and the ring. At reset the logic searches the ring's
 
 The table below gives every row of the specification with its figure at
 each corner. Every figure is from the schematic netlists (no block is drawn
-yet) and was printed by `signoff sim signoff/wetick.toml BENCH --corner C`
-on 2026-12-19, on the tree that is committed with this table; offset used
-`--samples 30`. The runs are named by bench in the last column.
+yet). All of them come from one whole `signoff run signoff/wetick.toml`,
+made by .ci/run on a fresh clone of commit 0732868 on 2026-12-20; its
+report is build/signoff/wetick/report.json of that run.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | channel crossings correct | at least 14 | 14 | 14 | 14 | channel |
 | channel crossings wrong | at most 0 | 0 | 0 | 0 | channel |
-| calibrated code | | 11 | 9 | 21 | channel (search on the core) |
+| calibrated code | | 11 | 9 | 21 | cal |
 | calibrated frequency | 7.68 to 8.32 MHz | 7.946 | 7.968 | 7.979 | cal |
 | search done after reset release | at most 100 us | 86.75 | 86.75 | 86.75 | cal |
 | ring cycles at code 0, 5 to 10 us after the supply ramp | at least 10 | 31 | 33 | 25 | ring |
 | ring cycles at code 31 | at least 10 | 58 | 58 | 48 | ring |
-| comparator delay spread, pfet_01v8 pair | at most 1 us | 0.517 | 0.406 | 0.608 | comp |
-| comparator delay spread, nfet_01v8_lvt pair | at most 1 us | 0.288 | 0.173 | 0.497 | comp |
+| comparator delay spread, pfet_01v8 pair | at most 1 us | 0.501 | 0.455 | 0.602 | comp |
+| comparator delay spread, nfet_01v8_lvt pair | at most 1 us | 0.200 | 0.150 | 0.500 | comp |
 | offset sigma, pfet_01v8 pair (30 samples) | at most 10 mV | 4.39 | | | offset |
-| offset sigma, nfet_01v8_lvt pair (30 samples) | at most 10 mV | 3.72 | | | offset |
-| power, all supplies, ladder and bias input | at most 60 uW at tt | 29.6 | 24.8 | 45.0 | channel |
+| offset sigma, nfet_01v8_lvt pair (30 samples) | at most 10 mV | 3.31 | | | offset |
+| power, all supplies, ladder and bias input | at most 60 uW at tt | 29.6 | 24.8 | 45.4 | channel |
 | model time stamps against transistors | at most 100 ns | not measured | | | model not built |
 | SNDR, 2 kHz tone, 5 kHz band (stretch) | at least 35 dB | not measured | | | model not built |
 | logic bench failures | at most 0 | not measured | | | model not built |
 | logic outputs unknown after reset | at most 0 | 0 | | | logic |
 | flow slack and route rows | | not measured | | | flow not built |
 
-The channel bench also prints its run statistics. At tt the search on the
-core took 443 s of CPU time for 107,201 time points, and the channel took
-2,998 s for 120,941 time points (57 minutes of wall time in all). The event
-list of that run is drawn in doc/channel_tt.png, which
-scripts/plot_channel.tcl made from the run's events.txt.
+The channel bench also prints its run statistics (CPU time and time points
+of the search on the core and of the channel run). At tt they were
+501 s of CPU time for 107,201 time points in the search and 3,538 s for 120,981 time points in the channel run. The event list of a channel run at tt before the comparator's
+output chain was changed is drawn in doc/channel_tt.png, which
+scripts/plot_channel.tcl made from that run's events.txt (signoff sim,
+2026-12-19).
 
 The project's own rows hold the plan's budgets that the specification
 leaves to the design. Their figures are given in the next table, from the
-same runs.
+same run.
 
 | Own row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| stage-2 swing past the inverter trip point (R1) | at least 0.1 V | 0.626 | 0.691 | 0.760 |
+| stage-2 swing past the inverter trip point (R1) | at least 0.1 V | 0.652 | 0.676 | 0.696 |
 | tail drain-source voltage at 0.75 V (R9) | at least 100 mV | 501 | 235 | 793 |
-| least hysteresis | at least 1 mV | 1.243 | 1.344 | 1.028 |
-| largest hysteresis | at most 2 mV | 1.572 | 1.496 | 1.237 |
+| least hysteresis | at least 1 mV | 1.242 | 1.344 | 1.038 |
+| largest hysteresis | at most 2 mV | 1.574 | 1.500 | 1.257 |
 | extra edges on 38 uV/us ramps | at most 0 | 0 | 0 | 0 |
-| pulse width, shortest | at least 25 ns | 37.4 | 48.4 | 31.3 |
-| pulse width, longest | at most 60 ns | 41.7 | 51.3 | 36.1 |
-| hit to evt | 5 to 20 ns | 10.3 | 15.5 | 7.1 |
+| extra or missing pulses on 38 uV/us ramps | at most 0 | 0 | 0 | 0 |
+| pulse width on 38 uV/us ramps | 25 to 60 ns | 36.5 to 41.2 | 48.3 to 50.5 | 30.1 to 35.0 |
+| pulse width, event bench | 25 to 60 ns | 37.4 to 41.7 | 48.4 to 51.3 | 31.2 to 36.1 |
+| hit to evt | 5 to 20 ns | 10.3 | 15.5 | 7.0 |
 | level and dir valid before evt | at least 3 ns | 10.2 | 15.4 | 7.0 |
 | wrong codes at evt, of 14 | at most 0 | 0 | 0 | 0 |
 
 Everything not met or not built yet is on the pending list
-(signoff/pending). The whole `signoff run` of the CI is the check of
-record; it prints SIGNOFF OPEN while that list has rows.
+(signoff/pending). The whole `signoff run` is the check of record; it
+prints SIGNOFF OPEN while that list has rows. In the run above it ended in
+SIGNOFF OPEN, with 29 of 36 row items met, the planted fault caught and the
+own tests at 6 passed, 0 failed. .ci/run took 73 minutes on 8 cores, most of
+it the three channel runs side by side.
 
 ## 2 Tools
 
