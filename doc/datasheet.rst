@@ -127,7 +127,8 @@ and the latch word reads 1010101 (phase 13). Each latch has an input
 inverter, so its load on the ring does not change with hold.
 
 The latch word over one period is given in the next table, for code 12 at
-tt (ring period 123.06 ns).
+tt (ring period 123.06 ns), from a design run of the core with 40 ns hold
+pulses at stepped phases, kept outside the project.
 
 =====  ========  ============
 Phase  q7..q1    Starts (ns)
@@ -171,7 +172,8 @@ Each search step stops the ring for two reference cycles, changes the code,
 restarts the ring on a clk_ref edge and counts for 32 cycles. The search
 keeps the counts of its last passing and last failing trials, which are
 codes c and c + 1, and keeps the code whose count lies nearer 128. The
-search ends 86.75 us after reset release. At evt the capture takes both
+search ends 86.75 us after reset release (cal bench, every corner, CI run of
+commit 0732868). At evt the capture takes both
 prescaler copies, and the decoded phase selects the copy whose edge lies
 farther from the event. The record is built in the ring_clk domain two or
 three cycles later, and its coarse count is taken one lower when the

@@ -3,33 +3,11 @@
 # test_cosim.tcl  log, measure, power and frequency readers of the benches
 # ============================================================================
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join [file dirname [info script]] harness.tcl]
 source [file join $root benches cosim.tcl]
 
 set scratch [file join $root build tests cosim]
 file mkdir $scratch
-set passed 0
-set failed 0
-
-proc result {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc expect_error {name script pattern} {
-    if {[catch {uplevel 1 $script} message]} {
-        result $name [string match $pattern $message] "wrong error: $message"
-    } else {
-        result $name 0 "no error"
-    }
-}
-
 # Measures
 set text "t_done              =  8.775100e-05\nt_first = 8.8e-05\nbad = nan\n"
 result measure_value [expr {[cosim::measure $text t_done] == 8.7751e-05}] "read [cosim::measure $text t_done]"
@@ -69,5 +47,4 @@ expect_error log_garbled {cosim::read_log $scratch} "*unknown line*"
 file delete [file join $scratch logic.log]
 expect_error log_missing {cosim::read_log $scratch} "*no log*"
 
-puts "cosim: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish cosim

@@ -3,7 +3,7 @@
 # test_events.tcl  event decoder and crossing count tests
 # ============================================================================
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join [file dirname [info script]] harness.tcl]
 source [file join $root benches events.tcl]
 
 set known_path [file join $root tests cases events_known.txt]
@@ -13,20 +13,6 @@ close $handle
 
 set scratch [file join $root build tests events]
 file mkdir $scratch
-set passed 0
-set failed 0
-
-proc result {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "PASS $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
 # Variant of the known list, written to the scratch folder
 proc variant {name lines} {
     global scratch
@@ -60,12 +46,8 @@ proc expect_counts {name path correct wrong} {
         "correct $have_correct wrong $have_wrong, expected $correct and $wrong"
 }
 
-proc expect_error {name path pattern} {
-    if {[catch {events::check [events::read $path]} message]} {
-        result $name [string match $pattern $message] "wrong error: $message"
-    } else {
-        result $name 0 "read without error"
-    }
+proc expect_read_error {name path pattern} {
+    expect_error $name {events::check [events::read $path]} $pattern
 }
 
 set records [record_indices $known]
@@ -123,14 +105,13 @@ result early_stamps [expr {$have_correct == 0}] "correct $have_correct"
 # Garbled and missing input
 set index [lindex $records 2]
 set lines [lreplace $known $index $index "record 12345.0 00zz87"]
-expect_error garbled_word [variant garbled_word $lines] "*six hex digits*"
+expect_read_error garbled_word [variant garbled_word $lines] "*six hex digits*"
 set lines [lreplace $known $index $index "record 12345.0"]
-expect_error cut_record [variant cut_record $lines] "*bad record*"
+expect_read_error cut_record [variant cut_record $lines] "*bad record*"
 set lines [lsearch -all -inline -not $known "period_ns *"]
-expect_error no_period [variant no_period $lines] "*no period_ns*"
+expect_read_error no_period [variant no_period $lines] "*no period_ns*"
 set lines [lsearch -all -inline -not $known "crossing *"]
-expect_error no_crossings [variant no_crossings $lines] "*no crossing*"
-expect_error missing_file [file join $scratch absent.txt] "*no such file*"
+expect_read_error no_crossings [variant no_crossings $lines] "*no crossing*"
+expect_read_error missing_file [file join $scratch absent.txt] "*no such file*"
 
-puts "events: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish events
