@@ -7,10 +7,11 @@ TCLSH    ?= tclsh
 BUILD    := build
 CONFIG   := signoff/wetick.toml
 CORNER   ?= tt
+JOBS     ?= 2
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists logic channel bench test own-tests signoff pending clean
+.PHONY: all setup netlists logic channel bench crossed test own-tests signoff pending clean
 
 all: netlists logic
 
@@ -39,6 +40,11 @@ channel: setup netlists
 # One bench at one corner while designing (make bench BENCH=comp CORNER=ss)
 bench: setup netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# One bench at the three corners and every crossed corner, as a table in
+# doc/crossed/ (make crossed BENCH=ring JOBS=2)
+crossed: setup netlists
+	$(TCLSH) scripts/crossed.tcl $(BENCH) $(JOBS)
 
 # Tests: the project's own, then the whole sign-off run
 test: setup netlists logic

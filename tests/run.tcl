@@ -69,8 +69,9 @@ foreach {name files} {
 # ----------------------------------------------------------------------------
 
 foreach {name script} {
-    events tests/events/test_events.tcl
-    cosim  tests/events/test_cosim.tcl
+    events  tests/events/test_events.tcl
+    cosim   tests/events/test_cosim.tcl
+    crossed tests/crossed/test_crossed.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]
