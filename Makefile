@@ -11,7 +11,7 @@ JOBS     ?= 2
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists logic channel bench crossed test own-tests signoff pending clean
+.PHONY: all setup netlists logic channel bench crossed crossed-table test own-tests signoff pending clean
 
 all: netlists logic
 
@@ -42,9 +42,13 @@ bench: setup netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # One bench at the three corners and every crossed corner, as a table in
-# doc/crossed/ (make crossed BENCH=ring JOBS=2)
+# doc/crossed/ (make crossed BENCH=ring JOBS=2 FIGURES="freq_code0_mhz ...")
 crossed: setup netlists
-	$(TCLSH) scripts/crossed.tcl $(BENCH) $(JOBS)
+	$(TCLSH) scripts/crossed.tcl $(BENCH) $(JOBS) "$(FIGURES)"
+
+# The table again from the last crossed run, with other figures
+crossed-table:
+	$(TCLSH) scripts/crossed.tcl --table $(BENCH) "$(FIGURES)"
 
 # Tests: the project's own, then the whole sign-off run
 test: setup netlists logic

@@ -31,15 +31,17 @@ result log_deck [expr {[dict get [crossed::figures [crossed::corner_log $scratch
 result log_command [expr {[dict get [crossed::figures [crossed::corner_log $scratch cal ss]] freq_mhz] == 7.968}] "command log"
 expect_error log_missing {crossed::corner_log $scratch ring ff} "*no log of ring at ff*"
 
-# Table: columns in corner order, a figure missing at one corner left empty
+# Table: rows in corner order, a figure missing at one corner left empty
 set table [crossed::table ring {tt {a 1.5 b 2} ff {b 3}}]
 set expected [join {
-    ".. list-table::" "   :header-rows: 1" "" "   * - Figure" "     - tt" "     - ff"
-    "   * - ``a``" "     - 1.5" "     -" "   * - ``b``" "     - 2" "     - 3"
+    ".. list-table::" "   :header-rows: 1" "" "   * - Corner" "     - ``a``" "     - ``b``"
+    "   * - tt" "     - 1.5" "     - 2" "   * - ff" "     -" "     - 3"
 } \n]
 result table_known [expr {$table eq $expected}] "table\n$table"
 set swapped [crossed::table ring {ff {b 3} tt {a 1.5 b 2}}]
 result table_order [expr {[string first "- ff" $swapped] < [string first "- tt" $swapped]}] "table\n$swapped"
+set chosen [crossed::table ring {tt {a 1.5 b 2} ff {b 3}} {b}]
+result table_chosen [expr {[string first "``a``" $chosen] < 0 && [string first "     - 3" $chosen] > 0}] "table\n$chosen"
 expect_error table_empty {crossed::table ring {tt {a 1} ss {}}} "*no figure at ss*"
 
 # Netlist kinds
