@@ -50,12 +50,10 @@ xload_evt    evt    vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
     append text [cosim::input_lines $settings 1 $code]
     append text [cosim::logic_lines $image $vdd]
 
-    # Crossing times of the input at each tap, power over the sine period
-    set measures ""
-    foreach level {1 2 3 4 5 6 7} {
-        append measures "meas tran cross_up_$level when v(vin)=v(xchannel.l$level) rise=1\n"
-        append measures "meas tran cross_down_$level when v(vin)=v(xchannel.l$level) fall=1\n"
-    }
+    # Every crossing of the input and each tap, power over the sine period
+    set taps {}
+    foreach level {1 2 3 4 5 6 7} { lappend taps $level xchannel.l$level }
+    set measures [events::crossing_measures vin $taps]
     set from [format %gu $sine_start_us]
     set to   [format %gu [expr {$sine_start_us + 100.0}]]
     append text [format {
@@ -110,12 +108,7 @@ proc channel::main {} {
     set last  [cosim::measure $text t_last]
     set lines [list [format "period_ns %.6f" [expr {($last - $first) / 700.0 * 1e9}]] \
         [format "first_edge_ns %.3f" [expr {$first * 1e9}]]]
-    foreach level {1 2 3 4 5 6 7} {
-        lappend lines [format "crossing %d 1 %.3f" $level [expr {[cosim::measure $text cross_up_$level] * 1e9}]]
-    }
-    foreach level {7 6 5 4 3 2 1} {
-        lappend lines [format "crossing %d 0 %.3f" $level [expr {[cosim::measure $text cross_down_$level] * 1e9}]]
-    }
+    lappend lines {*}[events::crossings_read $text {1 2 3 4 5 6 7}]
     foreach record [dict get $log records] {
         lappend lines "record [lindex $record 0] [lindex $record 1]"
     }
@@ -131,6 +124,7 @@ proc channel::main {} {
     puts "crossings_correct = [dict get $result correct]"
     puts "crossings_wrong = [dict get $result wrong]"
     puts [format "worst_delay_ns = %.1f" [dict get $result worst_delay_ns]]
+    puts [format "worst_deviation_ns = %.1f" [dict get $result worst_deviation_ns]]
     puts [format "power_uw = %.2f" $power]
     puts [format "period_ns = %.4f" [expr {($last - $first) / 700.0 * 1e9}]]
     puts [format "cpu_s = %.1f" $seconds]
@@ -139,7 +133,9 @@ proc channel::main {} {
     puts "search_steps = $search_steps"
 }
 
-if {[catch channel::main message]} {
-    puts stderr "channel: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch channel::main message]} {
+        puts stderr "channel: $message"
+        exit 1
+    }
 }
