@@ -103,36 +103,48 @@ C {devices/lab_pin.sym} -1380 520 0 0 {name=l61 lab=hd}
 C {devices/lab_pin.sym} -1420 550 0 0 {name=l62 lab=nb}
 C {devices/lab_pin.sym} -1380 580 0 0 {name=l63 lab=hd_4}
 C {devices/lab_pin.sym} -1380 550 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -300 0 0 {name=M13 L=2 W=2 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -300 0 0 {name=M13 L=2 W=2 nf=1 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -270 0 0 {name=l65 lab=hd}
 C {devices/lab_pin.sym} -820 -300 0 0 {name=l66 lab=hd}
 C {devices/lab_pin.sym} -780 -330 0 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} -780 -300 0 0 {name=l68 lab=vdd}
-T {divides the stack current} -760 -320 0 0 0.2 0.2 {}
+T {divides the stack current by 5} -760 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1000 -300 0 0 {name=M14 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -980 -270 0 0 {name=l69 lab=hyst_b}
+C {devices/lab_pin.sym} -980 -270 0 0 {name=l69 lab=hn}
 C {devices/lab_pin.sym} -1020 -300 0 0 {name=l70 lab=hd}
 C {devices/lab_pin.sym} -980 -330 0 0 {name=l71 lab=vdd}
 C {devices/lab_pin.sym} -980 -300 0 0 {name=l72 lab=vdd}
-T {source for side b, 5 nA} -960 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 -300 0 0 {name=M25 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 -270 0 0 {name=l73 lab=hyst_a}
-C {devices/lab_pin.sym} -1220 -300 0 0 {name=l74 lab=hd}
-C {devices/lab_pin.sym} -1180 -330 0 0 {name=l75 lab=vdd}
-C {devices/lab_pin.sym} -1180 -300 0 0 {name=l76 lab=vdd}
-T {source for side a, 5 nA} -1160 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -150 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -980 -120 0 0 {name=l77 lab=b}
-C {devices/lab_pin.sym} -1020 -150 0 0 {name=l78 lab=s2}
-C {devices/lab_pin.sym} -980 -180 0 0 {name=l79 lab=hyst_b}
-C {devices/lab_pin.sym} -980 -150 0 0 {name=l80 lab=vdd}
-T {on while out high} -960 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1200 -150 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1180 -120 0 0 {name=l81 lab=a}
-C {devices/lab_pin.sym} -1220 -150 0 0 {name=l82 lab=first}
-C {devices/lab_pin.sym} -1180 -180 0 0 {name=l83 lab=hyst_a}
-C {devices/lab_pin.sym} -1180 -150 0 0 {name=l84 lab=vdd}
-T {on while out low} -1160 -170 0 0 0.2 0.2 {}
+T {4 nA, folded down to the sinks; 1.2 to 1.8 mV of hysteresis over the crossed corners} -960 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 400 0 0 {name=M25 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -980 370 0 0 {name=l73 lab=hn}
+C {devices/lab_pin.sym} -1020 400 0 0 {name=l74 lab=hn}
+C {devices/lab_pin.sym} -980 430 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} -980 400 0 0 {name=l76 lab=vss}
+T {sink mirror diode} -960 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 400 0 0 {name=M26 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 370 0 0 {name=l85 lab=hyst_a}
+C {devices/lab_pin.sym} -1220 400 0 0 {name=l86 lab=hn}
+C {devices/lab_pin.sym} -1180 430 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} -1180 400 0 0 {name=l88 lab=vss}
+T {sink for side a, 4 nA; a sits near vdd, so a sink has over 1 V of room where a source above a had 0.1 V} -1160 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 400 0 0 {name=M27 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1380 370 0 0 {name=l89 lab=hyst_b}
+C {devices/lab_pin.sym} -1420 400 0 0 {name=l90 lab=hn}
+C {devices/lab_pin.sym} -1380 430 0 0 {name=l91 lab=vss}
+C {devices/lab_pin.sym} -1380 400 0 0 {name=l92 lab=vss}
+T {sink for side b, 4 nA} -1360 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 250 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1180 220 0 0 {name=l77 lab=a}
+C {devices/lab_pin.sym} -1220 250 0 0 {name=l78 lab=first}
+C {devices/lab_pin.sym} -1180 280 0 0 {name=l79 lab=hyst_a}
+C {devices/lab_pin.sym} -1180 250 0 0 {name=l80 lab=vss}
+T {on while out high} -1160 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 250 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1380 220 0 0 {name=l81 lab=b}
+C {devices/lab_pin.sym} -1420 250 0 0 {name=l82 lab=s2}
+C {devices/lab_pin.sym} -1380 280 0 0 {name=l83 lab=hyst_b}
+C {devices/lab_pin.sym} -1380 250 0 0 {name=l84 lab=vss}
+T {on while out low} -1360 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M15 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l85 lab=c}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l86 lab=a}
