@@ -46,9 +46,13 @@ meas tran t_done when v(cal_done)=%g rise=1
 let from = t_done + 1e-9
 meas tran t_first when v(ring_clk)=%g rise=2 td=$&from
 meas tran t_last when v(ring_clk)=%g rise=42 td=$&from
+let en_high = v(en) gt %g
+let points = length(en_high)
+let en_starts = nint(mean((en_high[1,points-1] - en_high[0,points-2]) gt 0) * (points - 1))
+echo "en_starts = $&en_starts"
 .endc
 .end
-} $stop_us $half $half $half $half]
+} $stop_us $half $half $half $half $half]
     return $text
 }
 
@@ -69,6 +73,7 @@ proc cal::main {} {
     if {![dict exists $log cal_done]} {
         error "the search did not finish"
     }
+    cosim::check_outputs $log $done [cosim::measure $text en_starts]
     lassign [cosim::rusage $text] seconds steps
 
     puts [format "done_us = %.3f" [expr {($done - $release) * 1e6}]]
@@ -78,6 +83,7 @@ proc cal::main {} {
     puts "count_fail = [dict get $log count_fail]"
     puts [format "cpu_s = %.1f" $seconds]
     puts "steps = $steps"
+    puts [format "reversal_ps = %.1f" [cosim::reversal_ps $text]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -69,9 +69,13 @@ meas tran t_last when v(ring_clk)=%g rise=701 td=$&t_start
 meas tran i_vdd avg vvdd#branch from=%s to=%s
 meas tran i_vref_lo avg vref_lo#branch from=%s to=%s
 meas tran i_vref_hi avg vref_hi#branch from=%s to=%s
+let en_high = v(en) gt %g
+let points = length(en_high)
+let en_starts = nint(mean((en_high[1,points-1] - en_high[0,points-2]) gt 0) * (points - 1))
+echo "en_starts = $&en_starts"
 .endc
 .end
-} $stop_us $measures $half $half $half $from $to $from $to $from $to]
+} $stop_us $measures $half $half $half $from $to $from $to $from $to $half]
     return $text
 }
 
@@ -87,14 +91,16 @@ proc channel::main {} {
     set deck [file join $folder search cal.sp]
     cosim::write $deck [cal::deck $settings $image 95]
     cd search
-    set text [cosim::run [file join $folder search] $deck]
+    set search_text [cosim::run [file join $folder search] $deck]
     set search [cosim::read_log [file join $folder search]]
     cd $folder
     if {![dict exists $search cal_done]} {
         error "the search did not finish"
     }
+    cosim::check_outputs $search [cosim::measure $search_text t_done] \
+        [cosim::measure $search_text en_starts]
     set code [dict get $search code]
-    lassign [cosim::rusage $text] search_seconds search_steps
+    lassign [cosim::rusage $search_text] search_seconds search_steps
     puts "code = $code"
 
     # Whole channel from that code
@@ -102,6 +108,7 @@ proc channel::main {} {
     cosim::write $deck [channel::deck $settings $image $code]
     set text [cosim::run $folder $deck]
     set log [cosim::read_log $folder]
+    cosim::check_outputs $log "" [cosim::measure $text en_starts]
     lassign [cosim::rusage $text] seconds steps
 
     set first [cosim::measure $text t_first]
@@ -131,6 +138,7 @@ proc channel::main {} {
     puts "steps = $steps"
     puts [format "search_cpu_s = %.1f" $search_seconds]
     puts "search_steps = $search_steps"
+    puts [format "reversal_ps = %.1f" [expr {max([cosim::reversal_ps $search_text], [cosim::reversal_ps $text])}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -48,11 +48,20 @@ proc cosim::compile {folder} {
 # as in wetick_cosim.sv; analog nodes load the circuit's outputs with the
 # logic's pin and wire capacitance.
 proc cosim::logic_lines {image vdd} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    if {![file readable $cells]} {
+        error "no standard-cell netlist at $cells"
+    }
+
     # One threshold at mid-supply. Between two thresholds the bridge gives
     # x, and Verilog takes 0 to x and x to 1 as two rising edges.
     set low  [expr {0.5 * $vdd}]
     set high [expr {0.5 * $vdd}]
-    return [string map [list @IMAGE@ $image @LOW@ $low @HIGH@ $high @VDD@ $vdd] {
+    return [string map [list @IMAGE@ $image @LOW@ $low @HIGH@ $high @VDD@ $vdd @CELLS@ $cells] {
 * Logic under d_cosim
 * XSPICE devices cut trtol from 7 to 1, which triples the time points of
 * the ring. It is set back to ngspice's default, as in the benches without
@@ -66,7 +75,17 @@ ain [clk_ref rst_n cal_load cal4 cal3 cal2 cal1 cal0 ring_clk q7 q6 q5 q4 q3 q2 
 + d_evt d_level2 d_level1 d_level0 d_dir] to_logic
 alogic [d_clk_ref d_rst_n d_cal_load d_cal4 d_cal3 d_cal2 d_cal1 d_cal0 d_ring_clk d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1
 + d_evt d_level2 d_level1 d_level0 d_dir] [d_en d_d4 d_d3 d_d2 d_d1 d_d0 d_cal_done] logic_model
-aout [d_en d_d4 d_d3 d_d2 d_d1 d_d0 d_cal_done] [en d4 d3 d2 d1 d0 cal_done] from_logic
+aout [d_en d_d4 d_d3 d_d2 d_d1 d_d0 d_cal_done] [logic_en logic_d4 logic_d3 logic_d2 logic_d1 logic_d0 cal_done]
++ from_logic
+
+* Logic outputs into the core through the kit's output buffers
+.include @CELLS@
+xbuffer_en logic_en vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+xbuffer_d0 logic_d0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
+xbuffer_d1 logic_d1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
+xbuffer_d2 logic_d2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
+xbuffer_d3 logic_d3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
+xbuffer_d4 logic_d4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
 
 * Logic pin and wire loads
 xload_clk ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
@@ -172,12 +191,63 @@ proc cosim::run {folder deck} {
     if {$code ne "0"} {
         error "ngspice failed on $deck with status $code\n[string range $text end-2000 end]"
     }
-    foreach pattern {{^Error} {failed!$} {^ERROR} {simulation interrupted}} {
-        if {[regexp -line -nocase $pattern $text line]} {
-            error "ngspice reported a fault in $deck: $line"
+    cosim::check_log $text $deck
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Log faults and the shim's time reversals
+# ----------------------------------------------------------------------------
+
+# The Icarus shim reports a time reversal when ngspice rejects a time point
+# after the logic has already run up to it, and then goes on from the later
+# logic time. Every logic input passes an adc_bridge with a 0.1 ns delay,
+# so an input edge caused at or after the earlier time reaches the logic
+# after the later one as long as the reversal is shorter than that delay:
+# no input is late and no input edge is moved against another. The fastest
+# logic clock (ring_clk, under 20 MHz at code 31 at every corner) has a
+# half period above 25 ns, far beyond the bound. A longer reversal could deliver an input late, so
+# it fails the run.
+namespace eval cosim {
+    variable reversal_limit 1.0e-10
+}
+
+# Fails on any fault line in an ngspice log; returns the lengths in s of
+# the time reversals that stay inside the limit
+proc cosim::check_log {text {deck "the deck"}} {
+    variable reversal_limit
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set reversals {}
+    foreach line [split $text \n] {
+        if {[regexp {^Error: time reversal} $line]} {
+            if {![regexp "^Error: time reversal \\(($number)->($number)\\) in Icarus Shim VPI!\$" \
+                    $line - logic_time spice_time]} {
+                error "ngspice reported a fault in $deck: $line"
+            }
+            set length [expr {$logic_time - $spice_time}]
+            if {$length <= 0 || $length >= $reversal_limit} {
+                error "ngspice reported a fault in $deck: $line\
+                    ([format %.3g $length] s against a limit of $reversal_limit s)"
+            }
+            lappend reversals $length
+            continue
+        }
+        foreach pattern {{^Error} {failed!$} {^ERROR} {simulation interrupted}} {
+            if {[regexp -nocase $pattern $line]} {
+                error "ngspice reported a fault in $deck: $line"
+            }
         }
     }
-    return $text
+    return $reversals
+}
+
+# Longest accepted reversal in ps, 0 for none
+proc cosim::reversal_ps {text} {
+    set longest 0.0
+    foreach length [cosim::check_log $text] {
+        if {$length > $longest} { set longest $length }
+    }
+    return [expr {$longest * 1e12}]
 }
 
 # A measure printed as "name = value"; a missing one stops the bench
@@ -249,6 +319,22 @@ proc cosim::read_log {folder} {
         }
     }
     return $result
+}
+
+# The logic's output edges against the circuit's: every ring start in the
+# log must reach the core's en, and cal_done must reach the circuit within
+# 1 ns of the log's time. A lost or late output edge fails the bench.
+proc cosim::check_outputs {log done_s en_starts} {
+    set starts [expr {[dict exists $log starts] ? [llength [dict get $log starts]] : 0}]
+    if {$en_starts != $starts} {
+        error "the log has $starts ring starts but en rose $en_starts times"
+    }
+    if {[dict exists $log cal_done] && $done_s ne ""} {
+        set skew [expr {$done_s * 1e9 - [dict get $log cal_done]}]
+        if {$skew < 0 || $skew > 1.0} {
+            error [format "cal_done reached the circuit %.3f ns after the log's time" $skew]
+        }
+    }
 }
 
 proc cosim::write {path text} {

@@ -47,4 +47,58 @@ expect_error log_garbled {cosim::read_log $scratch} "*unknown line*"
 file delete [file join $scratch logic.log]
 expect_error log_missing {cosim::read_log $scratch} "*no log*"
 
+# ----------------------------------------------------------------------------
+# Log faults and the shim's time reversals
+# ----------------------------------------------------------------------------
+
+# The reversal seen at ss, 1.7 V, 85 C, high R and C was 78 ps
+set short "Error: time reversal (8.6750606e-05->8.675052827e-05) in Icarus Shim VPI!"
+set reversals [cosim::check_log "line\n$short\nmore\n"]
+result reversal_short [expr {[llength $reversals] == 1
+    && abs([lindex $reversals 0] - 7.7730e-11) < 1e-14}] "reversals $reversals"
+result reversal_ps [expr {abs([cosim::reversal_ps "$short\n"] - 77.73) < 0.01}] \
+    "[cosim::reversal_ps "$short\n"] ps"
+result reversal_none [expr {[cosim::reversal_ps "Total analysis time\n"] == 0}] "not zero"
+
+# 500 ps, swapped times, garbled times, and other faults beside a short one
+expect_error reversal_long \
+    {cosim::check_log "Error: time reversal (8.6751e-05->8.67505e-05) in Icarus Shim VPI!\n"} \
+    "*limit*"
+expect_error reversal_swapped \
+    {cosim::check_log "Error: time reversal (8.675052827e-05->8.6750606e-05) in Icarus Shim VPI!\n"} \
+    "*limit*"
+expect_error reversal_garbled \
+    {cosim::check_log "Error: time reversal (8.67x5e-05->8.6750e-05) in Icarus Shim VPI!\n"} \
+    "*fault*"
+expect_error reversal_beside_fault {cosim::check_log "$short\nError: no such vector en\n"} \
+    "*no such vector*"
+expect_error measure_failed {cosim::check_log "$short\nmeas t_done failed!\n"} "*failed!*"
+
+# ----------------------------------------------------------------------------
+# Logic outputs against the circuit
+# ----------------------------------------------------------------------------
+
+set log [dict create starts {{1000.8 0} {2750.8 11}} cal_done 86750.606]
+cosim::check_outputs $log 8.67508e-05 2
+result outputs_known 1 ""
+expect_error outputs_lost_start {cosim::check_outputs $log 8.67508e-05 1} "*ring starts*"
+expect_error outputs_extra_start {cosim::check_outputs $log 8.67508e-05 3} "*ring starts*"
+expect_error outputs_late_done {cosim::check_outputs $log 8.67526e-05 2} "*ns after*"
+expect_error outputs_early_done {cosim::check_outputs $log 8.67500e-05 2} "*ns after*"
+
+# Buffers between the logic and the core's digital inputs
+set lines [cosim::logic_lines /tmp/none.vvp 1.8]
+set buffered 1
+foreach pin {en d0 d1 d2 d3 d4} {
+    if {![regexp -line "^xbuffer_$pin logic_$pin vss vss vdd vdd $pin sky130_fd_sc_hd__buf_2\$" $lines]} {
+        set buffered 0
+    }
+}
+result buffers_present [expr {$buffered && [regexp {\.include \S+sky130_fd_sc_hd\.spice} $lines]
+    && ![regexp {\] \[en d4} $lines]}] "buffer lines missing"
+set saved $env(PDK_ROOT)
+set env(PDK_ROOT) [file join $scratch nokit]
+expect_error buffers_no_kit {cosim::logic_lines /tmp/none.vvp 1.8} "*no standard-cell netlist*"
+set env(PDK_ROOT) $saved
+
 finish cosim
