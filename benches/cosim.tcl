@@ -139,6 +139,21 @@ proc cosim::cpu_ticks {pid} {
     return [expr {[lindex $fields 12] + [lindex $fields 13]}]
 }
 
+# Latest simulated time in us from the logic's progress lines, or ""
+proc cosim::progress_us {folder} {
+    set path [file join $folder logic.log]
+    if {[catch {open $path} handle]} {
+        return ""
+    }
+    set text [read $handle]
+    close $handle
+    set latest ""
+    foreach {- time} [regexp -all -line -inline {^time (\S+)$} $text] {
+        if {[string is double -strict $time]} { set latest [expr {$time / 1000.0}] }
+    }
+    return $latest
+}
+
 proc cosim::run_once {deck path status_path} {
     variable stall_polls
     variable poll_ms
@@ -146,8 +161,14 @@ proc cosim::run_once {deck path status_path} {
     set pid [exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $path $status_path &]
     set last -2
     set still 0
+    set shown ""
     while {![file exists $status_path]} {
         after $poll_ms
+        set now [cosim::progress_us [file dirname $path]]
+        if {$now ne "" && $now ne $shown} {
+            puts stderr [format "cosim: %s at %.0f us" [file tail $deck] $now]
+            set shown $now
+        }
         if {[catch {exec pgrep -P $pid -x ngspice} child]} {
             set child ""
         }
@@ -314,6 +335,8 @@ proc cosim::read_log {folder} {
             dict lappend result records [list $time $word]
         } elseif {[regexp {^ring_start (\S+) code (\d+)$} $line - time code]} {
             dict lappend result starts [list $time $code]
+        } elseif {[regexp {^time (\S+)$} $line - time]} {
+            dict set result time $time
         } elseif {$line ne "" && ![regexp {^evt } $line]} {
             error "unknown line in the logic's log: $line"
         }

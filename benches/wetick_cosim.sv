@@ -77,6 +77,13 @@ module wetick_cosim (
             $fflush(log_file);
         end
 
+    // Progress in simulated time, read by the benches while ngspice runs
+    initial forever begin
+        #5000;
+        $fwrite(log_file, "time %0.3f\n", $realtime);
+        $fflush(log_file);
+    end
+
     always @(posedge evt) begin
         $fwrite(log_file, "evt %0.3f level %0d dir %0d word %07b\n", $realtime, level, dir, latch_word);
         $fflush(log_file);

@@ -71,6 +71,8 @@ foreach {name files} {
 foreach {name script} {
     events tests/events/test_events.tcl
     cosim  tests/events/test_cosim.tcl
+    noise  tests/events/test_noise.tcl
+    job    tests/events/test_job.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]

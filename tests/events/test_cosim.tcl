@@ -40,6 +40,16 @@ set log [cosim::read_log $scratch]
 result log_known [expr {[dict get $log code] == 11 && [dict get $log count_pass] == 127
     && [dict get $log count_fail] == 129 && [dict get $log records] eq {{17481.799 007253}}}] "read $log"
 
+# Progress lines: the latest is taken, in us
+set handle [open [file join $scratch logic.log] a]
+puts $handle "time 5000.000"
+puts $handle "time 10000.000"
+close $handle
+set log [cosim::read_log $scratch]
+result log_time [expr {[dict get $log time] == 10000.0 && [llength [dict get $log records]] == 1}] "read $log"
+result progress_known [expr {[cosim::progress_us $scratch] == 10.0}] "[cosim::progress_us $scratch] us"
+result progress_none [expr {[cosim::progress_us [file join $scratch absent]] eq ""}] "not empty"
+
 set handle [open [file join $scratch logic.log] a]
 puts $handle "record 17481.799 00zz53"
 close $handle
