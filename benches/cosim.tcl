@@ -222,13 +222,14 @@ proc cosim::run {folder deck} {
 
 # The Icarus shim reports a time reversal when ngspice rejects a time point
 # after the logic has already run up to it, and then goes on from the later
-# logic time. Every logic input passes an adc_bridge with a 0.1 ns delay,
-# so an input edge caused at or after the earlier time reaches the logic
-# after the later one as long as the reversal is shorter than that delay:
-# no input is late and no input edge is moved against another. The fastest
-# logic clock (ring_clk, under 20 MHz at code 31 at every corner) has a
-# half period above 25 ns, far beyond the bound. A longer reversal could deliver an input late, so
-# it fails the run.
+# logic time. Every logic input passes an adc_bridge with a 0.1 ns delay, so
+# an input edge found at or after the earlier time is due after the later
+# one as long as the reversal is shorter than that delay: no input reaches
+# the logic late and no two input edges change order. The fastest logic
+# clock (ring_clk, under 20 MHz at code 31 at every corner) has a half
+# period above 25 ns, far beyond the bound. A longer reversal could deliver
+# an input late, so it fails the run. Output edges lost at a reversal are
+# caught by cosim::check_outputs.
 namespace eval cosim {
     variable reversal_limit 1.0e-10
 }
