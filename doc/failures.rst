@@ -74,6 +74,36 @@ through the gate of the hysteresis switch into stage 1. The switch is now
 driven from the first inverter's node, which has the same polarity and a
 slower edge, and the comp bench counts one edge a crossing at every corner.
 
+1.8 Hysteresis source without room at fs, 1.9 V, 85 C
+-----------------------------------------------------
+
+comp_n gave 0.888 to 0.951 mV of hysteresis on c4 to c7 at fs, 1.9 V,
+85 C (comp bench, build/runs/comp_fs_1v9_hot_before), under the 1 mV
+floor. Its hysteresis current came from a pfet_01v8 source above the
+stage-1 outputs, which sit one pfet_01v8_lvt diode drop below vdd, and the
+source had 0.105 V of room there. Each side now sinks its current from the
+other stage-1 output through an nfet_01v8 mirror, which has over 1 V of
+room at every corner. With the full current the hysteresis rose to 2.28 mV
+at that corner (build/runs/comp_fs_1v9_hot_sink), so the current was cut
+from 5 nA to 4 nA (stack current divided by five). The comp bench then gave
+the figures below at the crossed corners (build/runs/comp_crossed).
+
+=================  ========  ========  ==========  ==========  =========  =========  ======
+Corner             hyst min  hyst max  spread p    spread n    s2 margin  tail room  extra
+                   mV        mV        us          us          V          mV         edges
+=================  ========  ========  ==========  ==========  =========  =========  ======
+ff_1v7_hot_low     1.271     1.443     0.614       0.500       0.633      594        0
+ss_1v7_hot_high    1.275     1.823     0.503       0.300       0.680      507        0
+ss_1v7_cold_low    1.265     1.506     0.444       0.100       0.626      235        0
+ff_1v9_hot_high    1.251     1.606     0.602       0.502       0.804      793        0
+sf_1v7_cold        1.200     1.322     0.402       0.101       0.522      207        0
+fs_1v7_cold        1.272     1.493     0.400       0.199       0.607      333        0
+sf_1v9_hot         1.193     1.644     0.602       0.300       0.710      683        0
+fs_1v9_hot         1.234     1.767     0.580       0.500       0.845      810        0
+tt_1v7_cold        1.253     1.363     0.400       0.196       0.600      270        0
+tt_1v9_hot         1.233     1.765     0.601       0.400       0.732      747        0
+=================  ========  ========  ==========  ==========  =========  =========  ======
+
 2 Event path
 ============
 
@@ -178,3 +208,44 @@ shim were waiting on their condition variables, a lost hand-over that ran
 alone did not show. The cosimulated benches now watch the CPU time of
 ngspice, kill a run whose CPU time stops for 60 s and start it again, at
 most three times in all. A run that stalls three times fails its bench.
+
+4.5 Channel check took a ripple as a crossing
+---------------------------------------------
+
+The channel check accepted any stamp up to 2 us after its crossing, so a
+slip of one ring period (126 ns) or one prescaler turn (503 ns) passed, and
+it took the first rise and fall of the input at each tap. In one run a
+60 ps re-crossing of the input and the level-7 tap was read as the falling
+crossing, and the correct record was judged 23.7 us late. The channel deck
+now measures every crossing of the input and each tap (up to six each way),
+the check drops a crossing that the input undoes within 5 ns together with
+its return, and a stamp must lie within 100 ns of the median delay of its
+comparator type and direction.
+
+4.6 Icarus shim time reversal
+-----------------------------
+
+The calibration bench at ss, 1.7 V, 85 C, high R and C printed
+"Error: time reversal (8.6750606e-05->8.675052827e-05) in Icarus Shim VPI!"
+where the logic restarts the ring, and the bench failed on the Error line.
+The shim prints it when ngspice rejects a time point after the logic has
+run up to it. The reversal was 78 ps. Every logic input passes an
+adc_bridge with a 0.1 ns delay, so a reversal shorter than that delivers no
+input late, and the benches now accept such a reversal and print the
+longest as reversal_ps. A longer one still fails the run, and every ring
+start and cal_done in the logic's log is checked against the circuit's en
+and cal_done. With the logic's outputs buffered by sky130_fd_sc_hd__buf_2
+cells, the same corner gave no reversal at all: code 11, 8.1182 MHz, search
+done 86.75 us after reset release, reversal_ps 0
+(build/runs/cal_ss_1v7_hot_high).
+
+4.7 make channel stopped on signoff's status
+--------------------------------------------
+
+signoff sim exits non-zero while any row of a bench has no figure, and the
+channel bench has model_agreement with no model yet. make channel ran for
+69 minutes, printed 14 correct and 0 wrong, exited 2 and never printed the
+event list. It now runs the bench in the background, prints the simulated
+time of the search and of the channel run every 5 us of simulated time,
+prints the event list, counts and power, and exits by the verdicts of the
+channel_correct and channel_wrong rows alone.
