@@ -104,6 +104,25 @@ tt_1v7_cold        1.253     1.363     0.400       0.196       0.600      270   
 tt_1v9_hot         1.233     1.765     0.601       0.400       0.732      747        0
 =================  ========  ========  ==========  ==========  =========  =========  ======
 
+1.9 comp_p noise above one sixth of the hysteresis (open)
+--------------------------------------------------------
+
+The noise bench estimates each comparator's input-referred rms noise from
+.noise at the stage-1 outputs, from 100 Hz to 1 GHz, over the gain at
+100 Hz. comp_p gave 229 uV at tt, 214 uV at ss and 239 uV at ff, against
+166.6 uV, one sixth of the 1 mV least hysteresis; comp_n gave 101, 95 and
+112 uV (build/runs/noise_locked). The white input noise of comp_p is near
+148 nV/rtHz at tt, and its stage 1 has a gain of only 2.9 to 3.7, because
+its weak-inversion nfet_01v8_lvt loads have about the transconductance of
+the pair. Its stage-1 pole near 2 MHz therefore lets the noise through over
+a wide band. The estimate ignores the narrower band of stage 2, so it errs
+high, but even a 1 MHz band would leave about 185 uV. A higher stage-1 gain
+(weaker loads or a cross-coupled ratio nearer 1) lowers the figure as the
+square root of the gain; it moves the delay spread and the offset and needs
+the comp and offset benches at every corner. The ladder's middle tap makes
+48 to 52 nV/rtHz of thermal noise (61 to 83 uV rms), so res_high_po is
+noisy in .noise as expected, and that noise is part of the figures above.
+
 2 Event path
 ============
 
