@@ -50,12 +50,10 @@ xload_evt    evt    vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
     append text [cosim::input_lines $settings 1 $code]
     append text [cosim::logic_lines $image $vdd]
 
-    # Crossing times of the input at each tap, power over the sine period
-    set measures ""
-    foreach level {1 2 3 4 5 6 7} {
-        append measures "meas tran cross_up_$level when v(vin)=v(xchannel.l$level) rise=1\n"
-        append measures "meas tran cross_down_$level when v(vin)=v(xchannel.l$level) fall=1\n"
-    }
+    # Every crossing of the input and each tap, power over the sine period
+    set taps {}
+    foreach level {1 2 3 4 5 6 7} { lappend taps $level xchannel.l$level }
+    set measures [events::crossing_measures vin $taps]
     set from [format %gu $sine_start_us]
     set to   [format %gu [expr {$sine_start_us + 100.0}]]
     append text [format {
@@ -71,9 +69,13 @@ meas tran t_last when v(ring_clk)=%g rise=701 td=$&t_start
 meas tran i_vdd avg vvdd#branch from=%s to=%s
 meas tran i_vref_lo avg vref_lo#branch from=%s to=%s
 meas tran i_vref_hi avg vref_hi#branch from=%s to=%s
+let en_high = v(en) gt %g
+let points = length(en_high)
+let en_starts = nint(mean((en_high[1,points-1] - en_high[0,points-2]) gt 0) * (points - 1))
+echo "en_starts = $&en_starts"
 .endc
 .end
-} $stop_us $measures $half $half $half $from $to $from $to $from $to]
+} $stop_us $measures $half $half $half $from $to $from $to $from $to $half]
     return $text
 }
 
@@ -89,14 +91,16 @@ proc channel::main {} {
     set deck [file join $folder search cal.sp]
     cosim::write $deck [cal::deck $settings $image 95]
     cd search
-    set text [cosim::run [file join $folder search] $deck]
+    set search_text [cosim::run [file join $folder search] $deck]
     set search [cosim::read_log [file join $folder search]]
     cd $folder
     if {![dict exists $search cal_done]} {
         error "the search did not finish"
     }
+    cosim::check_outputs $search [cosim::measure $search_text t_done] \
+        [cosim::measure $search_text en_starts]
     set code [dict get $search code]
-    lassign [cosim::rusage $text] search_seconds search_steps
+    lassign [cosim::rusage $search_text] search_seconds search_steps
     puts "code = $code"
 
     # Whole channel from that code
@@ -104,18 +108,14 @@ proc channel::main {} {
     cosim::write $deck [channel::deck $settings $image $code]
     set text [cosim::run $folder $deck]
     set log [cosim::read_log $folder]
+    cosim::check_outputs $log "" [cosim::measure $text en_starts]
     lassign [cosim::rusage $text] seconds steps
 
     set first [cosim::measure $text t_first]
     set last  [cosim::measure $text t_last]
     set lines [list [format "period_ns %.6f" [expr {($last - $first) / 700.0 * 1e9}]] \
         [format "first_edge_ns %.3f" [expr {$first * 1e9}]]]
-    foreach level {1 2 3 4 5 6 7} {
-        lappend lines [format "crossing %d 1 %.3f" $level [expr {[cosim::measure $text cross_up_$level] * 1e9}]]
-    }
-    foreach level {7 6 5 4 3 2 1} {
-        lappend lines [format "crossing %d 0 %.3f" $level [expr {[cosim::measure $text cross_down_$level] * 1e9}]]
-    }
+    lappend lines {*}[events::crossings_read $text {1 2 3 4 5 6 7}]
     foreach record [dict get $log records] {
         lappend lines "record [lindex $record 0] [lindex $record 1]"
     }
@@ -131,15 +131,19 @@ proc channel::main {} {
     puts "crossings_correct = [dict get $result correct]"
     puts "crossings_wrong = [dict get $result wrong]"
     puts [format "worst_delay_ns = %.1f" [dict get $result worst_delay_ns]]
+    puts [format "worst_deviation_ns = %.1f" [dict get $result worst_deviation_ns]]
     puts [format "power_uw = %.2f" $power]
     puts [format "period_ns = %.4f" [expr {($last - $first) / 700.0 * 1e9}]]
     puts [format "cpu_s = %.1f" $seconds]
     puts "steps = $steps"
     puts [format "search_cpu_s = %.1f" $search_seconds]
     puts "search_steps = $search_steps"
+    puts [format "reversal_ps = %.1f" [expr {max([cosim::reversal_ps $search_text], [cosim::reversal_ps $text])}]]
 }
 
-if {[catch channel::main message]} {
-    puts stderr "channel: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch channel::main message]} {
+        puts stderr "channel: $message"
+        exit 1
+    }
 }
