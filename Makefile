@@ -10,7 +10,7 @@ CORNER   ?= tt
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists logic channel bench test own-tests signoff pending clean
+.PHONY: all setup netlists logic channel bench mismatch test own-tests signoff pending clean
 
 all: netlists logic
 
@@ -39,6 +39,13 @@ channel: setup netlists
 # One bench at one corner while designing (make bench BENCH=comp CORNER=ss)
 bench: setup netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Longer mismatch runs of the DAC carries and the phase steps at typical
+SAMPLES ?= 20
+mismatch: setup netlists
+	-signoff sim $(CONFIG) dac --corner tt --samples $(SAMPLES) -j 2 --out $(BUILD)/runs/dac_mismatch
+	-signoff sim $(CONFIG) phases --corner tt --samples $(SAMPLES) -j 2 --out $(BUILD)/runs/phases_mismatch
+	@grep -h . $(BUILD)/runs/dac_mismatch/spec/table.md $(BUILD)/runs/phases_mismatch/spec/table.md
 
 # Tests: the project's own, then the whole sign-off run
 test: setup netlists logic

@@ -1,6 +1,6 @@
-* wetick ring oscillator start-up at DAC codes 0 and 31
+* wetick ring oscillator range, start-up and period coefficients
 * ============================================================================
-* ring.sp  ring start-up at both DAC code ends
+* ring.sp  ring start-up, DAC range, step and period coefficients
 * ============================================================================
 
 .include spice/core.spice
@@ -8,112 +8,256 @@
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
-vdd     vdd     0       pwl(0 0 1u {vdd})
+* The trim source moves the supply for the coefficient runs.
+vramp   vramp   0       pwl(0 0 1u {vdd})
+vtrim   vdd     vramp   0
 vss     vss     0       0
-iin0    vdd     ibias0  {ibias}
-iin31   vdd     ibias31 {ibias}
+iin     vdd     ibias   {ibias}
 
-xbias0  ibias0 c01 c02 c03 c04 c05 c06 c07 p01 p02 p03 p04 p05 p06 p07 idac0
-+       vdd vss bias
-xbias31 ibias31 c11 c12 c13 c14 c15 c16 c17 p11 p12 p13 p14 p15 p16 p17 idac31
-+       vdd vss bias
+xbias   ibias c1 c2 c3 c4 c5 c6 c7 p1 p2 p3 p4 p5 p6 p7 idac vdd vss bias
 
 * ----------------------------------------------------------------------------
-* Cores
+* Core
 * ----------------------------------------------------------------------------
-* en and the code bits are tied to the ramping supply, so the ring starts
-* with the supply and no event closes the latches.
-xcore0  vdd vss vss vss vss vss idac0 vss a1 a2 a3 a4 a5 a6 a7 clk0
-+       vdd vss wetick_core
-xcore31 vdd vdd vdd vdd vdd vdd idac31 vss b1 b2 b3 b4 b5 b6 b7 clk31
-+       vdd vss wetick_core
+* en and the code bits follow the ramping supply, so the ring starts with
+* the supply and no event closes the latches. The code is set by the gains.
+een     en      0       vdd     0       1
+ed0     d0      0       vdd     0       0
+ed1     d1      0       vdd     0       0
+ed2     d2      0       vdd     0       0
+ed3     d3      0       vdd     0       0
+ed4     d4      0       vdd     0       0
+
+* circuit temperature for the coefficient runs
+btemp   tsense  0       v = temper
+rtemp   tsense  0       1meg
+
+xcore   en d0 d1 d2 d3 d4 idac vss q1 q2 q3 q4 q5 q6 q7 ring_clk vdd vss
++       wetick_core
 
 * logic pin and wire loads
-xla1 a1 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xla2 a2 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xla3 a3 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xla4 a4 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xla5 a5 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xla6 a6 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xla7 a7 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xlac clk0 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xlb1 b1 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xlb2 b2 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xlb3 b3 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xlb4 b4 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xlb5 b5 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xlb6 b6 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xlb7 b7 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
-xlbc clk31 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
+xlq1 q1 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xlq2 q2 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xlq3 q3 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xlq4 q4 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xlq5 q5 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xlq6 q6 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xlq7 q7 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
+xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
-.save v(clk0) v(clk31) v(vdd)
+* Same solver settings as the channel bench, whose runs the model table
+* must match
+.option klu
+
+.save v(ring_clk) v(vdd) v(tsense)
 
 * ----------------------------------------------------------------------------
-* Run and figures
+* Runs and figures
 * ----------------------------------------------------------------------------
+* Values kept across runs are shell variables, because every run starts a
+* new plot and vectors of the last one are out of reach.
 .control
 set num_threads=1
-tran 1n 11u
+set target = 8e6
+set settle = 2u
 
-* full-swing cycles: a low below 10 % of vdd, then a high above 90 %
-let supply = v(vdd)
-let vmax = supply[length(supply) - 1]
-let lo = 0.1 * vmax
-let hi = 0.9 * vmax
-let tstart = 6u
-let tstop = 11u
+* start-up at codes 0 and 31: full-swing cycles 5 to 10 us after the ramp,
+* the lesser of the rises through 90 % of vdd and the falls through 10 %
+foreach code 0 31
+  let bit = 0
+  while bit < 5
+    let level = floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1))
+    alter ed$&bit gain = $&level
+    let bit = bit + 1
+  end
+  tran 1n 11u
+  let supply = v(vdd)[length(time) - 1]
+  let half = supply / 2
+  let lo = 0.1 * supply
+  let hi = 0.9 * supply
+  let n = length(time)
+  let before = v(ring_clk)[0, n - 2]
+  let after = v(ring_clk)[1, n - 1]
+  let window = time[1, n - 1] ge 6e-6
+  let highs = (before lt hi) * (after ge hi) * window
+  let lows = (before gt lo) * (after le lo) * window
+  let count = mean(highs) * (n - 1)
+  let count_low = mean(lows) * (n - 1)
+  if count_low < count
+    let count = count_low
+  end
+  let count = floor(count + 0.5)
+  let last = count - 1
+  meas tran t_first when v(ring_clk)=$&half rise=1 td=6u
+  meas tran t_last when v(ring_clk)=$&half rise=$&last td=6u
+  let freq = (last - 1) / (t_last - t_first)
+  set cycles_$code = "$&count"
+  set freq_$code = "$&freq"
+  let base = v(tsense)[0]
+  set temp_base = "$&base"
+end
+let f0 = $freq_0 / 1e6
+let f31 = $freq_31 / 1e6
+let ratio = f31 / f0
+let margin0 = (7.68 - f0) / 7.68 * 100
+let margin31 = (f31 - 8.32) / 8.32 * 100
+echo "cycles_code0 = $cycles_0"
+echo "cycles_code31 = $cycles_31"
+echo "freq_code0_mhz = $&f0"
+echo "freq_code31_mhz = $&f31"
+echo "range_ratio = $&ratio"
+echo "margin_code0_pct = $&margin0"
+echo "margin_code31_pct = $&margin31"
 
-foreach node clk0 clk31
-  let wave = v($node)
-  let t = time
-  let state = 0
-  let count = 0
-  let first = 0
-  let last = 0
-  let k = 0
-  let n = length(t)
-  while k < n
-    if t[k] >= tstart
-      if t[k] <= tstop
-        if state = 0
-          if wave[k] < lo
-            let state = 1
-          end
-        else
-          if wave[k] > hi
-            let state = 0
-            let count = count + 1
-            if count = 1
-              let first = t[k]
-            end
-            let last = t[k]
-          end
-        end
+* Code nearest 8 MHz: from a first guess on a straight line between the
+* ends, step one code at a time until two adjacent codes bracket 8 MHz.
+* Each run is short: 8 cycles from settle.
+let guess = floor(31 * ($target - $freq_0) / ($freq_31 - $freq_0) + 0.5)
+if guess < 1
+  let guess = 1
+end
+if guess > 30
+  let guess = 30
+end
+set code = "$&guess"
+set lo = -1
+set direction = 0
+set runs = 0
+while $runs < 8
+  let bit = 0
+  while bit < 5
+    let level = floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1))
+    alter ed$&bit gain = $&level
+    let bit = bit + 1
+  end
+  tran 1n 3.3u
+  let half = v(vdd)[length(time) - 1] / 2
+  meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
+  meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
+  let freq = 8 / (t_last - t_first)
+  let runs = $runs + 1
+  set runs = "$&runs"
+  let above = freq >= $target
+  if $direction = 0
+    if above
+      set direction = -1
+    else
+      set direction = 1
+    end
+  else
+    if $direction = 1
+      if above
+        let lo = $code - 1
+        set lo = "$&lo"
+        set f_hi = "$&freq"
+        set f_lo = "$f_prev"
+        break
+      end
+    else
+      if above = 0
+        set lo = "$code"
+        set f_lo = "$&freq"
+        set f_hi = "$f_prev"
+        break
       end
     end
-    let k = k + 1
   end
-  if $node eq clk0
-    let cycles_zero = count
-    let span_zero = last - first
-  else
-    let cycles_top = count
-    let span_top = last - first
+  set f_prev = "$&freq"
+  let next = $code + $direction
+  if next < 0
+    break
   end
+  if next > 31
+    break
+  end
+  set code = "$&next"
+end
+if $lo < 0
+  echo "ring: no two codes bracket 8 MHz"
+  quit 1
 end
 
-let freq_zero = 0
-if cycles_zero > 1
-  let freq_zero = (cycles_zero - 1) / span_zero / 1e6
+* step across 8 MHz, in percent of the lower code's frequency
+let step = ($f_hi / $f_lo - 1) * 100
+set step = "$&step"
+
+if $target - $f_lo < $f_hi - $target
+  set near = "$lo"
+  set f_near = "$f_lo"
+else
+  let near = $lo + 1
+  set near = "$&near"
+  set f_near = "$f_hi"
 end
-let freq_top = 0
-if cycles_top > 1
-  let freq_top = (cycles_top - 1) / span_top / 1e6
+let bit = 0
+while bit < 5
+  let level = floor($near / 2^bit) - 2 * floor($near / 2^(bit + 1))
+  alter ed$&bit gain = $&level
+  let bit = bit + 1
 end
-echo "cycles_code0 = $&cycles_zero"
-echo "cycles_code31 = $&cycles_top"
-echo "freq_code0_mhz = $&freq_zero"
-echo "freq_code31_mhz = $&freq_top"
+
+* supply coefficient: 25 mV either side
+foreach trim 0.025 -0.025
+  alter vtrim dc = $trim
+  tran 1n 3.3u
+  let half = v(vdd)[length(time) - 1] / 2
+  meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
+  meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
+  let period = (t_last - t_first) / 8
+  if $trim > 0
+    set period_up = "$&period"
+  else
+    set period_down = "$&period"
+  end
+end
+alter vtrim dc = 0
+
+* temperature coefficient: 5 degrees either side
+foreach shift 5 -5
+  let moved = $temp_base + $shift
+  option temp = $&moved
+  tran 1n 3.3u
+  let now = v(tsense)[0]
+  if abs(now - moved) > 0.01
+    echo "ring: the temperature did not move"
+    quit 1
+  end
+  let half = v(vdd)[length(time) - 1] / 2
+  meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
+  meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
+  let period = (t_last - t_first) / 8
+  if $shift > 0
+    set period_hot = "$&period"
+  else
+    set period_cold = "$&period"
+  end
+end
+option temp = $temp_base
+
+* converged step: 0.25 ns and reltol 1e-4
+option reltol = 1e-4
+tran 0.25n 3.3u
+let half = v(vdd)[length(time) - 1] / 2
+meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
+meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
+let period_fine = (t_last - t_first) / 8
+
+* figures
+let period = 1 / $f_near
+let error = (period / period_fine - 1) * 100
+let supply_coeff = ($period_up - $period_down) / period * 100 / 5
+let temp_coeff = ($period_hot - $period_cold) / period * 100 / 10
+let near_mhz = $f_near / 1e6
+let period_ns = period * 1e9
+let period_fine_ns = period_fine * 1e9
+echo "code_8mhz = $near"
+echo "freq_8mhz_mhz = $&near_mhz"
+echo "step_8mhz_pct = $step"
+echo "period_ns = $&period_ns"
+echo "period_converged_ns = $&period_fine_ns"
+echo "period_step_error_pct = $&error"
+echo "supply_coeff_pct_10mv = $&supply_coeff"
+echo "temp_coeff_pct_c = $&temp_coeff"
 .endc
 
 .end

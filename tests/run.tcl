@@ -65,12 +65,13 @@ foreach {name files} {
 }
 
 # ----------------------------------------------------------------------------
-# Event decoder and bench readers
+# Event decoder, phase sweep and bench readers
 # ----------------------------------------------------------------------------
 
 foreach {name script} {
     events tests/events/test_events.tcl
     cosim  tests/events/test_cosim.tcl
+    phases tests/timebase/test_phases.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]
