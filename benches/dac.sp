@@ -47,7 +47,7 @@ xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 * ----------------------------------------------------------------------------
 * Runs and figures
 * ----------------------------------------------------------------------------
-* Each code runs 12 cycles from 2.5 us. A step is the rise in frequency
+* Each code runs 8 cycles from 2 us. A step is the rise in frequency
 * from the lower code of a carry, in percent; a negative step is a carry
 * that is not monotonic.
 .control
@@ -59,11 +59,11 @@ foreach code 0 1 2 3 4 7 8 15 16
     alter ed$&bit gain = $&level
     let bit = bit + 1
   end
-  tran 1n 5u
+  tran 1n 3.7u
   let half = v(vdd)[length(time) - 1] / 2
-  meas tran t_first when v(ring_clk)=$&half rise=1 td=2.5u
-  meas tran t_last when v(ring_clk)=$&half rise=13 td=2.5u
-  let freq = 12 / (t_last - t_first)
+  meas tran t_first when v(ring_clk)=$&half rise=1 td=2u
+  meas tran t_last when v(ring_clk)=$&half rise=9 td=2u
+  let freq = 8 / (t_last - t_first)
   set freq_$code = "$&freq"
 end
 

@@ -9,10 +9,12 @@ namespace eval phases {
     variable base_units 25
     variable target     8e6
     variable settle     2.5e-6
-    variable hits       300
+    variable hits       330
+    variable probe_hits 10
     variable hold_width 40e-9
     variable sample_at  20e-9
-    variable first_hit  2.6e-6
+    variable sweep_from 2.6e-6
+    variable probe_from 4.8e-6
 }
 
 # ----------------------------------------------------------------------------
@@ -20,10 +22,10 @@ namespace eval phases {
 # ----------------------------------------------------------------------------
 
 # Core at one code; hold pulses every hold_period from first_hit when
-# hits > 0. The data file holds time and every saved node.
-proc phases::deck {settings code stop hits hold_period data} {
+# hits > 0, and the run goes on for 8 more periods. The data file holds
+# time and every saved node.
+proc phases::deck {settings code stop hits hold_period first_hit data} {
     variable hold_width
-    variable first_hit
     set vdd [dict get $settings vdd]
     set text [format {* wetick phase sweep
 .include %s
@@ -43,7 +45,7 @@ ren en_source en 1k
 } [dict get $settings header] [dict get $settings netlist] \
         [file join $::cosim::root spice core.spice] $vdd]
     if {$hits > 0} {
-        set stop_hits [expr {$first_hit + ($hits + 0.5) * $hold_period}]
+        set stop_hits [expr {$first_hit + ($hits + 8) * $hold_period}]
         append text [format "vhold hold_source 0 pulse(0 %g %g 1n 1n %g %g)\n" \
             $vdd $first_hit [expr {$hold_width - 1e-9}] $hold_period]
         set stop [expr {max($stop, $stop_hits)}]
@@ -247,15 +249,46 @@ proc phases::steps {bounds} {
     return $result
 }
 
+# Position of time t in the ring's period, a fraction from 0 to 1 after
+# the ring_clk rise before it. A line fitted through the 14 rises around t
+# stands in for the edges themselves, whose crossing times carry the time
+# step's error (up to half a nanosecond at a 1 ns step).
+proc phases::position {rises t} {
+    set index [lsearch -real -sorted -bisect $rises $t]
+    set first [expr {$index - 6}]
+    set last [expr {$index + 7}]
+    if {$index < 0 || $first < 0 || $last >= [llength $rises]} {
+        error "time $t has too few ring_clk edges around it"
+    }
+    set count [expr {$last - $first + 1}]
+    set sum_n 0.0
+    set sum_t 0.0
+    for {set n $first} {$n <= $last} {incr n} {
+        set sum_n [expr {$sum_n + $n}]
+        set sum_t [expr {$sum_t + [lindex $rises $n]}]
+    }
+    set mean_n [expr {$sum_n / $count}]
+    set mean_t [expr {$sum_t / $count}]
+    set cross 0.0
+    set square 0.0
+    for {set n $first} {$n <= $last} {incr n} {
+        set cross [expr {$cross + ($n - $mean_n) * ([lindex $rises $n] - $mean_t)}]
+        set square [expr {$square + ($n - $mean_n) ** 2}]
+    }
+    set period [expr {$cross / $square}]
+    set phase [expr {($t - $mean_t) / $period + $mean_n - $index}]
+    return [expr {$phase - floor($phase)}]
+}
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-proc phases::run {settings folder name code stop hits hold_period} {
+proc phases::run {settings folder name code stop hits hold_period {first_hit 0}} {
     set data [file join $folder $name.data]
     set deck [file join $folder $name.sp]
     file delete -force $data
-    cosim::write $deck [phases::deck $settings $code $stop $hits $hold_period $data]
+    cosim::write $deck [phases::deck $settings $code $stop $hits $hold_period $first_hit $data]
     set text [cosim::run $folder $deck]
     lassign [cosim::rusage $text] seconds steps
     puts [format "run %s: code %d, %d hits, %.1f s, %d steps" $name $code $hits $seconds $steps]
@@ -288,38 +321,47 @@ proc phases::main {} {
     set code [expr {round(($base_units + 16) * $target * $probe) - $base_units}]
     set code [expr {min(31, max(0, $code))}]
 
-    # steady period and start at that code
-    set data [phases::run $settings $folder start $code 4.8e-6 0 0]
+    # steady period and start at that code, then a few hits a tenth of a
+    # period apart for the ring's mean shift a hit
+    variable probe_hits
+    variable probe_from
+    variable sweep_from
+    set guess [expr {1.0 / $target}]
+    set data [phases::run $settings $folder start $code 0 $probe_hits [expr {1.1 * $guess}] $probe_from]
     set times [dict get $data time]
     set rises [phases::crossings $times [dict get $data ring_clk] $half 1]
-    set period [phases::steady $rises]
+    set period [phases::steady [lmap t $rises {expr {$t < $probe_from ? $t : [continue]}}]]
     set en_rise [lindex [phases::crossings $times [dict get $data en] $half 1] 0]
     set after [lmap t $rises {expr {$t > $en_rise ? $t : [continue]}}]
     if {$en_rise eq "" || [llength $after] < 3} {
         error "no ring start after en"
     }
     lassign $after first second third
+    set holds [lrange [phases::crossings $times [dict get $data hold] $half 1] 0 [expr {$probe_hits - 1}]]
+    set during [lmap t $rises {expr {$t > [lindex $holds 0] && $t < [lindex $holds end] ? $t : [continue]}}]
+    if {[llength $holds] < $probe_hits || [llength $during] < 3} {
+        error "the probe hits did not run"
+    }
+    set elapsed [expr {[lindex $during end] - [lindex $during 0]}]
+    set shift [expr {($elapsed - ([llength $during] - 1) * $period) / ($probe_hits - 1)}]
 
-    # hold sweep: each hit lands T/200 later in the ring's period
-    set hold_period [expr {$period * (1.0 + 1.0 / 200)}]
-    set data [phases::run $settings $folder sweep $code 0 $hits $hold_period]
+    # hold sweep: each hit lands about T/280 later in the ring's period
+    # than the one before, whatever the hits themselves shift the ring
+    set hold_period [expr {$period * (1.0 + 1.0 / 280) + max(0.0, $shift)}]
+    set data [phases::run $settings $folder sweep $code 0 $hits $hold_period $sweep_from]
     set times [dict get $data time]
     set rises [phases::crossings $times [dict get $data ring_clk] $half 1]
     set holds [phases::crossings $times [dict get $data hold] $half 1]
-    if {[llength $holds] != $hits} {
+    # the source goes on pulsing while the last fits get their edges
+    if {[llength $holds] < $hits} {
         error "[llength $holds] hold pulses of $hits"
     }
+    set holds [lrange $holds 0 [expr {$hits - 1}]]
     set found {}
-    set shifts {}
     set invalid 0
+    set by_state [dict create]
     foreach hit $holds {
-        set next [lsearch -real -sorted -bisect $rises $hit]
-        if {$next < 0 || $next + 1 >= [llength $rises]} {
-            error "hit at $hit s has no ring_clk edge on each side"
-        }
-        set start [lindex $rises $next]
-        set stop [lindex $rises [expr {$next + 1}]]
-        set position [expr {($hit - $start) / ($stop - $start)}]
+        set position [phases::position $rises $hit]
         set word ""
         foreach node {q7 q6 q5 q4 q3 q2 q1} {
             set level [phases::sample $times [dict get $data $node] [expr {$hit + $sample_at}]]
@@ -330,14 +372,24 @@ proc phases::main {} {
             incr invalid
         }
         lappend found [list $position $state]
-        lappend shifts [expr {$stop - $start - $period}]
+
+        # the period that holds the hit, against the steady one
+        set next [lsearch -real -sorted -bisect $rises $hit]
+        dict lappend by_state $state [expr {[lindex $rises [expr {$next + 1}]] - [lindex $rises $next] - $period}]
     }
     lassign [phases::boundaries $found] bounds gap
     set steps [phases::steps $bounds]
     set shortest [tcl::mathfunc::min {*}$steps]
     set longest [tcl::mathfunc::max {*}$steps]
-    set mean_shift [expr {([join $shifts +]) / double([llength $shifts])}]
-    set max_shift [tcl::mathfunc::max {*}$shifts]
+    # mean shift from the whole hit stretch; the largest from the mean of
+    # the periods whose hit fell in one state (about 20 of them)
+    set during [lmap t $rises {expr {$t > [lindex $holds 0] && $t < [lindex $holds end] ? $t : [continue]}}]
+    set mean_shift [expr {([lindex $during end] - [lindex $during 0]) / ([llength $during] - 1) - $period}]
+    set max_shift -1.0
+    dict for {state values} $by_state {
+        if {$state < 0} continue
+        set max_shift [expr {max($max_shift, ([join $values +]) / double([llength $values]))}]
+    }
 
     puts "code = $code"
     puts [format "period_ns = %.4f" [expr {$period * 1e9}]]

@@ -81,6 +81,16 @@ for {set k 0} {$k < 40} {incr k} { lappend rises [expr {1e-6 + $k * 125e-9}] }
 result steady_known [expr {abs([phases::steady $rises] - 125e-9) < 1e-15}] "period"
 expect_error steady_few {phases::steady [lrange $rises 0 20]} "*edges*"
 
+# Position in the period: edges every 125 ns with 0.4 ns of alternating
+# error; a hit 40 ns after an edge is at 0.32 of the period
+set noisy {}
+for {set k 0} {$k < 40} {incr k} { lappend noisy [expr {1e-6 + $k * 125e-9 + ($k % 2 ? 0.4e-9 : -0.4e-9)}] }
+set here [phases::position $noisy [expr {1e-6 + 20 * 125e-9 + 40e-9}]]
+result position_known [expr {abs($here - 0.32) < 0.002}] "position $here"
+set late [phases::position $noisy [expr {1e-6 + 20 * 125e-9 + 100e-9}]]
+result position_late [expr {abs($late - 0.8) < 0.002}] "position $late"
+expect_error position_edge {phases::position $noisy 1.1e-6} "*too few*"
+
 # Data files
 set path [file join $scratch good.data]
 set handle [open $path w]
