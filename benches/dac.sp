@@ -8,24 +8,37 @@
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
-vramp   vdd     0       pwl(0 0 1u {vdd})
+vdd     vdd     0       {vdd}
 vss     vss     0       0
 iin     vdd     ibias   {ibias}
 
 xbias   ibias c1 c2 c3 c4 c5 c6 c7 p1 p2 p3 p4 p5 p6 p7 idac vdd vss bias
 
 * ----------------------------------------------------------------------------
+* Codes
+* ----------------------------------------------------------------------------
+* One 2 us slot a code (0 1 2 3 4 7 8 15 16). The ring is stopped for the
+* last 100 ns of a slot and the code changes while it is, as in the search.
+vd0 d0 0 pwl(0u 0 2.15u 0 2.151u {vdd} 4.15u {vdd} 4.151u 0 6.15u 0 6.151u
++ {vdd} 8.15u {vdd} 8.151u 0 10.15u 0 10.151u {vdd} 12.15u {vdd} 12.151u 0
++ 14.15u 0 14.151u {vdd} 16.15u {vdd} 16.151u 0)
+vd1 d1 0 pwl(0u 0 4.15u 0 4.151u {vdd} 8.15u {vdd} 8.151u 0 10.15u 0 10.151u
++ {vdd} 12.15u {vdd} 12.151u 0 14.15u 0 14.151u {vdd} 16.15u {vdd} 16.151u 0)
+vd2 d2 0 pwl(0u 0 8.15u 0 8.151u {vdd} 12.15u {vdd} 12.151u 0 14.15u 0
++ 14.151u {vdd} 16.15u {vdd} 16.151u 0)
+vd3 d3 0 pwl(0u 0 12.15u 0 12.151u {vdd} 16.15u {vdd} 16.151u 0)
+vd4 d4 0 pwl(0u 0 16.15u 0 16.151u {vdd})
+ven en_source 0 pwl(0 0 0.2u 0 0.201u {vdd} 2.1u {vdd} 2.101u 0 2.2u 0
++ 2.201u {vdd} 4.1u {vdd} 4.101u 0 4.2u 0 4.201u {vdd} 6.1u {vdd} 6.101u 0
++ 6.2u 0 6.201u {vdd} 8.1u {vdd} 8.101u 0 8.2u 0 8.201u {vdd} 10.1u {vdd}
++ 10.101u 0 10.2u 0 10.201u {vdd} 12.1u {vdd} 12.101u 0 12.2u 0 12.201u {vdd}
++ 14.1u {vdd} 14.101u 0 14.2u 0 14.201u {vdd} 16.1u {vdd} 16.101u 0 16.2u 0
++ 16.201u {vdd})
+ren en_source en 1k
+
+* ----------------------------------------------------------------------------
 * Core
 * ----------------------------------------------------------------------------
-* en and the code bits follow the ramping supply, so the ring starts with
-* the supply and no event closes the latches. The code is set by the gains.
-een     en      0       vdd     0       1
-ed0     d0      0       vdd     0       0
-ed1     d1      0       vdd     0       0
-ed2     d2      0       vdd     0       0
-ed3     d3      0       vdd     0       0
-ed4     d4      0       vdd     0       0
-
 xcore   en d0 d1 d2 d3 d4 idac vss q1 q2 q3 q4 q5 q6 q7 ring_clk vdd vss
 +       wetick_core
 
@@ -45,33 +58,29 @@ xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 .save v(ring_clk) v(vdd)
 
 * ----------------------------------------------------------------------------
-* Runs and figures
+* Run and figures
 * ----------------------------------------------------------------------------
-* Each code runs 8 cycles from 2 us. A step is the rise in frequency
-* from the lower code of a carry, in percent; a negative step is a carry
-* that is not monotonic.
+* Each code's frequency is taken over 8 cycles from 0.3 us into its slot.
+* A step is the rise in frequency from the lower code of a carry, in
+* percent; a negative step is a carry that is not monotonic.
 .control
 set num_threads=1
+tran 1n 18.2u
+let half = v(vdd)[0] / 2
+let slot = 0
 foreach code 0 1 2 3 4 7 8 15 16
-  let bit = 0
-  while bit < 5
-    let level = floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1))
-    alter ed$&bit gain = $&level
-    let bit = bit + 1
-  end
-  tran 1n 3.7u
-  let half = v(vdd)[length(time) - 1] / 2
-  meas tran t_first when v(ring_clk)=$&half rise=1 td=2u
-  meas tran t_last when v(ring_clk)=$&half rise=9 td=2u
-  let freq = 8 / (t_last - t_first)
-  set freq_$code = "$&freq"
+  let from = 0.2u + slot * 2u + 0.3u
+  meas tran t_first when v(ring_clk)=$&half rise=1 td=$&from
+  meas tran t_last when v(ring_clk)=$&half rise=9 td=$&from
+  let freq_$code = 8 / (t_last - t_first)
+  let slot = slot + 1
 end
 
-let step_0 = ($freq_1 / $freq_0 - 1) * 100
-let step_1 = ($freq_2 / $freq_1 - 1) * 100
-let step_3 = ($freq_4 / $freq_3 - 1) * 100
-let step_7 = ($freq_8 / $freq_7 - 1) * 100
-let step_15 = ($freq_16 / $freq_15 - 1) * 100
+let step_0 = (freq_1 / freq_0 - 1) * 100
+let step_1 = (freq_2 / freq_1 - 1) * 100
+let step_3 = (freq_4 / freq_3 - 1) * 100
+let step_7 = (freq_8 / freq_7 - 1) * 100
+let step_15 = (freq_16 / freq_15 - 1) * 100
 let steps = vector(5)
 let steps[0] = step_0
 let steps[1] = step_1
@@ -80,6 +89,10 @@ let steps[3] = step_7
 let steps[4] = step_15
 let step_min = vecmin(steps)
 let step_max = vecmax(steps)
+let f0 = freq_0 / 1e6
+let f16 = freq_16 / 1e6
+echo "freq_code0_mhz = $&f0"
+echo "freq_code16_mhz = $&f16"
 echo "step_0_1_pct = $&step_0"
 echo "step_1_2_pct = $&step_1"
 echo "step_3_4_pct = $&step_3"

@@ -388,7 +388,7 @@ proc phases::main {} {
     set max_shift -1.0
     dict for {state values} $by_state {
         if {$state < 0} continue
-        set max_shift [expr {max($max_shift, ([join $values +]) / double([llength $values]))}]
+        set max_shift [expr {max($max_shift, [tcl::mathop::+ {*}$values] / double([llength $values]))}]
     }
 
     puts "code = $code"

@@ -59,7 +59,7 @@ xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 .control
 set num_threads=1
 set target = 8e6
-set settle = 2u
+set settle = 3.5u
 
 * start-up at codes 0 and 31: full-swing cycles 5 to 10 us after the ramp,
 * the lesser of the rises through 90 % of vdd and the falls through 10 %
@@ -111,7 +111,9 @@ echo "margin_code31_pct = $&margin31"
 
 * Code nearest 8 MHz: from a first guess on a straight line between the
 * ends, step one code at a time until two adjacent codes bracket 8 MHz.
-* Each run is short: 8 cycles from settle.
+* Each run is short: 8 cycles from settle, which waits for the DAC's
+* reference node to charge after the ramp (its first cycle comes near
+* 2.4 us at tt).
 let guess = floor(31 * ($target - $freq_0) / ($freq_31 - $freq_0) + 0.5)
 if guess < 1
   let guess = 1
@@ -130,7 +132,7 @@ while $runs < 8
     alter ed$&bit gain = $&level
     let bit = bit + 1
   end
-  tran 1n 3.3u
+  tran 1n 4.9u
   let half = v(vdd)[length(time) - 1] / 2
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
   meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
@@ -199,7 +201,7 @@ end
 * supply coefficient: 25 mV either side
 foreach trim 0.025 -0.025
   alter vtrim dc = $trim
-  tran 1n 3.3u
+  tran 1n 4.9u
   let half = v(vdd)[length(time) - 1] / 2
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
   meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
@@ -215,10 +217,11 @@ alter vtrim dc = 0
 * temperature coefficient: 5 degrees either side
 foreach shift 5 -5
   let moved = $temp_base + $shift
-  option temp = $&moved
-  tran 1n 3.3u
+  set moved = "$&moved"
+  option temp = $moved
+  tran 1n 4.9u
   let now = v(tsense)[0]
-  if abs(now - moved) > 0.01
+  if abs(now - $moved) > 0.01
     echo "ring: the temperature did not move"
     quit 1
   end
@@ -236,7 +239,7 @@ option temp = $temp_base
 
 * converged step: 0.25 ns and reltol 1e-4
 option reltol = 1e-4
-tran 0.25n 3.3u
+tran 0.25n 4.9u
 let half = v(vdd)[length(time) - 1] / 2
 meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
 meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle

@@ -125,16 +125,54 @@ because each ring node came out near 12 fF instead of the planned 20 fF.
 A 35-unit reference diode (5.71 nA LSB) and a 37-unit base give 6.02 to
 11.51 MHz (32-code sweep at tt on the schematic core).
 
-3.2 Uneven phases (open)
-------------------------
+3.2 Uneven phases
+-----------------
 
-The latch input and dummy inverters trip near 0.75 V, because pfet_01v8 is
-in weak inversion at mid-rail. Rising and falling nodes are read about 3 ns
-apart, so the phase steps alternate near 5.7 ns and 11.9 ns (ring period
-123 ns, tt, code 12). A pfet_01v8_lvt input device with a longer nfet puts
-the trip near 0.90 V in a DC check, at an estimated 3 uA more. It is not
-applied yet, so a time stamp can be up to 3 ns off an ideal 14-phase
-reading.
+The latch input and dummy inverters tripped near 0.75 V, because pfet_01v8
+is in weak inversion at mid-rail. Rising and falling nodes were read about
+3 ns apart, so the phase steps alternated near 5.7 ns and 11.9 ns (ring
+period 123 ns, tt, code 12). Each ring node now drives a tap, a copy of the
+next ring stage (same switches, en devices and four starve units a side on
+ibp and ibn), so a latch changes where the next stage trips on both edges.
+Every ring stage has the en devices of stage 1, tied on in stages 2 to 7,
+so the seven stages and their taps are equal. The phase latch keeps only
+its pass gate, output inverter and keeper. Results are in the time-base
+table of the datasheet figures below.
+
+3.3 Hold kicked the ring through the taps
+-----------------------------------------
+
+With each tap driving its latch directly, the hold sweep at tt saw each hit
+slow the ring by about 0.33 ns (300 hits spaced T/200 apart covered only
+states 0 to 9 of 14, phase bench at tt). The pass gate's charge and the
+latch node's change of load moved the starved tap output, which couples to
+its ring node through the switch overlap. Two minimum inverters now sit
+between every tap and its latch, so hold never changes the tap's load. The
+probe hits of the phase bench then gave 0.03 ns a hit at tt.
+
+3.4 DAC range too narrow across crossings
+-----------------------------------------
+
+With a 37-unit base the code-31/code-0 ratio was 1.91 at tt. Code 31
+reached only 8.50 MHz at ff, 1.9 V, 85 C, high R and C, and code 0 gave
+7.41 MHz at ss, 1.7 V, -20 C, low R and C, so both ends cleared the
+calibration window by only 2 %, before extraction. The base is now 25
+units, and every DAC unit is W 1 um, L 4 um (about 5 % current mismatch a
+unit, against 9 % for the earlier W 0.5 um, L 2 um unit in weak inversion).
+With a 29-unit reference diode, code 0 still reached 7.18 MHz at
+ss_1v7_cold_low (6.6 % below the window) against 9.41 MHz for code 31 at
+ff_1v9_hot_high (13.1 % above), so the diode went to 30 units to even the
+two margins.
+
+3.5 Slow DAC start after the supply ramp
+----------------------------------------
+
+The larger units put about 0.7 pF of gate on the DAC reference node, which
+the 200 nA reference charges after the supply ramp. The ring's first cycle
+came near 2.4 us at tt, so the short runs of the ring bench, which measured
+from 2 us, found no eighth cycle before their stop and the bench failed.
+They now measure from 3.5 us. The start-up rows count from 6 us and are not
+affected.
 
 4 Benches
 =========
