@@ -133,11 +133,12 @@ is in weak inversion at mid-rail. Rising and falling nodes were read about
 3 ns apart, so the phase steps alternated near 5.7 ns and 11.9 ns (ring
 period 123 ns, tt, code 12). Each ring node now drives a tap, a copy of the
 next ring stage (same switches, en devices and four starve units a side on
-ibp and ibn), so a latch changes where the next stage trips on both edges.
+ibp and ibn), and the tap drives its latch through two minimum inverters.
 Every ring stage has the en devices of stage 1, tied on in stages 2 to 7,
 so the seven stages and their taps are equal. The phase latch keeps only
-its pass gate, output inverter and keeper. Results are in the time-base
-table of the datasheet figures below.
+its pass gate, output inverter and keeper. The hold sweep gives steps of
+0.84 to 1.18 of T/14 at tt (run phases_tt2, read again after a fix of the
+bench's shift sum) and 0.93 to 1.07 at ss (run phases_ss).
 
 3.3 Hold kicked the ring through the taps
 -----------------------------------------
@@ -173,6 +174,22 @@ came near 2.4 us at tt, so the short runs of the ring bench, which measured
 from 2 us, found no eighth cycle before their stop and the bench failed.
 They now measure from 3.5 us. The start-up rows count from 6 us and are not
 affected.
+
+3.6 Steps still alternate by up to 16 % (open)
+----------------------------------------------
+
+The steps still alternate, long while a node rises and short while one
+falls (1.18 and 0.82 of T/14 at tt). A starved stage has a band of input
+voltage in which both switches conduct and only the difference of its
+starve currents moves the output. The ring node is large and moves little
+in that band, but a tap output is small, so the tap decides near one edge
+of the band, and the sign of its current difference picks the edge. A
+pull-up of five units against four in ring_bias did not move the steps
+(0.82 to 1.18 at tt with a 34-unit diode, run phases_tt_trim), which fits
+that picture, and the bias was set back. A tap with a defined decision
+point (for example unequal unit counts in the tap alone, so it always
+decides at the same edge) is the next step. Until then the steps depend
+on the sign of a small current difference, which mismatch can change.
 
 4 Benches
 =========
