@@ -138,7 +138,8 @@ Every ring stage has the en devices of stage 1, tied on in stages 2 to 7,
 so the seven stages and their taps are equal. The phase latch keeps only
 its pass gate, output inverter and keeper. The hold sweep gives steps of
 0.84 to 1.18 of T/14 at tt (run phases_tt2, read again after a fix of the
-bench's shift sum) and 0.93 to 1.07 at ss (run phases_ss).
+bench's shift sum), 0.93 to 1.07 at ss (run phases_ss) and 0.77 to 1.25
+at ff (run phases_ff).
 
 3.3 Hold kicked the ring through the taps
 -----------------------------------------
@@ -175,11 +176,13 @@ from 2 us, found no eighth cycle before their stop and the bench failed.
 They now measure from 3.5 us. The start-up rows count from 6 us and are not
 affected.
 
-3.6 Steps still alternate by up to 16 % (open)
+3.6 Steps still alternate by up to 25 % (open)
 ----------------------------------------------
 
 The steps still alternate, long while a node rises and short while one
-falls (1.18 and 0.82 of T/14 at tt). A starved stage has a band of input
+falls (1.18 and 0.82 of T/14 at tt, 1.25 and 0.77 at ff). The ff figures
+meet the 25 % rows only by less than the sweep's resolution (0.52 ns,
+about 6 % of a step). A starved stage has a band of input
 voltage in which both switches conduct and only the difference of its
 starve currents moves the output. The ring node is large and moves little
 in that band, but a tap output is small, so the tap decides near one edge
