@@ -11,7 +11,7 @@ JOBS     ?= 2
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists logic channel bench crossed crossed-table test own-tests signoff pending clean
+.PHONY: all setup netlists logic channel bench crossed crossed-table mismatch test own-tests signoff pending clean
 
 all: netlists logic
 
@@ -49,6 +49,13 @@ crossed: setup netlists
 # The table again from the last crossed run, with other figures
 crossed-table:
 	$(TCLSH) scripts/crossed.tcl --table $(BENCH) "$(FIGURES)"
+
+# Longer mismatch runs of the DAC carries and the phase steps at typical
+SAMPLES ?= 20
+mismatch: setup netlists
+	-signoff sim $(CONFIG) dac --corner tt --samples $(SAMPLES) -j 2 --out $(BUILD)/runs/dac_mismatch
+	-signoff sim $(CONFIG) phases --corner tt --samples $(SAMPLES) -j 2 --out $(BUILD)/runs/phases_mismatch
+	@grep -h . $(BUILD)/runs/dac_mismatch/spec/table.md $(BUILD)/runs/phases_mismatch/spec/table.md
 
 # Tests: the project's own, then the whole sign-off run
 test: setup netlists logic

@@ -65,7 +65,7 @@ foreach {name files} {
 }
 
 # ----------------------------------------------------------------------------
-# Event decoder and bench readers
+# Event decoder, phase sweep and bench readers
 # ----------------------------------------------------------------------------
 
 foreach {name script} {
@@ -74,6 +74,7 @@ foreach {name script} {
     noise   tests/events/test_noise.tcl
     job     tests/events/test_job.tcl
     crossed tests/crossed/test_crossed.tcl
+    phases  tests/timebase/test_phases.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]
