@@ -10,7 +10,12 @@ CORNER   ?= tt
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists logic channel bench test own-tests signoff pending clean
+CORE_CELLS := ring ring_dac phase_latch ring_bias
+CORE_NET   := $(BUILD)/core/wetick_core.spice
+LAYOUT     := $(BUILD)/layout/wetick_core.mag
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all setup netlists core-netlist layout layout-image logic channel bench test own-tests signoff pending clean
 
 all: netlists logic
 
@@ -23,6 +28,19 @@ netlists: $(NETLISTS)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl $< $@
+
+# Core: one schematic netlist, and the layout drawn by Magic
+core-netlist: $(CORE_NET)
+
+$(CORE_NET): spice/core.spice $(CORE_CELLS:%=$(BUILD)/xschem/%.spice) scripts/core_netlist.tcl
+	$(TCLSH) scripts/core_netlist.tcl spice/core.spice $(BUILD)/xschem $@
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.tcl
+	rm -rf $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	test -f $@
 
 # Logic: compiles in Icarus and synthesises in Yosys
 logic:

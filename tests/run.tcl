@@ -71,6 +71,7 @@ foreach {name files} {
 foreach {name script} {
     events tests/events/test_events.tcl
     cosim  tests/events/test_cosim.tcl
+    cycles tests/core/test_cycles.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]
