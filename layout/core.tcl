@@ -45,8 +45,9 @@ set dac_bits      5
 # Drawing rules (um)
 # ----------------------------------------------------------------------------
 set grid          0.005
-set slot_extra    1.5
+set slot_extra    1.35
 set track_pitch   0.6
+set wide_pitch    1.2
 set drop_slot     1.2
 set rail_half     0.24
 set tap_pitch     1.0
@@ -139,11 +140,14 @@ proc place {kind x y} {
 # track of its net in the channel, or to its rail. A P and an N device in
 # one slot share columns, so their tracks are ordered P side first.
 
-proc new_band {name base sign levels} {
+proc new_band {name base sign levels {far_p {}} {far_n {}}} {
     global band
     set band($name,base)    $base
     set band($name,sign)    $sign
     set band($name,levels)  $levels
+    set band($name,far_p)   $far_p
+    set band($name,far_n)   $far_n
+    set band($name,wide)    {}
     set band($name,devices) {}
     set band($name,x0)      1e9
     set band($name,x1)      -1e9
@@ -198,21 +202,50 @@ proc add_slots {name x slots} {
     return $centres
 }
 
-# heights of the rails, rows and tracks of a band, from its widest devices
+# heights of the rails, rows and tracks of a band, from its widest devices.
+# Nets of one row alone run in far channels between that row and its rail.
 proc band_geometry {name} {
-    global band track_pitch
+    global band track_pitch wide_pitch
     set pw $band($name,pw)
     set nw $band($name,nw)
-    set count [llength $band($name,levels)]
-    set band($name,un)  [expr {$nw / 2.0 + 1.15}]
-    set band($name,ucb) [expr {$band($name,un) + $nw / 2.0 + 0.94}]
-    set band($name,uct) [expr {$band($name,ucb) + ($count - 1) * $track_pitch}]
-    set band($name,up)  [expr {$band($name,uct) + $pw / 2.0 + 0.98}]
-    set band($name,uv)  [expr {$band($name,up) + $pw / 2.0 + 1.2}]
+
+    set u 0.75
+    foreach key $band($name,far_n) {
+        set band($name,u,$key) $u
+        set u [expr {$u + $track_pitch}]
+    }
+    if {[llength $band($name,far_n)] > 0} {
+        set band($name,un) [expr {$u - $track_pitch + 0.94 + $nw / 2.0}]
+    } else {
+        set band($name,un) [expr {$nw / 2.0 + 1.15}]
+    }
+
+    set u [expr {$band($name,un) + $nw / 2.0 + 0.94}]
+    set previous ""
+    foreach key [lreverse $band($name,levels)] {
+        if {$previous ne ""} {
+            set wide [expr {$key in $band($name,wide) && $previous in $band($name,wide)}]
+            set u [expr {$u + ($wide ? $wide_pitch : $track_pitch)}]
+        }
+        set band($name,u,$key) $u
+        set previous $key
+    }
+    set band($name,up) [expr {$u + $pw / 2.0 + 0.98}]
+
+    set u [expr {$band($name,up) + $pw / 2.0 + 0.98}]
+    foreach key $band($name,far_p) {
+        set band($name,u,$key) $u
+        set u [expr {$u + $track_pitch}]
+    }
+    if {[llength $band($name,far_p)] > 0} {
+        set band($name,uv) [expr {$u - $track_pitch + 0.87}]
+    } else {
+        set band($name,uv) [expr {$band($name,up) + $pw / 2.0 + 1.2}]
+    }
     if {$pw > 0} {
         set band($name,top) [expr {$band($name,uv) + 0.45}]
     } else {
-        set band($name,top) [expr {$band($name,uct) + 0.13}]
+        set band($name,top) [expr {$u + 0.13}]
     }
 }
 
@@ -221,23 +254,37 @@ proc band_y {name u} {
     return [expr {$band($name,base) + $band($name,sign) * $u}]
 }
 
-proc level_of {name net} {
+proc level_key {net} {
+    global alias
+    if {[info exists alias($net)]} { return $alias($net) }
+    return [key $net]
+}
+
+# local height of a net's track or rail
+proc target_u {name net} {
     global band
-    set index [lsearch -exact $band($name,levels) [key $net]]
-    if {$index < 0} { error "net $net has no track in band $name" }
-    return $index
+    switch -- $net {
+        vss { return 0.0 }
+        vdd {
+            if {$band($name,pw) == 0} { error "band $name has no vdd rail" }
+            return $band($name,uv)
+        }
+    }
+    set level [level_key $net]
+    if {![info exists band($name,u,$level)]} { error "net $net has no track in band $name" }
+    return $band($name,u,$level)
 }
 
 proc target_y {name net} {
-    global band track_pitch
-    switch -- $net {
-        vss { return [band_y $name 0] }
-        vdd {
-            if {$band($name,pw) == 0} { error "band $name has no vdd rail" }
-            return [band_y $name $band($name,uv)]
-        }
+    return [band_y $name [target_u $name $net]]
+}
+
+proc far_side {name row net} {
+    global band
+    if {$row eq "p"} {
+        return [expr {$net eq "vdd" || [level_key $net] in $band($name,far_p)}]
     }
-    return [band_y $name [expr {$band($name,uct) - [level_of $name $net] * $track_pitch}]]
+    return [expr {$net eq "vss" || [level_key $net] in $band($name,far_n)}]
 }
 
 proc add_track_x {name net x} {
@@ -249,9 +296,8 @@ proc add_track_x {name net x} {
 # columns shared by a P and an N device must not cross
 proc check_slot {name pdevice ndevice} {
     foreach pnet [lrange $pdevice 1 3] nnet [lrange $ndevice 1 3] {
-        if {$pnet eq $nnet || $pnet eq "vdd" || $nnet eq "vss"} continue
-        if {$pnet eq "vss" || $nnet eq "vdd"} { error "rail crosses the channel in $name" }
-        if {[level_of $name $pnet] >= [level_of $name $nnet]} {
+        if {$pnet eq $nnet || [far_side $name p $pnet] || [far_side $name n $nnet]} continue
+        if {[target_u $name $pnet] <= [target_u $name $nnet]} {
             error "columns of $pnet and $nnet cross in band $name"
         }
     }
@@ -275,7 +321,7 @@ proc draw_devices {name} {
             set yg [expr {$y + $side * $reach}]
             rect metal1 [expr {$x - 0.19}] [expr {$yg - 0.13}] [expr {$x + 0.19}] [expr {$yg + 0.13}]
         }
-        set yg [expr {$y + $toward * $reach}]
+        set yg [expr {$y + $toward * $reach * ([far_side $name $row $gate] ? -1 : 1)}]
 
         # source and drain stubs
         set offset [expr {$length / 2.0 + 0.45}]
@@ -325,16 +371,15 @@ proc draw_tracks {name} {
         set x2 [expr {[lindex $xs end] + 0.19}]
         set y [target_y $name $net]
         rect metal1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
-        lappend segments [list [level_of $name $net] $x1 $x2 $net]
+        lappend segments [list [target_u $name $net] $x1 $x2 $net]
     }
 
     # tile-local nets share a level and must stay apart
-    set last {}
-    foreach segment [lsort -index 1 -real [lsort -index 0 -integer $segments]] {
+    foreach segment $segments {
         lassign $segment level x1 x2 net
         foreach other $segments {
             lassign $other level_o x1_o x2_o net_o
-            if {$net_o ne $net && $level_o == $level && $x1 < $x2_o + 0.14 && $x1_o < $x2 + 0.14} {
+            if {$net_o ne $net && abs($level_o - $level) < 0.4 && $x1 < $x2_o + 0.14 && $x1_o < $x2 + 0.14} {
                 error "tracks $net and $net_o touch in band $name"
             }
         }
@@ -380,78 +425,120 @@ proc port_label {name net text number} {
 # ============================================================================
 # Ring and phase latches
 # ============================================================================
-# Stage k sits at tile position pos(k) with its latch under it. Stages are
+# Stage k sits at tile position(k) with its latch under it. Stages are
 # interleaved so that no hop spans more than two tiles. Each node's track
-# spans exactly two tile pitches, the short hops included, so every node
-# carries the same wire.
-
-new_band ring  0 1  {ibp ps r1 r2 r3 r4 r5 r6 r7 en dm cb2 ring_clk ns nm ibn}
-new_band latch -1.2 -1 {f q m hb hold dn d}
+# spans exactly two tile pitches from the next stage's input to its own latch
+# drop, the short hops included, so every node carries the same wire. Node
+# tracks whose spans overlap are kept off neighbouring levels.
 
 set buffer_slots {
     {{buf_p vdd dm.1 cb2}      {buf_n vss dm.1 cb2}}
     {{buf_p vdd cb2 ring_clk}  {buf_n vss cb2 ring_clk}}
 }
-add_slots ring 0 $buffer_slots
-set tile_x0 $band(ring,x1)
 
 proc stage_slots {k previous} {
     global starve_units
-    set slots [list [list gap $::drop_slot]]
-    if {$k == 1} {
-        set foot nm.1
-        lappend slots [list "inv_p ps.1 en r1" "inv_n nm.1 en ns.1"]
-    } else {
-        set foot ns.$k
-        lappend slots [list gap [slot_width {{inv_p - - -} -}]]
-    }
+    set slots {}
     for {set i 0} {$i < $starve_units} {incr i} {
         lappend slots [list "starve_p vdd ibp ps.$k" "starve_n vss ibn ns.$k"]
     }
+    set foot [expr {$k == 1 ? "nm.1" : "ns.$k"}]
     lappend slots [list "inv_p ps.$k r$previous r$k" "inv_n $foot r$previous r$k"]
+    if {$k == 1} {
+        lappend slots [list "inv_p ps.1 en r1" "inv_n nm.1 en ns.1"]
+    } else {
+        lappend slots [list gap [slot_width {{inv_p - - -} -}]]
+    }
     lappend slots [list "load_p vdd r$k dm.$k" "load_n vss r$k dm.$k"]
+    lappend slots [list gap $::drop_slot]
     return $slots
 }
 
 proc latch_slots {k} {
     return [list \
-        [list gap $::drop_slot] \
-        [list "load_p vdd d.$k dn.$k"  "load_n vss d.$k dn.$k"] \
-        [list "latch_p vdd hold hb.$k" "latch_n vss hold hb.$k"] \
-        [list "pass_p dn.$k hold m.$k" -] \
-        [list - "pass_n dn.$k hb.$k m.$k"] \
-        [list "latch_p vdd m.$k q.$k"  "latch_n vss m.$k q.$k"] \
-        [list "keep_p vdd q.$k f.$k"   "keep_n vss q.$k f.$k"] \
+        [list - "pass_n f.$k hold m.$k"] \
         [list "pass_p f.$k hb.$k m.$k" -] \
-        [list - "pass_n f.$k hold m.$k"]]
+        [list "keep_p vdd q.$k f.$k"   "keep_n vss q.$k f.$k"] \
+        [list "latch_p vdd m.$k q.$k"  "latch_n vss m.$k q.$k"] \
+        [list - "pass_n dn.$k hb.$k m.$k"] \
+        [list "pass_p dn.$k hold m.$k" -] \
+        [list "latch_p vdd hold hb.$k" "latch_n vss hold hb.$k"] \
+        [list "load_p vdd d.$k dn.$k"  "load_n vss d.$k dn.$k"] \
+        [list gap $::drop_slot]]
 }
 
-# tile pitch from the widest stage
-set tile 0
-foreach slot [stage_slots 1 7] { set tile [expr {$tile + [slot_width $slot]}] }
+proc slots_width {slots} {
+    set width 0
+    foreach slot $slots { set width [expr {$width + [slot_width $slot]}] }
+    return $width
+}
+
+set tile [slots_width [stage_slots 1 $stages]]
+set latch_width [slots_width [latch_slots 1]]
+if {$latch_width > $tile} { error "latch wider than a ring stage" }
 
 set i 0
 foreach k $stage_order {
     set position($k) $i
     incr i
 }
-for {set k 1} {$k <= $stages} {incr k} {
-    set previous [expr {$k == 1 ? $stages : $k - 1}]
-    set x [expr {$tile_x0 + $position($k) * $tile}]
-    set centres [add_slots ring $x [stage_slots $k $previous]]
-    set drop($k) [lindex $centres 0]
-    set reach_hi [expr {[lindex $centres end] - $x}]
-    add_slots latch $x [latch_slots $k]
-}
-set reach_lo [expr {$drop(1) - ($tile_x0 + $position(1) * $tile)}]
 
+# node spans in tiles
+set spans {}
 for {set k 1} {$k <= $stages} {incr k} {
     set next [expr {$k == $stages ? 1 : $k + 1}]
     set low [expr {min($position($k), $position($next))}]
     if {abs($position($k) - $position($next)) == 1 && $low + 2 >= $stages} { incr low -1 }
-    add_track_x ring r$k [expr {$tile_x0 + $low * $tile + $reach_lo}]
-    add_track_x ring r$k [expr {$tile_x0 + ($low + 2) * $tile + $reach_hi}]
+    set span_of($k) $low
+    lappend spans [list $low $k]
 }
+new_band ring  0 1 {} {ps ibp} {ibn nm ns}
+new_band latch -1.2 -1 {f q m hb hold dn d}
+
+add_slots ring 0 $buffer_slots
+set tile_x0 $band(ring,x1)
+
+for {set k 1} {$k <= $stages} {incr k} {
+    set previous [expr {$k == 1 ? $stages : $k - 1}]
+    set x [expr {$tile_x0 + $position($k) * $tile}]
+    set centres [add_slots ring $x [stage_slots $k $previous]]
+    set drop($k) [lindex $centres end]
+    set reach_lo [expr {[lindex $centres $starve_units] - $x}]
+    set reach_hi [expr {$drop($k) - $x}]
+    add_slots latch [expr {$x + $tile - $latch_width}] [latch_slots $k]
+}
+
+# node tracks end to end share a level; the buffer's nets use the first two
+set ends {}
+set starts {}
+foreach entry $spans {
+    lassign $entry low k
+    lappend starts [list [expr {$tile_x0 + $low * $tile + $reach_lo}] $k]
+}
+foreach entry [lsort -real -index 0 $starts] {
+    lassign $entry x_lo k
+    set x_hi [expr {$x_lo + 2 * $tile + $reach_hi - $reach_lo}]
+    add_track_x ring r$k $x_lo
+    add_track_x ring r$k $x_hi
+    set level -1
+    for {set i 0} {$i < [llength $ends]} {incr i} {
+        if {[lindex $ends $i] + 0.6 <= $x_lo} { set level $i; break }
+    }
+    if {$level < 0} {
+        set level [llength $ends]
+        lappend ends $x_hi
+    } else {
+        lset ends $level $x_hi
+    }
+    set alias(r$k) node$level
+}
+set node_levels {}
+for {set i 0} {$i < [llength $ends]} {incr i} { lappend node_levels node$i }
+if {[llength $node_levels] < 2} { error "buffer nets need two node levels" }
+set alias(cb2) node0
+set alias(ring_clk) node1
+set band(ring,levels) [list en {*}$node_levels dm]
+set band(ring,wide) $node_levels
 
 band_geometry ring
 band_geometry latch
@@ -603,7 +690,6 @@ foreach net $spine_nets {
     set ys {}
     foreach name $all_bands {
         if {$net eq "vdd" && $band($name,pw) == 0} continue
-        if {$net ni {vdd vss} && [lsearch -exact $band($name,levels) $net] < 0} continue
         if {$net ni {vdd vss} && ![info exists tracks($name,$net)]} continue
         set y [target_y $name $net]
         via $x $y x
