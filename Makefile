@@ -42,6 +42,10 @@ $(LAYOUT): layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	test -f $@
 
+# Picture of the layout for the datasheet
+layout-image: $(LAYOUT)
+	$(PYTHON_EXE) scripts/core_image.py $(BUILD)/layout/wetick_core.gds doc/core_layout.png
+
 # Logic: compiles in Icarus and synthesises in Yosys
 logic:
 	@mkdir -p $(BUILD)/logic

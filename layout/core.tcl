@@ -21,22 +21,24 @@ array set kinds {
     keep_p     {pfet 0.42 0.15}
     keep_n     {nfet 0.42 0.15}
     mirror_p   {pfet 1    2}
-    unit_n     {nfet 0.5  2}
+    unit_n     {nfet 1    4}
     switch_n   {nfet 0.5  0.15}
     bias_p     {pfet 1    1}
     bias_n     {nfet 0.5  1}
+    decap      {cap  2    2}
 }
 
 # ----------------------------------------------------------------------------
 # Unit counts
 # ----------------------------------------------------------------------------
-# Ring: stages, starve units a stage, placement order along the row
+# Ring: stages, starve units a stage (ring and tap stages alike), placement
+# order along the row
 set stages        7
 set starve_units  4
 set stage_order   {1 7 2 6 3 5 4}
 
 # DAC: unit sources by drain net (all share gate nb), rows of the array
-set dac_units     {nb 35 xb 37 x0 1 x1 2 x2 4 x3 8 x4 16}
+set dac_units     {nb 29 nu 25 x0 1 x1 2 x2 4 x3 8 x4 16}
 set dac_rows      4
 set dac_mirror    2
 set dac_bits      5
@@ -115,8 +117,12 @@ foreach name [lsort [array names kinds]] {
     lassign $kinds($name) type width length
     set before [cellname list children wetick_core]
     box [um -500] [um [expr {-500 - 10 * $count}]] [um -500] [um [expr {-500 - 10 * $count}]]
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 proto$count \
-        w $width l $length nf 1 guard 0
+    if {$type eq "cap"} {
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 proto$count w $width l $length
+    } else {
+        magic::gencell sky130::sky130_fd_pr__${type}_01v8 proto$count \
+            w $width l $length nf 1 guard 0
+    }
     foreach child [cellname list children wetick_core] {
         if {$child ni $before} { set cell_of($name) $child }
     }
@@ -230,13 +236,22 @@ proc band_geometry {name} {
         set band($name,u,$key) $u
         set previous $key
     }
-    set band($name,up) [expr {$u + $pw / 2.0 + 0.98}]
-
-    set u [expr {$band($name,up) + $pw / 2.0 + 0.98}]
-    foreach key $band($name,far_p) {
-        set band($name,u,$key) $u
-        set u [expr {$u + $track_pitch}]
+    set main_top $u
+    if {[llength $band($name,levels)] > 0} {
+        set band($name,up) [expr {$u + $pw / 2.0 + 0.98}]
+    } else {
+        set band($name,up) [expr {$band($name,un) + ($nw + $pw) / 2.0 + 1.3}]
     }
+
+    set u [expr {$band($name,up) + $pw / 2.0 + 0.98 - $track_pitch}]
+    set previous ""
+    foreach key $band($name,far_p) {
+        set wide [expr {$key in $band($name,wide) && $previous in $band($name,wide)}]
+        set u [expr {$u + ($wide ? $wide_pitch : $track_pitch)}]
+        set band($name,u,$key) $u
+        set previous $key
+    }
+    set u [expr {$u + $track_pitch}]
     if {[llength $band($name,far_p)] > 0} {
         set band($name,uv) [expr {$u - $track_pitch + 0.87}]
     } else {
@@ -245,7 +260,7 @@ proc band_geometry {name} {
     if {$pw > 0} {
         set band($name,top) [expr {$band($name,uv) + 0.45}]
     } else {
-        set band($name,top) [expr {$u + 0.13}]
+        set band($name,top) [expr {$main_top + 0.13}]
     }
 }
 
@@ -295,9 +310,12 @@ proc add_track_x {name net x} {
 
 # columns shared by a P and an N device must not cross
 proc check_slot {name pdevice ndevice} {
+    global band
     foreach pnet [lrange $pdevice 1 3] nnet [lrange $ndevice 1 3] {
         if {$pnet eq $nnet || [far_side $name p $pnet] || [far_side $name n $nnet]} continue
-        if {[target_u $name $pnet] <= [target_u $name $nnet]} {
+        set p_through [expr {$pnet eq "vss" || [level_key $pnet] in $band($name,far_n)}]
+        set n_through [expr {$nnet eq "vdd" || [level_key $nnet] in $band($name,far_p)}]
+        if {$p_through || $n_through || [target_u $name $pnet] <= [target_u $name $nnet]} {
             error "columns of $pnet and $nnet cross in band $name"
         }
     }
@@ -321,7 +339,9 @@ proc draw_devices {name} {
             set yg [expr {$y + $side * $reach}]
             rect metal1 [expr {$x - 0.19}] [expr {$yg - 0.13}] [expr {$x + 0.19}] [expr {$yg + 0.13}]
         }
-        set yg [expr {$y + $toward * $reach * ([far_side $name $row $gate] ? -1 : 1)}]
+        set fed [expr {[string index $gate 0] eq "~"}]
+        set away [expr {$fed ? $row eq "n" : [far_side $name $row $gate]}]
+        set yg [expr {$y + $toward * $reach * ($away ? -1 : 1)}]
 
         # source and drain stubs
         set offset [expr {$length / 2.0 + 0.45}]
@@ -334,6 +354,10 @@ proc draw_devices {name} {
         foreach net [list $left $gate $right] dx [list -$offset 0 $offset] \
                 yv [list $y $yg $y] along {y x y} {
             set xc [expr {$x + $dx}]
+            if {[string index $net 0] eq "~"} {
+                via $xc $yv $along
+                continue
+            }
             set yt [target_y $name $net]
             via $xc $yv $along
             column $xc $yv $yt
@@ -359,6 +383,37 @@ proc link {x name_a net_a name_b net_b} {
     column $x $ya $yb
     add_track_x $name_a $net_a $x
     add_track_x $name_b $net_b $x
+}
+
+# via2 and via3 stacked on a metal2 column
+proc upper_vias {x y} {
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.21}] [expr {$x + 0.19}] [expr {$y + 0.21}]
+    rect via2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# MIM decoupling cap at (x, y): top plate to a track of the band, bottom
+# plate to its vss rail. Offsets are those of the kit's 2 um x 2 um cell.
+proc decap {name x y net} {
+    place decap $x $y
+    set xt [expr {$x - 0.73}]
+    set yt [expr {$y + 2.8}]
+    rect metal4 [expr {$xt - 0.25}] $y [expr {$xt + 0.25}] [expr {$yt + 0.25}]
+    upper_vias $xt $yt
+    set track [target_y $name $net]
+    column $xt $yt $track
+    via $xt $track x
+    add_track_x $name $net $xt
+
+    set xb [expr {$x + 2.6}]
+    rect metal3 [expr {$x + 1.8}] [expr {$y - 0.25}] [expr {$xb + 0.25}] [expr {$y + 0.25}]
+    rect metal2 [expr {$xb - 0.19}] [expr {$y - 0.21}] [expr {$xb + 0.19}] [expr {$y + 0.21}]
+    rect via2   [expr {$xb - 0.16}] [expr {$y - 0.16}] [expr {$xb + 0.16}] [expr {$y + 0.16}]
+    set rail [target_y $name vss]
+    column $xb $y $rail
+    via $xb $rail x
 }
 
 proc draw_tracks {name} {
@@ -423,13 +478,16 @@ proc port_label {name net text number} {
 }
 
 # ============================================================================
-# Ring and phase latches
+# Ring, tap stages and phase latches
 # ============================================================================
-# Stage k sits at tile position(k) with its latch under it. Stages are
-# interleaved so that no hop spans more than two tiles. Each node's track
-# spans exactly two tile pitches from the next stage's input to its own latch
-# drop, the short hops included, so every node carries the same wire. Node
-# tracks whose spans overlap are kept off neighbouring levels.
+# Stage k sits at tile position(k), with its tap stage and its latch under
+# it. Stages are interleaved so that no hop spans more than two tiles. Each
+# node's track spans exactly two tile pitches from the next stage's input to
+# its own load, the short hops included, so every node carries the same
+# wire. The ring and tap bands have no middle channel: the P and N devices of
+# a slot face each other, shared nets rise through the P row to tracks
+# beyond it, and each node drops straight down from its load's gate to the
+# gates of its tap stage.
 
 set buffer_slots {
     {{buf_p vdd dm.1 cb2}      {buf_n vss dm.1 cb2}}
@@ -442,29 +500,35 @@ proc stage_slots {k previous} {
     for {set i 0} {$i < $starve_units} {incr i} {
         lappend slots [list "starve_p vdd ibp ps.$k" "starve_n vss ibn ns.$k"]
     }
-    set foot [expr {$k == 1 ? "nm.1" : "ns.$k"}]
-    lappend slots [list "inv_p ps.$k r$previous r$k" "inv_n $foot r$previous r$k"]
-    if {$k == 1} {
-        lappend slots [list "inv_p ps.1 en r1" "inv_n nm.1 en ns.1"]
-    } else {
-        lappend slots [list gap [slot_width {{inv_p - - -} -}]]
-    }
+    set enable [expr {$k == 1 ? "en" : "vdd"}]
+    lappend slots [list "inv_p ps.$k r$previous r$k" "inv_n nm.$k r$previous r$k"]
+    lappend slots [list "inv_p ps.$k $enable r$k" "inv_n ns.$k $enable nm.$k"]
     lappend slots [list "load_p vdd r$k dm.$k" "load_n vss r$k dm.$k"]
-    lappend slots [list gap $::drop_slot]
+    return $slots
+}
+
+# gate nets marked ~ are fed by the node's drop and have no track
+proc tap_slots {k} {
+    global starve_units
+    set slots {}
+    for {set i 0} {$i < $starve_units} {incr i} {
+        lappend slots [list "starve_p vdd ibp pst.$k" "starve_n vss ibn nst.$k"]
+    }
+    lappend slots [list "inv_p pst.$k vdd t.$k" "inv_n nst.$k vdd nmt.$k"]
+    lappend slots [list "inv_p pst.$k ~r$k t.$k" "inv_n nmt.$k ~r$k t.$k"]
     return $slots
 }
 
 proc latch_slots {k} {
     return [list \
-        [list - "pass_n f.$k hold m.$k"] \
-        [list "pass_p f.$k hb.$k m.$k" -] \
-        [list "keep_p vdd q.$k f.$k"   "keep_n vss q.$k f.$k"] \
-        [list "latch_p vdd m.$k q.$k"  "latch_n vss m.$k q.$k"] \
-        [list - "pass_n dn.$k hb.$k m.$k"] \
-        [list "pass_p dn.$k hold m.$k" -] \
+        [list gap $::drop_slot] \
+        [list "pass_p d.$k hold m.$k" -] \
+        [list - "pass_n d.$k hb.$k m.$k"] \
         [list "latch_p vdd hold hb.$k" "latch_n vss hold hb.$k"] \
-        [list "load_p vdd d.$k dn.$k"  "load_n vss d.$k dn.$k"] \
-        [list gap $::drop_slot]]
+        [list "latch_p vdd m.$k q.$k"  "latch_n vss m.$k q.$k"] \
+        [list "keep_p vdd q.$k f.$k"   "keep_n vss q.$k f.$k"] \
+        [list "pass_p f.$k hb.$k m.$k" -] \
+        [list - "pass_n f.$k hold m.$k"]]
 }
 
 proc slots_width {slots} {
@@ -474,8 +538,11 @@ proc slots_width {slots} {
 }
 
 set tile [slots_width [stage_slots 1 $stages]]
+set tap_width [slots_width [tap_slots 1]]
 set latch_width [slots_width [latch_slots 1]]
-if {$latch_width > $tile} { error "latch wider than a ring stage" }
+set load_centre [expr {$tile - [slot_width {{load_p - - -} -}] / 2.0}]
+set tap_start [expr {$load_centre - $tap_width + [slot_width {{inv_p - - -} -}] / 2.0}]
+if {$tap_start < 0 || $latch_width > $tile} { error "tap stage or latch wider than a ring stage" }
 
 set i 0
 foreach k $stage_order {
@@ -489,11 +556,12 @@ for {set k 1} {$k <= $stages} {incr k} {
     set next [expr {$k == $stages ? 1 : $k + 1}]
     set low [expr {min($position($k), $position($next))}]
     if {abs($position($k) - $position($next)) == 1 && $low + 2 >= $stages} { incr low -1 }
-    set span_of($k) $low
     lappend spans [list $low $k]
 }
-new_band ring  0 1 {} {ps ibp} {ibn nm ns}
-new_band latch -1.2 -1 {f q m hb hold dn d}
+
+new_band ring  0 1 {} {} {ibn nm ns}
+new_band tap  -1.2 -1 {} {pst ibp t} {ibn nst nmt}
+new_band latch 0 1 {d hold hb m q f}
 
 add_slots ring 0 $buffer_slots
 set tile_x0 $band(ring,x1)
@@ -505,7 +573,9 @@ for {set k 1} {$k <= $stages} {incr k} {
     set drop($k) [lindex $centres end]
     set reach_lo [expr {[lindex $centres $starve_units] - $x}]
     set reach_hi [expr {$drop($k) - $x}]
-    add_slots latch [expr {$x + $tile - $latch_width}] [latch_slots $k]
+    add_slots tap [expr {$x + $tap_start}] [tap_slots $k]
+    set centres [add_slots latch $x [latch_slots $k]]
+    set link($k) [lindex $centres 0]
 }
 
 # node tracks end to end share a level; the buffer's nets use the first two
@@ -537,11 +607,13 @@ for {set i 0} {$i < [llength $ends]} {incr i} { lappend node_levels node$i }
 if {[llength $node_levels] < 2} { error "buffer nets need two node levels" }
 set alias(cb2) node0
 set alias(ring_clk) node1
-set band(ring,levels) [list en {*}$node_levels dm]
+set band(ring,far_p) [list ps ibp {*}$node_levels dm en]
 set band(ring,wide) $node_levels
 
 band_geometry ring
+band_geometry tap
 band_geometry latch
+set band(latch,base) [expr {[band_y tap $band(tap,uv)] - 0.9 - $band(latch,uv)}]
 
 # ============================================================================
 # DAC switches, mirrors and ring_bias
@@ -549,12 +621,12 @@ band_geometry latch
 
 set ring_top [band_y ring $band(ring,uv)]
 new_band periphery [expr {$ring_top + $band_gap}] 1 \
-    {iref nb idac ibn ibp d0 d1 d2 d3 d4 xb x0 x1 x2 x3 x4}
+    {iref nb idac ibn ibp d0 d1 d2 d3 d4 nu x0 x1 x2 x3 x4}
 
 set slots {}
 for {set i 0} {$i < $dac_mirror} {incr i} { lappend slots {{mirror_p vdd iref iref} -} }
 for {set i 0} {$i < $dac_mirror} {incr i} { lappend slots {{mirror_p vdd iref nb} -} }
-lappend slots {- {switch_n xb vdd idac}}
+lappend slots {- {switch_n nu vdd idac}}
 for {set i 0} {$i < $dac_bits} {incr i} { lappend slots [list - "switch_n x$i d$i idac"] }
 lappend slots {gap 2.0}
 lappend slots {{bias_p vdd idac idac} {bias_n vss ibn ibn}}
@@ -562,6 +634,11 @@ lappend slots {{bias_p vdd idac ibn}  {bias_n vss ibn ibp}}
 lappend slots {{bias_p vdd ibp ibp}   -}
 add_slots periphery 0 $slots
 band_geometry periphery
+
+# starve gate decoupling beside ring_bias
+set decap_x [expr {$band(periphery,x1) + 3.0}]
+set decap_y [band_y periphery [expr {($band(periphery,un) + $band(periphery,up)) / 2.0}]]
+set band(periphery,x1) [expr {$decap_x + 10.0}]
 
 # ============================================================================
 # DAC unit array
@@ -646,7 +723,7 @@ for {set attempt 0} {$attempt < 8 && $array eq {}} {incr attempt} {
 }
 if {$array eq {}} { error "no common-centroid array for $dac_units" }
 
-set dac_levels {nb xb}
+set dac_levels {nb nu}
 for {set i 0} {$i < $dac_bits} {incr i} { lappend dac_levels x$i }
 set base [expr {[band_y periphery $band(periphery,uv)] + $band_gap}]
 set dac_bands {}
@@ -674,15 +751,23 @@ foreach row $array {
 # Devices, links and spine
 # ============================================================================
 
-set all_bands [list latch ring periphery {*}$dac_bands]
+set all_bands [list latch tap ring periphery {*}$dac_bands]
 foreach name $all_bands { draw_devices $name }
 
+# node drops from the N load gate to the tap stage's P gate, tap links
+lassign [kind_size load_n] type width
+set from [band_y ring [expr {$band(ring,un) + $width / 2.0 + $gate_offset($type)}]]
+lassign [kind_size inv_p] type width
+set to [band_y tap [expr {$band(tap,up) - $width / 2.0 - $gate_offset($type)}]]
 for {set k 1} {$k <= $stages} {incr k} {
-    link $drop($k) ring r$k latch d.$k
+    column $drop($k) $from $to
+    link $link($k) tap t.$k latch d.$k
 }
+decap periphery $decap_x $decap_y ibp
+decap periphery [expr {$decap_x + 6.0}] $decap_y ibn
 
 # spine columns left of the bands join rails and shared nets
-set spine_nets {vdd vss ibp ibn nb xb}
+set spine_nets {vdd vss ibp ibn nb nu}
 for {set i 0} {$i < $dac_bits} {incr i} { lappend spine_nets x$i }
 set i 0
 foreach net $spine_nets {
