@@ -178,3 +178,91 @@ shim were waiting on their condition variables, a lost hand-over that ran
 alone did not show. The cosimulated benches now watch the CPU time of
 ngspice, kill a run whose CPU time stops for 60 s and start it again, at
 most three times in all. A run that stalls three times fails its bench.
+
+5 Layout
+========
+
+The drawn core is placed by layout/core.tcl with the kit's device
+generators, one subcell for each device size. Every band holds a P row and
+an N row between its vdd and vss rails, with metal2 columns down to metal1
+tracks. The seven ring stages sit in a row in the order 1, 7, 2, 6, 3, 5, 4,
+so that no hop spans more than two tiles, and every node track spans exactly
+two tile pitches. Each stage's tap stage sits under its load and takes the
+node on one straight column, and each latch sits under its tap stage. The
+DAC's 85 unit sources form a point-symmetric array of four rows with a
+dummy at both ends of every row, and ring_bias and the two MIM decoupling
+capacitors sit beside the DAC switches. ``make layout`` builds the core and
+``make layout-image`` draws doc/core_layout.png with scripts/core_image.py.
+
+The wiring capacitance of each net, summed over all capacitors of the
+extracted netlist (parasitics "c", ``signoff extract signoff/core.toml
+wetick_core`` on commit 8fbf3e0), is given in the table below. The
+schematic's estimate was one 1 um x 1 um MIM capacitor (about 3 fF) on each
+ring node and 2 um x 2 um on hold.
+
+=================================  ===============  ===================  ========================
+Net                                Wiring           Part to vdd and vss  Part to other ring nodes
+=================================  ===============  ===================  ========================
+r1 to r7                           13.1 to 14.4 fF  4.8 to 8.4 fF        2.3 to 3.5 fF
+t1 to t7 (tap outputs to latches)  6.7 to 6.9 fF    3.1 to 3.2 fF
+hold                               36.7 fF          14.4 fF
+ibp                                103.1 fF         49.5 fF
+ibn                                99.3 fF          61.3 fF
+=================================  ===============  ===================  ========================
+
+5.1 Half-dummy units in the DAC array
+-------------------------------------
+
+The first array gave its free places to a dummy drain net only, so those
+units kept their gate on nb. LVS found 82 nfet_01v8 groups in the layout
+against 81 in the schematic (``signoff extract``, first layout). Free places
+are now drawn as dummies with gate, source and drain on vss, which LVS
+drops.
+
+5.2 Metal1 notches at the terminal vias
+---------------------------------------
+
+The first ``make layout`` showed 6,308 met1.2 errors in Magic's full rules.
+A source or drain stub 0.26 um high joined the device pad to a via pad
+0.38 um high, leaving a 0.06 um notch on both sides. The stubs are now as
+high as the via pads.
+
+5.3 Shared vss rail between two bands
+-------------------------------------
+
+The ring and latch bands first shared one vss rail. Columns from both sides
+ended on it at nearly the same place, and both bands drew their own taps
+under it, which broke via.2, met2.2, mcon.2 and licon.2. Every band now has
+its own rails. Two vdd rails that face each other lie 0.9 um apart, so
+their n-wells merge (1.2 um left a 0.3 um gap, nwell.2a).
+
+5.4 MIM via stack too close to the plate
+----------------------------------------
+
+The top plate's via3 and via2 stack first sat 0.75 um from the capacitor
+and broke capm.11 (unrelated metal3 near the MIM). It now sits 1.55 um from
+the plate.
+
+5.5 Missing node printed as a figure
+------------------------------------
+
+The cycle count of benches/cycles.ctl went on after a missing node and
+printed the previous node's count under the missing name. Its test
+(tests/core/test_cycles.tcl) caught it. A node without a waveform now
+prints no figure, so its row fails.
+
+5.6 Node wiring slows the ring (open)
+-------------------------------------
+
+Drawn wiring adds 13 to 14 fF to each ring node, about four times the
+schematic's 3 fF estimate, against about 12 fF of device load. Part of it
+couples neighbouring nodes that switch in opposite directions. On the first
+topology the extracted core ran at RUNS_OLD. Three changes were tried on
+that topology: node tracks end to end on shared levels and off neighbouring
+levels, bias and starve nets in channels beyond the rows, and no middle
+channel with each node dropping straight from its load. They took the
+first layout's 15.8 to 17.8 fF down to 11.7 to 12.6 fF. On the present
+topology the core runs at RUNS_NEW. The architecture's
+node budget of 20 fF is exceeded, so the DAC's range must be set again from
+the extracted core, or the ring must be drawn denser (a tile is set by the
+four starve units of each stage).

@@ -143,8 +143,9 @@ proc place {kind x y} {
 # A band is a P row over a channel over an N row, with vdd and vss rails
 # outside. Local height u runs from the vss rail towards the vdd rail and is
 # mirrored by sign -1. Every device terminal drops on metal2 to a metal1
-# track of its net in the channel, or to its rail. A P and an N device in
-# one slot share columns, so their tracks are ordered P side first.
+# track of its net, or to its rail. A P and an N device in one slot share
+# columns, so their channel tracks are ordered P side first, and a column
+# that passes through the other row must carry that row's net there.
 
 proc new_band {name base sign levels {far_p {}} {far_n {}}} {
     global band
