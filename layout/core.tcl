@@ -38,7 +38,7 @@ set starve_units  4
 set stage_order   {1 7 2 6 3 5 4}
 
 # DAC: unit sources by drain net (all share gate nb), rows of the array
-set dac_units     {nb 29 nu 25 x0 1 x1 2 x2 4 x3 8 x4 16}
+set dac_units     {nb 30 nu 25 x0 1 x1 2 x2 4 x3 8 x4 16}
 set dac_rows      4
 set dac_mirror    2
 set dac_bits      5
@@ -47,10 +47,10 @@ set dac_bits      5
 # Drawing rules (um)
 # ----------------------------------------------------------------------------
 set grid          0.005
-set slot_extra    1.35
+set slot_extra    1.3
 set track_pitch   0.6
 set wide_pitch    1.2
-set drop_slot     1.2
+set drop_slot     0.8
 set rail_half     0.24
 set tap_pitch     1.0
 set band_gap      1.8
@@ -481,8 +481,8 @@ proc port_label {name net text number} {
 # ============================================================================
 # Ring, tap stages and phase latches
 # ============================================================================
-# Stage k sits at tile position(k), with its tap stage and its latch under
-# it. Stages are interleaved so that no hop spans more than two tiles. Each
+# Stage k sits at tile position(k), with its tap stage, the tap's two
+# inverters and its latch under it. Stages are interleaved so that no hop spans more than two tiles. Each
 # node's track spans exactly two tile pitches from the next stage's input to
 # its own load, the short hops included, so every node carries the same
 # wire. The ring and tap bands have no middle channel: the P and N devices of
@@ -515,14 +515,16 @@ proc tap_slots {k} {
     for {set i 0} {$i < $starve_units} {incr i} {
         lappend slots [list "starve_p vdd ibp pst.$k" "starve_n vss ibn nst.$k"]
     }
-    lappend slots [list "inv_p pst.$k vdd t.$k" "inv_n nst.$k vdd nmt.$k"]
-    lappend slots [list "inv_p pst.$k ~r$k t.$k" "inv_n nmt.$k ~r$k t.$k"]
+    lappend slots [list "inv_p pst.$k vdd s.$k" "inv_n nst.$k vdd nmt.$k"]
+    lappend slots [list "inv_p pst.$k ~r$k s.$k" "inv_n nmt.$k ~r$k s.$k"]
     return $slots
 }
 
 proc latch_slots {k} {
     return [list \
         [list gap $::drop_slot] \
+        [list "buf_p vdd s.$k u.$k"    "buf_n vss s.$k u.$k"] \
+        [list "buf_p vdd u.$k d.$k"    "buf_n vss u.$k d.$k"] \
         [list "pass_p d.$k hold m.$k" -] \
         [list - "pass_n d.$k hb.$k m.$k"] \
         [list "latch_p vdd hold hb.$k" "latch_n vss hold hb.$k"] \
@@ -561,8 +563,8 @@ for {set k 1} {$k <= $stages} {incr k} {
 }
 
 new_band ring  0 1 {} {} {ibn nm ns}
-new_band tap  -1.2 -1 {} {pst ibp t} {ibn nst nmt}
-new_band latch 0 1 {d hold hb m q f}
+new_band tap  -1.2 -1 {} {pst ibp s} {ibn nst nmt}
+new_band latch 0 1 {s u d hold hb m q f}
 
 add_slots ring 0 $buffer_slots
 set tile_x0 $band(ring,x1)
@@ -762,7 +764,7 @@ lassign [kind_size inv_p] type width
 set to [band_y tap [expr {$band(tap,up) - $width / 2.0 - $gate_offset($type)}]]
 for {set k 1} {$k <= $stages} {incr k} {
     column $drop($k) $from $to
-    link $link($k) tap t.$k latch d.$k
+    link $link($k) tap s.$k latch s.$k
 }
 decap periphery $decap_x $decap_y ibp
 decap periphery [expr {$decap_x + 6.0}] $decap_y ibn
