@@ -184,30 +184,32 @@ most three times in all. A run that stalls three times fails its bench.
 
 The drawn core is placed by layout/core.tcl with the kit's device
 generators, one subcell for each device size. Every band holds a P row and
-an N row between its vdd and vss rails, with metal2 columns down to metal1
+an N row between its vdd and vss rails, with metal2 columns to metal1
 tracks. The seven ring stages sit in a row in the order 1, 7, 2, 6, 3, 5, 4,
 so that no hop spans more than two tiles, and every node track spans exactly
 two tile pitches. Each stage's tap stage sits under its load and takes the
-node on one straight column, and each latch sits under its tap stage. The
-DAC's 85 unit sources form a point-symmetric array of four rows with a
-dummy at both ends of every row, and ring_bias and the two MIM decoupling
-capacitors sit beside the DAC switches. ``make layout`` builds the core and
-``make layout-image`` draws doc/core_layout.png with scripts/core_image.py.
+node on one straight column. The tap's two inverters and the latch sit
+under the tap stage. The DAC's 86 unit sources form a point-symmetric array
+of four rows with a dummy at both ends of every row, and ring_bias and the
+two MIM decoupling capacitors sit beside the DAC switches. ``make layout``
+builds the core and ``make layout-image`` draws doc/core_layout.png with
+scripts/core_image.py.
 
 The wiring capacitance of each net, summed over all capacitors of the
 extracted netlist (parasitics "c", ``signoff extract signoff/core.toml
-wetick_core`` on commit 8fbf3e0), is given in the table below. The
+wetick_core`` on commit a83f2de), is given in the table below. The
 schematic's estimate was one 1 um x 1 um MIM capacitor (about 3 fF) on each
-ring node and 2 um x 2 um on hold.
+ring node and one 2 um x 2 um on hold.
 
 =================================  ===============  ===================  ========================
 Net                                Wiring           Part to vdd and vss  Part to other ring nodes
 =================================  ===============  ===================  ========================
-r1 to r7                           13.1 to 14.4 fF  4.8 to 8.4 fF        2.3 to 3.5 fF
-t1 to t7 (tap outputs to latches)  6.7 to 6.9 fF    3.1 to 3.2 fF
-hold                               36.7 fF          14.4 fF
-ibp                                103.1 fF         49.5 fF
-ibn                                99.3 fF          61.3 fF
+r1 to r7                           13.1 to 14.4 fF  4.8 to 8.5 fF        2.3 to 3.5 fF
+s1 to s7 (tap stage outputs)       6.8 to 7.1 fF    3.6 to 3.8 fF
+t1 to t7 (latch inputs)            3.0 to 3.1 fF    0.9 fF
+hold                               40.5 fF          13.9 fF
+ibp                                102.3 fF         49.2 fF
+ibn                                98.5 fF          60.8 fF
 =================================  ===============  ===================  ========================
 
 5.1 Half-dummy units in the DAC array
@@ -255,14 +257,42 @@ prints no figure, so its row fails.
 -------------------------------------
 
 Drawn wiring adds 13 to 14 fF to each ring node, about four times the
-schematic's 3 fF estimate, against about 12 fF of device load. Part of it
-couples neighbouring nodes that switch in opposite directions. On the first
-topology the extracted core ran at RUNS_OLD. Three changes were tried on
-that topology: node tracks end to end on shared levels and off neighbouring
-levels, bias and starve nets in channels beyond the rows, and no middle
-channel with each node dropping straight from its load. They took the
-first layout's 15.8 to 17.8 fF down to 11.7 to 12.6 fF. On the present
-topology the core runs at RUNS_NEW. The architecture's
-node budget of 20 fF is exceeded, so the DAC's range must be set again from
-the extracted core, or the ring must be drawn denser (a tile is set by the
-four starve units of each stage).
+schematic's 3 fF estimate. Part of it couples neighbouring nodes that switch
+in opposite directions. The table below gives the full-swing frequency of
+ring_clk from the core bench at codes 0 and 31. The first topology is the
+ring before the tap stages, the tap topology has tap stages feeding the
+latches directly, and the present one adds the tap's two inverters.
+
+=========================================  =========  ==========  ===========================================
+Core                                       Code 0     Code 31     Run
+=========================================  =========  ==========  ===========================================
+first topology, schematic, no wire caps    7.63 MHz   14.66 MHz   build/runs/core_tt_sch, tt
+first topology, first layout               2.43 MHz   4.61 MHz    build/runs/core_tt_1, tt
+first topology, second layout              2.64 MHz   5.06 MHz    build/runs/core_tt_2, tt
+tap topology, schematic, no wire caps      7.41 MHz   17.51 MHz   build/runs/core_tt_sch2, tt
+tap topology, extracted                    2.64 MHz   6.24 MHz    build/runs/core_signoff_1_report, tt
+present topology, schematic, no wire caps  7.15 MHz   16.91 MHz   build/runs/core_tt_sch3, tt
+present topology, extracted                2.56 MHz   6.06 MHz    build/runs/core_signoff_2_report, tt
+present topology, extracted                3.02 MHz   6.62 MHz    build/runs/core_signoff_2_report, ss
+present topology, extracted                1.97 MHz   4.68 MHz    build/runs/core_signoff_2_report, ff
+=========================================  =========  ==========  ===========================================
+
+The ring nodes' own wiring causes the loss. With the capacitors on r1 to
+r7 taken out of the tap topology's extraction, code 31 runs at 19.74 MHz at
+tt. With those on the starve nodes (ps, ns and nm) taken out instead, it
+runs at 5.22 MHz, slower than the full extraction, because those capacitors
+feed each stage's edges (build/runs/diag, 5 us runs). Three changes were
+tried on the first topology: node tracks end to end on shared levels and
+off neighbouring levels, bias and starve nets in channels beyond the rows,
+and no middle channel with each node dropping straight from its load. They
+took the first layout's 15.8 to 17.8 fF down to 11.9 to 14.1 fF. Wider or
+narrower spacing of the node tracks (0.6 um and 2.4 um pitch) and node
+tracks next to the P row gave 13.4 to 14.1 fF on the tap topology, no
+better than the 1.2 um pitch.
+
+The tile pitch is set by the four starve units of each ring stage and of
+its tap stage, and every node track must span two tiles. The row is met at
+every corner, but at ff code 0 gives exactly the 10 cycles that it needs,
+and code 31 no longer reaches the calibration window. Either the ring's
+stages are drawn as a compact row with their starve units apart, or the
+DAC's range is set again from the extracted core.
