@@ -11,7 +11,13 @@ JOBS     ?= 2
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all setup netlists logic channel bench crossed crossed-table mismatch test own-tests signoff pending clean
+CORE_CELLS := ring ring_dac phase_latch ring_bias
+CORE_NET   := $(BUILD)/core/wetick_core.spice
+LAYOUT     := $(BUILD)/layout/wetick_core.mag
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all setup netlists core-netlist layout layout-image logic channel bench crossed crossed-table mismatch
+.PHONY: views test own-tests signoff pending clean
 
 all: netlists logic
 
@@ -25,6 +31,27 @@ netlists: $(NETLISTS)
 $(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl $< $@
 
+# Every view the benches simulate: leaf netlists, the core's netlist and
+# its layout
+views: netlists core-netlist layout
+
+# Core: one schematic netlist, and the layout drawn by Magic
+core-netlist: $(CORE_NET)
+
+$(CORE_NET): spice/core.spice $(CORE_CELLS:%=$(BUILD)/xschem/%.spice) scripts/core_netlist.tcl
+	$(TCLSH) scripts/core_netlist.tcl spice/core.spice $(BUILD)/xschem $@
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.tcl
+	rm -rf $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	test -f $@
+
+# Picture of the layout for the datasheet
+layout-image: $(LAYOUT)
+	$(PYTHON_EXE) scripts/core_image.py $(BUILD)/layout/wetick_core.gds doc/core_layout.png
+
 # Logic: compiles in Icarus and synthesises in Yosys
 logic:
 	@mkdir -p $(BUILD)/logic
@@ -34,16 +61,16 @@ logic:
 # Main job: the whole channel at one corner, with its event list
 # signoff sim exits non-zero while any row of the bench has no figure, so
 # the script judges the job by the crossing rows alone
-channel: setup netlists
+channel: setup views
 	$(TCLSH) scripts/channel.tcl $(CORNER)
 
 # One bench at one corner while designing (make bench BENCH=comp CORNER=ss)
-bench: setup netlists
+bench: setup views
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # One bench at the three corners and every crossed corner, as a table in
 # doc/crossed/ (make crossed BENCH=ring JOBS=2 FIGURES="freq_code0_mhz ...")
-crossed: setup netlists
+crossed: setup views
 	$(TCLSH) scripts/crossed.tcl $(BENCH) $(JOBS) "$(FIGURES)"
 
 # The table again from the last crossed run, with other figures
@@ -52,19 +79,19 @@ crossed-table:
 
 # Longer mismatch runs of the DAC carries and the phase steps at typical
 SAMPLES ?= 20
-mismatch: setup netlists
+mismatch: setup views
 	-signoff sim $(CONFIG) dac --corner tt --samples $(SAMPLES) -j 2 --out $(BUILD)/runs/dac_mismatch
 	-signoff sim $(CONFIG) phases --corner tt --samples $(SAMPLES) -j 2 --out $(BUILD)/runs/phases_mismatch
 	@grep -h . $(BUILD)/runs/dac_mismatch/spec/table.md $(BUILD)/runs/phases_mismatch/spec/table.md
 
 # Tests: the project's own, then the whole sign-off run
-test: setup netlists logic
+test: setup views logic
 	$(TCLSH) scripts/test.tcl
 
 own-tests:
 	$(TCLSH) tests/run.tcl
 
-signoff: netlists
+signoff: views
 	signoff run $(CONFIG)
 
 pending:
