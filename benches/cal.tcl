@@ -14,7 +14,6 @@ proc cal::deck {settings image stop_us} {
     set text [format {* wetick calibration bench
 .include %s
 .include %s
-.include %s
 
 * Supplies and bias input
 vvdd vdd 0 {vdd}
@@ -31,8 +30,7 @@ vlevel0 level0 0 0
 vlevel1 level1 0 0
 vlevel2 level2 0 0
 vdir dir 0 0
-} [dict get $settings header] [dict get $settings netlist] \
-        [file join $::cosim::root spice core.spice]]
+} [dict get $settings header] [dict get $settings netlist]]
     append text [cosim::input_lines $settings 0 0]
     append text [cosim::logic_lines $image $vdd]
     append text [format {

@@ -22,7 +22,6 @@ proc channel::deck {settings image code} {
 .include %s
 .include %s
 .include %s
-.include %s
 
 * Supplies, ladder references and bias input
 vvdd vdd 0 {vdd}
@@ -45,7 +44,7 @@ xload_level2 level2 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 xload_dir    dir    vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 xload_evt    evt    vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 } [dict get $settings header] [dict get $settings netlist] \
-        [file join $::cosim::root spice core.spice] [file join $::cosim::root spice channel.spice] \
+        [file join $::cosim::root spice channel.spice] \
         $sine_start_us]
     append text [cosim::input_lines $settings 1 $code]
     append text [cosim::logic_lines $image $vdd]

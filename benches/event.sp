@@ -27,7 +27,6 @@ vload_c4  vdd ib_c4  0
 vload_c5  vdd ib_c5  0
 vload_c6  vdd ib_c6  0
 vload_c7  vdd ib_c7  0
-vload_dac vdd ib_dac 0
 
 * ----------------------------------------------------------------------------
 * Level outputs, one sine period as 14 crossings
@@ -77,16 +76,11 @@ xenc  p1 p2 p3 p4 p5 p6 p7 c1 c2 c3 c4 c5 c6 c7 hit
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-* hit drives the seven phase latches and about 30 fF of wire. Each logic
+* hit drives the drawn core's hold net (the seven phase latches and their
+* wiring) and about 30 fF of wire to it. The ring stays stopped. Each logic
 * input is taken as 5 fF of pin and 5 fF of wire.
 
-xlatch1 0 hit q1 vdd 0 phase_latch
-xlatch2 0 hit q2 vdd 0 phase_latch
-xlatch3 0 hit q3 vdd 0 phase_latch
-xlatch4 0 hit q4 vdd 0 phase_latch
-xlatch5 0 hit q5 vdd 0 phase_latch
-xlatch6 0 hit q6 vdd 0 phase_latch
-xlatch7 0 hit q7 vdd 0 phase_latch
+xcore 0 0 0 0 0 0 ib_dac hit q1 q2 q3 q4 q5 q6 q7 ring_clk vdd 0 wetick_core
 
 xwire_hit    hit    0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 xwire_level0 level0 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09

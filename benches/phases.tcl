@@ -30,7 +30,6 @@ proc phases::deck {settings code stop hits hold_period first_hit data} {
     set text [format {* wetick phase sweep
 .include %s
 .include %s
-.include %s
 
 * Supplies and bias input
 vvdd vdd 0 {vdd}
@@ -42,8 +41,7 @@ xbias ibias ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_c7 ib_p1 ib_p2 ib_p3 ib_p4 ib
 * en and hold through a source resistance, with 1 ns edges
 ven en_source 0 pwl(0 0 200n 0 201n %g)
 ren en_source en 1k
-} [dict get $settings header] [dict get $settings netlist] \
-        [file join $::cosim::root spice core.spice] $vdd]
+} [dict get $settings header] [dict get $settings netlist] $vdd]
     if {$hits > 0} {
         set stop_hits [expr {$first_hit + ($hits + 8) * $hold_period}]
         append text [format "vhold hold_source 0 pulse(0 %g %g 1n 1n %g %g)\n" \

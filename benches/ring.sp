@@ -3,8 +3,6 @@
 * ring.sp  ring start-up, DAC range, step and period coefficients
 * ============================================================================
 
-.include spice/core.spice
-
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
