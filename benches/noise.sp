@@ -9,18 +9,23 @@ noise.sp  comparator and ladder noise from .noise
 * is inside its swing, the output inverter has not begun to switch and both
 * hysteresis switches are static (the one driven by s2 fully on and limited
 * by its sink, the one driven by the inverter off), so the .noise gain is
-* the comparator's open-loop gain where the decision is made.
+* the comparator's open-loop gain where the decision is made. Any held level
+* from 0.8 to 1.1 V gives the same gain within a few per cent. A comparator
+* whose s2 is off its level by 10 mV or whose inverter output is above 5 %
+* of the supply voids the figures.
 *
 * s2 is the high-impedance node of the current-mirror stage 2 and the input
 * of the output inverter, which is far faster, so s2 sets the comparator's
-* bandwidth. Every noise source up to s2, shaped by that bandwidth, reaches
-* the decision, and the rms noise at s2 from 100 Hz to 1 GHz over the gain
-* from the input to s2 at 100 Hz is the input-referred rms noise. The ladder's
+* bandwidth (near 300 kHz for comp_p at tt, against 1.5 MHz for stage 1).
+* Every noise source up to s2, shaped by that bandwidth, reaches the
+* decision, and the rms noise at s2 from 100 Hz to 1 GHz over the gain from
+* the input to s2 at 100 Hz is the input-referred rms noise. The ladder's
 * and the 10 kOhm source's noise are included. Left out are the noise of the
 * inverter and the Schmitt trigger, which is divided by the gain of about
 * 300 in front of it, noise below 100 Hz, which moves the trip point like
-* offset, and the falling trip, whose decision is made lower on stage 2's
-* swing as the s2-driven switch turns on.
+* offset, and the falling trip. Its decision is made low on stage 2's swing,
+* where the s2-driven switch turns on while stage 2 leaves its rail, so no
+* level there gives the open-loop gain alone.
 *
 * A DC servo in the bench holds s2 at its level, because inside the
 * hysteresis window the operating point has two stable solutions and a plain

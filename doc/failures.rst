@@ -104,24 +104,50 @@ tt_1v7_cold        1.253     1.363     0.400       0.196       0.600      270   
 tt_1v9_hot         1.233     1.765     0.601       0.400       0.732      747        0
 =================  ========  ========  ==========  ==========  =========  =========  ======
 
-1.9 comp_p noise above one sixth of the hysteresis (open)
---------------------------------------------------------
+1.9 comp_p noise above one sixth of the hysteresis
+--------------------------------------------------
 
-The noise bench estimates each comparator's input-referred rms noise from
-.noise at the stage-1 outputs, from 100 Hz to 1 GHz, over the gain at
+The first noise bench estimated each comparator's input-referred rms noise
+from .noise at the stage-1 outputs, from 100 Hz to 1 GHz, over the gain at
 100 Hz. comp_p gave 229 uV at tt, 214 uV at ss and 239 uV at ff, against
 166.6 uV, one sixth of the 1 mV least hysteresis; comp_n gave 101, 95 and
 112 uV (build/runs/noise_locked). The white input noise of comp_p is near
 148 nV/rtHz at tt, and its stage 1 has a gain of only 2.9 to 3.7, because
 its weak-inversion nfet_01v8_lvt loads have about the transconductance of
-the pair. Its stage-1 pole near 2 MHz therefore lets the noise through over
-a wide band. The estimate ignores the narrower band of stage 2, so it errs
-high, but even a 1 MHz band would leave about 185 uV. A higher stage-1 gain
-(weaker loads or a cross-coupled ratio nearer 1) lowers the figure as the
-square root of the gain; it moves the delay spread and the offset and needs
-the comp and offset benches at every corner. The ladder's middle tap makes
-48 to 52 nV/rtHz of thermal noise (61 to 83 uV rms), so res_high_po is
-noisy in .noise as expected, and that noise is part of the figures above.
+the pair. That estimate integrated the noise over stage 1's own band, while the
+comparator's band is set by the high-impedance output of stage 2. An ac
+design run of comp_p at tt put the first at 1.5 MHz and the second at
+300 kHz. The ladder's middle tap
+makes 48 to 52 nV/rtHz of thermal noise (61 to 83 uV rms), so res_high_po
+is noisy in .noise as expected, and that noise is part of every figure.
+
+Attempt 1 took the noise at the stage-2 output instead, with each
+comparator held just short of its rising trip point (output low, stage 2's
+output at 55 % of the supply, both hysteresis switches static), and divided
+it by the gain from the input to that node at 100 Hz. A plain .op inside
+the hysteresis window lands on either stable solution, so a DC servo in the
+bench holds the stage-2 output at its level; its loop is open above about
+1e-10 Hz. The bench voids its figures when a comparator is off that
+operating point. The figures are given in the next table (build/runs/noise_tt,
+build/runs/noise_ss and build/runs/noise_ff), and the row is met at all
+three corners, so the comparator was not changed.
+
+======  ==============  ==============  ===============
+Corner  comp_p largest  comp_n largest  ladder tap l4
+        uV rms          uV rms          uV rms
+======  ==============  ==============  ===============
+tt      121.5           89.1            70.9
+ss      125.8           87.9            61.3
+ff      115.7           83.8            82.5
+======  ==============  ==============  ===============
+
+The falling trip is not in the bench. Its decision is made low on stage 2's
+swing, where the switch driven by the stage-2 output turns on while stage 2
+leaves its rail, so the gain there is never the open-loop gain alone. Design
+runs of the same deck with the stage-2 output held at 0.15 to 0.3 V and the
+output high gave 73 to 138 uV for comp_p at the three corners, the largest
+with stage 2 near its rail (build/explore, not a sign-off folder). Noise
+below 100 Hz is also left out, because it moves the trip point like offset.
 
 2 Event path
 ============
