@@ -21,8 +21,8 @@ noise.sp  comparator and ladder noise from .noise
 * decision, and the rms noise at s2 from 100 Hz to 1 GHz over the gain from
 * the input to s2 at 100 Hz is the input-referred rms noise. The ladder's
 * and the 10 kOhm source's noise are included. Left out are the noise of the
-* inverter and the Schmitt trigger, which is divided by the gain of about
-* 300 in front of it, noise below 100 Hz, which moves the trip point like
+* inverter and the Schmitt trigger, which is divided by the gain of 290 or
+* more in front of it, noise below 100 Hz, which moves the trip point like
 * offset, and the falling trip. Its decision is made low on stage 2's swing,
 * where the s2-driven switch turns on while stage 2 leaves its rail, so no
 * level there gives the open-loop gain alone.
