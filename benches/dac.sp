@@ -15,27 +15,26 @@ xbias   ibias c1 c2 c3 c4 c5 c6 c7 p1 p2 p3 p4 p5 p6 p7 idac vdd vss bias
 * ----------------------------------------------------------------------------
 * Codes
 * ----------------------------------------------------------------------------
-* One 7 us slot a code (0 1 2 3 4 7 8 15 16). The ring is stopped for the
+* One 4.5 us slot a code (0 1 2 3 4 7 8 15 16). The ring is stopped for the
 * last 100 ns of a slot and the code changes while it is, as in the search.
 * The starve bias nets carry the DAC current into a few hundred fF and take
-* a few hundred ns to settle, so each code is measured 3.5 us into its slot.
-vd0 d0 0 pwl(0u 0 7.15u 0 7.151u {vdd} 14.15u {vdd} 14.151u 0 21.15u 0
-+ 21.151u {vdd} 28.15u {vdd} 28.151u 0 35.15u 0 35.151u {vdd} 42.15u {vdd}
-+ 42.151u 0 49.15u 0 49.151u {vdd} 56.15u {vdd} 56.151u 0)
-vd1 d1 0 pwl(0u 0 14.15u 0 14.151u {vdd} 28.15u {vdd} 28.151u 0 35.15u 0
-+ 35.151u {vdd} 42.15u {vdd} 42.151u 0 49.15u 0 49.151u {vdd} 56.15u {vdd}
-+ 56.151u 0)
-vd2 d2 0 pwl(0u 0 28.15u 0 28.151u {vdd} 42.15u {vdd} 42.151u 0 49.15u 0
-+ 49.151u {vdd} 56.15u {vdd} 56.151u 0)
-vd3 d3 0 pwl(0u 0 42.15u 0 42.151u {vdd} 56.15u {vdd} 56.151u 0)
-vd4 d4 0 pwl(0u 0 56.15u 0 56.151u {vdd})
-ven en_source 0 pwl(0 0 0.2u 0 0.201u {vdd} 7.1u {vdd} 7.101u 0 7.2u 0
-+ 7.201u {vdd} 14.1u {vdd} 14.101u 0 14.2u 0 14.201u {vdd} 21.1u {vdd}
-+ 21.101u 0 21.2u 0 21.201u {vdd} 28.1u {vdd} 28.101u 0 28.2u 0
-+ 28.201u {vdd} 35.1u {vdd} 35.101u 0 35.2u 0 35.201u {vdd} 42.1u {vdd}
-+ 42.101u 0 42.2u 0 42.201u {vdd} 49.1u {vdd} 49.101u 0 49.2u 0
-+ 49.201u {vdd} 56.1u {vdd} 56.101u 0 56.2u 0 56.201u {vdd} 63.1u {vdd}
-+ 63.101u 0)
+* a few hundred ns to settle, so each code is measured 2 us into its slot.
+vd0 d0 0 pwl(0u 0 4.65u 0 4.651u {vdd} 9.15u {vdd} 9.151u 0 13.65u 0
++ 13.651u {vdd} 18.15u {vdd} 18.151u 0 22.65u 0 22.651u {vdd} 27.15u {vdd}
++ 27.151u 0 31.65u 0 31.651u {vdd} 36.15u {vdd} 36.151u 0)
+vd1 d1 0 pwl(0u 0 9.15u 0 9.151u {vdd} 18.15u {vdd} 18.151u 0 22.65u 0
++ 22.651u {vdd} 27.15u {vdd} 27.151u 0 31.65u 0 31.651u {vdd} 36.15u {vdd}
++ 36.151u 0)
+vd2 d2 0 pwl(0u 0 18.15u 0 18.151u {vdd} 27.15u {vdd} 27.151u 0 31.65u 0
++ 31.651u {vdd} 36.15u {vdd} 36.151u 0)
+vd3 d3 0 pwl(0u 0 27.15u 0 27.151u {vdd} 36.15u {vdd} 36.151u 0)
+vd4 d4 0 pwl(0u 0 36.15u 0 36.151u {vdd})
+ven en_source 0 pwl(0 0 0.2u 0 0.201u {vdd} 4.6u {vdd} 4.601u 0 4.7u 0
++ 4.701u {vdd} 9.1u {vdd} 9.101u 0 9.2u 0 9.201u {vdd} 13.6u {vdd} 13.601u 0
++ 13.7u 0 13.701u {vdd} 18.1u {vdd} 18.101u 0 18.2u 0 18.201u {vdd}
++ 22.6u {vdd} 22.601u 0 22.7u 0 22.701u {vdd} 27.1u {vdd} 27.101u 0 27.2u 0
++ 27.201u {vdd} 31.6u {vdd} 31.601u 0 31.7u 0 31.701u {vdd} 36.1u {vdd}
++ 36.101u 0 36.2u 0 36.201u {vdd} 40.6u {vdd} 40.601u 0)
 ren en_source en 1k
 
 * ----------------------------------------------------------------------------
@@ -62,19 +61,19 @@ xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
-* Each code's frequency is taken over 12 cycles from 3.5 us into its slot.
+* Each code's frequency is taken over 8 cycles from 2 us into its slot.
 * A step is the rise in frequency from the lower code of a carry, in
 * percent; a negative step is a carry that is not monotonic.
 .control
 set num_threads=1
-tran 1n 63.2u
+tran 1n 40.7u
 let half = v(vdd)[0] / 2
 let slot = 0
 foreach code 0 1 2 3 4 7 8 15 16
-  let from = 0.2u + slot * 7u + 3.5u
+  let from = 0.2u + slot * 4.5u + 2u
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$&from
-  meas tran t_last when v(ring_clk)=$&half rise=13 td=$&from
-  let freq_$code = 12 / (t_last - t_first)
+  meas tran t_last when v(ring_clk)=$&half rise=9 td=$&from
+  let freq_$code = 8 / (t_last - t_first)
   let slot = slot + 1
 end
 

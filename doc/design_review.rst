@@ -93,9 +93,14 @@ and the bench or test that covers it.
    * - R9
      - At ss the pfet_01v8 pair at 0.75 V leaves no room for its tail.
      - high
-     - Deep weak inversion, forward body bias of the n-well and a tail sized
-       for 100 mV.
-     - comp bench prints ``comp.tail_vds_c3_mv`` at every corner.
+     - The pair was built as a pfet_01v8 pair deep in weak inversion (W 40 um,
+       L 0.2 um) whose n-well is tied to its tail, the pair's common source.
+       The pair then has no body effect, and forward body bias was not
+       needed.
+     - Own row ``comp_tail_room`` (at least 100 mV): the comp bench's
+       ``comp.tail_vds_c3_mv`` is 501, 235 and 793 mV at tt, ss and ff, and
+       at least 207 mV (sf, 1.7 V, -20 C) at the ten crossed corners of
+       section 3.
 
 2 Second review
 ===============
