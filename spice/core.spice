@@ -11,16 +11,18 @@ xdac   d0 d1 d2 d3 d4 iref idac vdd vss ring_dac
 xbias  idac ibp ibn vdd vss ring_bias
 
 * ring
-xring  en ibp ibn r1 r2 r3 r4 r5 r6 r7 t1 t2 t3 t4 t5 t6 t7 ring_clk vdd vss
-+      ring
+xring  en ibp ibn r1 r2 r3 r4 r5 r6 r7 ring_clk vdd vss ring
 
 * phase latches
-xlat1  t1 hold q1 vdd vss phase_latch
-xlat2  t2 hold q2 vdd vss phase_latch
-xlat3  t3 hold q3 vdd vss phase_latch
-xlat4  t4 hold q4 vdd vss phase_latch
-xlat5  t5 hold q5 vdd vss phase_latch
-xlat6  t6 hold q6 vdd vss phase_latch
-xlat7  t7 hold q7 vdd vss phase_latch
+xlat1  r1 hold q1 vdd vss phase_latch
+xlat2  r2 hold q2 vdd vss phase_latch
+xlat3  r3 hold q3 vdd vss phase_latch
+xlat4  r4 hold q4 vdd vss phase_latch
+xlat5  r5 hold q5 vdd vss phase_latch
+xlat6  r6 hold q6 vdd vss phase_latch
+xlat7  r7 hold q7 vdd vss phase_latch
+
+* hold wire along the latch row
+xchold hold vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 .ends wetick_core

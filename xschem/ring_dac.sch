@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=l17 lab=nb}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l19 lab=nb}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l20 lab=vss}
-T {unit, W 1 L 4 for 5 % matching; 30 units set the LSB} 40 55 0 0 0.15 0.15 {}
+T {unit, W 1 L 4 for 5 % matching; 26 units set the LSB} 40 55 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 100 0 0 {name=MD_2 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 70 0 0 {name=l21 lab=nb}
 C {devices/lab_pin.sym} 180 130 0 0 {name=l22 lab=vss}
@@ -168,26 +168,6 @@ C {devices/lab_pin.sym} 820 190 0 0 {name=l117 lab=nb}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 780 220 0 0 {name=l119 lab=nb}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 960 220 0 0 {name=MD_27 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 980 190 0 0 {name=l121 lab=nb}
-C {devices/lab_pin.sym} 980 250 0 0 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 940 220 0 0 {name=l123 lab=nb}
-C {devices/lab_pin.sym} 980 220 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 220 0 0 {name=MD_28 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 190 0 0 {name=l125 lab=nb}
-C {devices/lab_pin.sym} 1140 250 0 0 {name=l126 lab=vss}
-C {devices/lab_pin.sym} 1100 220 0 0 {name=l127 lab=nb}
-C {devices/lab_pin.sym} 1140 220 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 220 0 0 {name=MD_29 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 190 0 0 {name=l129 lab=nb}
-C {devices/lab_pin.sym} 1300 250 0 0 {name=l130 lab=vss}
-C {devices/lab_pin.sym} 1260 220 0 0 {name=l131 lab=nb}
-C {devices/lab_pin.sym} 1300 220 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=MD_30 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 190 0 0 {name=l133 lab=nb}
-C {devices/lab_pin.sym} 1460 250 0 0 {name=l134 lab=vss}
-C {devices/lab_pin.sym} 1420 220 0 0 {name=l135 lab=nb}
-C {devices/lab_pin.sym} 1460 220 0 0 {name=l136 lab=vss}
 T {base} -300 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MU_1 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l137 lab=nu}
