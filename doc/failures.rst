@@ -267,4 +267,9 @@ channel bench has model_agreement with no model yet. make channel ran for
 event list. It now runs the bench in the background, prints the simulated
 time of the search and of the channel run every 5 us of simulated time,
 prints the event list, counts and power, and exits by the verdicts of the
-channel_correct and channel_wrong rows alone.
+channel_correct and channel_wrong rows alone. On a fresh clone of commit
+432647d with an empty home folder, make channel showed the simulated time
+throughout, printed 14 correct and 0 wrong (largest distance from a
+median delay 41.7 ns, level 1 rising), code 11 and 29.70 uW, and exited 0
+after about 70 minutes, while signoff sim itself exited 1 on
+model_agreement.
