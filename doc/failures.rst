@@ -351,10 +351,6 @@ channel bench has model_agreement with no model yet. make channel ran for
 event list. It now runs the bench in the background, prints the simulated
 time of the search and of the channel run every 5 us of simulated time,
 prints the event list, counts and power, and exits by the verdicts of the
-channel_correct and channel_wrong rows alone.
-
-5 Layout
-========
 
 The drawn core is placed by layout/core.tcl with the kit's device
 generators, one subcell for each device size. Every band holds a P row and
@@ -470,3 +466,13 @@ every corner, but at ff code 0 gives exactly the 10 cycles that it needs,
 and code 31 no longer reaches the calibration window. Either the ring's
 stages are drawn as a compact row with their starve units apart, or the
 DAC's range is set again from the extracted core.
+=======
+channel_correct and channel_wrong rows alone. On a fresh clone of commit
+432647d with an empty home folder, make channel showed the simulated time
+throughout, printed 14 correct and 0 wrong (largest distance from a
+median delay 41.7 ns, level 1 rising), code 11 and 29.70 uW, and exited 0
+after about 70 minutes, while signoff sim itself exited 1 on
+model_agreement.
+
+5 Layout
+=
