@@ -60,7 +60,8 @@ xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
-* Each code's frequency is taken over 8 cycles from 0.3 us into its slot.
+* Each code's frequency is taken over 6 cycles from 0.3 us into its slot,
+* which ends before the ring stops down to 5 MHz.
 * A step is the rise in frequency from the lower code of a carry, in
 * percent; a negative step is a carry that is not monotonic.
 .control
@@ -71,8 +72,8 @@ let slot = 0
 foreach code 0 1 2 3 4 7 8 15 16
   let from = 0.2u + slot * 2u + 0.3u
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$&from
-  meas tran t_last when v(ring_clk)=$&half rise=9 td=$&from
-  let freq_$code = 8 / (t_last - t_first)
+  meas tran t_last when v(ring_clk)=$&half rise=7 td=$&from
+  let freq_$code = 6 / (t_last - t_first)
   let slot = slot + 1
 end
 
@@ -81,14 +82,17 @@ let step_1 = (freq_2 / freq_1 - 1) * 100
 let step_3 = (freq_4 / freq_3 - 1) * 100
 let step_7 = (freq_8 / freq_7 - 1) * 100
 let step_15 = (freq_16 / freq_15 - 1) * 100
-let steps = vector(5)
-let steps[0] = step_0
-let steps[1] = step_1
-let steps[2] = step_3
-let steps[3] = step_7
-let steps[4] = step_15
-let step_min = vecmin(steps)
-let step_max = vecmax(steps)
+let step_min = step_0
+let step_max = step_0
+foreach carry 1 3 7 15
+  let step = step_$carry
+  if step < step_min
+    let step_min = step
+  end
+  if step > step_max
+    let step_max = step
+  end
+end
 let f0 = freq_0 / 1e6
 let f16 = freq_16 / 1e6
 echo "freq_code0_mhz = $&f0"

@@ -72,6 +72,7 @@ foreach {name script} {
     events tests/events/test_events.tcl
     cosim  tests/events/test_cosim.tcl
     phases tests/timebase/test_phases.tcl
+    decks  tests/timebase/test_decks.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]
