@@ -17,23 +17,24 @@ xbias   ibias c1 c2 c3 c4 c5 c6 c7 p1 p2 p3 p4 p5 p6 p7 idac vdd vss bias
 * ----------------------------------------------------------------------------
 * Codes
 * ----------------------------------------------------------------------------
-* One 2 us slot a code (0 1 2 3 4 7 8 15 16). The ring is stopped for the
+* One 3 us slot a code (0 1 2 3 4 7 8 15 16). The ring is stopped for the
 * last 100 ns of a slot and the code changes while it is, as in the search.
-vd0 d0 0 pwl(0u 0 2.15u 0 2.151u {vdd} 4.15u {vdd} 4.151u 0 6.15u 0 6.151u
-+ {vdd} 8.15u {vdd} 8.151u 0 10.15u 0 10.151u {vdd} 12.15u {vdd} 12.151u 0
-+ 14.15u 0 14.151u {vdd} 16.15u {vdd} 16.151u 0)
-vd1 d1 0 pwl(0u 0 4.15u 0 4.151u {vdd} 8.15u {vdd} 8.151u 0 10.15u 0 10.151u
-+ {vdd} 12.15u {vdd} 12.151u 0 14.15u 0 14.151u {vdd} 16.15u {vdd} 16.151u 0)
-vd2 d2 0 pwl(0u 0 8.15u 0 8.151u {vdd} 12.15u {vdd} 12.151u 0 14.15u 0
-+ 14.151u {vdd} 16.15u {vdd} 16.151u 0)
-vd3 d3 0 pwl(0u 0 12.15u 0 12.151u {vdd} 16.15u {vdd} 16.151u 0)
-vd4 d4 0 pwl(0u 0 16.15u 0 16.151u {vdd})
-ven en_source 0 pwl(0 0 0.2u 0 0.201u {vdd} 2.1u {vdd} 2.101u 0 2.2u 0
-+ 2.201u {vdd} 4.1u {vdd} 4.101u 0 4.2u 0 4.201u {vdd} 6.1u {vdd} 6.101u 0
-+ 6.2u 0 6.201u {vdd} 8.1u {vdd} 8.101u 0 8.2u 0 8.201u {vdd} 10.1u {vdd}
-+ 10.101u 0 10.2u 0 10.201u {vdd} 12.1u {vdd} 12.101u 0 12.2u 0 12.201u {vdd}
-+ 14.1u {vdd} 14.101u 0 14.2u 0 14.201u {vdd} 16.1u {vdd} 16.101u 0 16.2u 0
-+ 16.201u {vdd})
+vd0 d0 0 pwl(0u 0 3.15u 0 3.151u {vdd} 6.15u {vdd} 6.151u 0 9.15u 0 9.151u
++ {vdd} 12.15u {vdd} 12.151u 0 15.15u 0 15.151u {vdd} 18.15u {vdd} 18.151u 0
++ 21.15u 0 21.151u {vdd} 24.15u {vdd} 24.151u 0)
+vd1 d1 0 pwl(0u 0 6.15u 0 6.151u {vdd} 12.15u {vdd} 12.151u 0 15.15u 0
++ 15.151u {vdd} 18.15u {vdd} 18.151u 0 21.15u 0 21.151u {vdd} 24.15u {vdd}
++ 24.151u 0)
+vd2 d2 0 pwl(0u 0 12.15u 0 12.151u {vdd} 18.15u {vdd} 18.151u 0 21.15u 0
++ 21.151u {vdd} 24.15u {vdd} 24.151u 0)
+vd3 d3 0 pwl(0u 0 18.15u 0 18.151u {vdd} 24.15u {vdd} 24.151u 0)
+vd4 d4 0 pwl(0u 0 24.15u 0 24.151u {vdd})
+ven en_source 0 pwl(0 0 0.2u 0 0.201u {vdd} 3.1u {vdd} 3.101u 0 3.2u 0
++ 3.201u {vdd} 6.1u {vdd} 6.101u 0 6.2u 0 6.201u {vdd} 9.1u {vdd} 9.101u 0
++ 9.2u 0 9.201u {vdd} 12.1u {vdd} 12.101u 0 12.2u 0 12.201u {vdd} 15.1u {vdd}
++ 15.101u 0 15.2u 0 15.201u {vdd} 18.1u {vdd} 18.101u 0 18.2u 0 18.201u {vdd}
++ 21.1u {vdd} 21.101u 0 21.2u 0 21.201u {vdd} 24.1u {vdd} 24.101u 0 24.2u 0
++ 24.201u {vdd})
 ren en_source en 1k
 
 * ----------------------------------------------------------------------------
@@ -60,17 +61,19 @@ xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
-* Each code's frequency is taken over 6 cycles from 0.3 us into its slot,
-* which ends before the ring stops down to 5 MHz.
+* Each code's frequency is taken over 6 cycles from 1.4 us into its slot,
+* which ends before the ring stops down to 5 MHz. The DAC needs about a
+* microsecond to settle after the 15-16 carry: from 0.3 us that step read
+* -1.2 % at tt against +2.6 % in steady runs.
 * A step is the rise in frequency from the lower code of a carry, in
 * percent; a negative step is a carry that is not monotonic.
 .control
 set num_threads=1
-tran 1n 18.2u
+tran 1n 27.2u
 let half = v(vdd)[0] / 2
 let slot = 0
 foreach code 0 1 2 3 4 7 8 15 16
-  let from = 0.2u + slot * 2u + 0.3u
+  let from = 0.2u + slot * 3u + 1.4u
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$&from
   meas tran t_last when v(ring_clk)=$&half rise=7 td=$&from
   let freq_$code = 6 / (t_last - t_first)

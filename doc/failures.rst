@@ -194,6 +194,18 @@ point (for example unequal unit counts in the tap alone, so it always
 decides at the same edge) is the next step. Until then the steps depend
 on the sign of a small current difference, which mismatch can change.
 
+3.7 Carry step read low after a code change
+-------------------------------------------
+
+The first DAC carry bench switched codes with the ring stopped for 100 ns
+and measured from 0.3 us into each code. It read the 15-16 carry as
+-1.24 % and the 7-8 carry as 2.15 % at tt (run dac_tt), while separate
+steady runs gave 8.746 MHz at code 15 and 8.976 MHz at code 16 (+2.6 %).
+The DAC output settles for about a microsecond after many units switch,
+so the bench now measures from 1.4 us into 3 us slots. A search window
+counts for 16 us after its 0.5 us settling cycle, so the error of that
+first microsecond is about 0.1 % of a count.
+
 4 Benches
 =========
 
