@@ -163,8 +163,11 @@ units, and every DAC unit is W 1 um, L 4 um (about 5 % current mismatch a
 unit, against 9 % for the earlier W 0.5 um, L 2 um unit in weak inversion).
 With a 29-unit reference diode, code 0 still reached 7.18 MHz at
 ss_1v7_cold_low (6.6 % below the window) against 9.41 MHz for code 31 at
-ff_1v9_hot_high (13.1 % above), so the diode went to 30 units to even the
-two margins.
+ff_1v9_hot_high (13.1 % above, runs ring_ss_1v7_cold_low_d29 and
+ring_ff_1v9_hot_high_d29), so the diode went to 30 units to even the two
+margins. Code 0 then lies 9.9 % below the window at ss_1v7_cold_low and
+code 31 8.5 % above it at ff_1v9_hot_high (runs ring_range_ss_1v7_cold_low
+and ring_range_ff_1v9_hot_high, stopped after the range figures).
 
 3.5 Slow DAC start after the supply ramp
 ----------------------------------------
@@ -200,7 +203,8 @@ on the sign of a small current difference, which mismatch can change.
 The first DAC carry bench switched codes with the ring stopped for 100 ns
 and measured from 0.3 us into each code. It read the 15-16 carry as
 -1.24 % and the 7-8 carry as 2.15 % at tt (run dac_tt), while separate
-steady runs gave 8.746 MHz at code 15 and 8.976 MHz at code 16 (+2.6 %).
+steady runs gave 8.746 MHz at code 15 and 8.976 MHz at code 16 (+2.6 %,
+scratch run msb_tt).
 The DAC output settles for about a microsecond after many units switch,
 so the bench now measures from 1.4 us into 3 us slots. A search window
 counts for 16 us after its 0.5 us settling cycle, so the error of that
