@@ -3,8 +3,6 @@
 * dac.sp  ring frequency steps at the DAC carries
 * ============================================================================
 
-.include spice/core.spice
-
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
