@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=l17 lab=nb}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l19 lab=nb}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l20 lab=vss}
-T {unit, W 1 L 4 for 5 % matching; 26 units set the LSB} 40 55 0 0 0.15 0.15 {}
+T {unit, W 1 L 4 for 5 % matching; 25 units set the LSB} 40 55 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 100 0 0 {name=MD_2 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 70 0 0 {name=l21 lab=nb}
 C {devices/lab_pin.sym} 180 130 0 0 {name=l22 lab=vss}
@@ -163,11 +163,6 @@ C {devices/lab_pin.sym} 660 190 0 0 {name=l113 lab=nb}
 C {devices/lab_pin.sym} 660 250 0 0 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l115 lab=nb}
 C {devices/lab_pin.sym} 660 220 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=MD_26 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 190 0 0 {name=l117 lab=nb}
-C {devices/lab_pin.sym} 820 250 0 0 {name=l118 lab=vss}
-C {devices/lab_pin.sym} 780 220 0 0 {name=l119 lab=nb}
-C {devices/lab_pin.sym} 820 220 0 0 {name=l120 lab=vss}
 T {base} -300 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MU_1 L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l137 lab=nu}
