@@ -200,24 +200,29 @@ because each ring node came out near 12 fF instead of the planned 20 fF.
 A 35-unit reference diode (5.71 nA LSB) and a 37-unit base give 6.02 to
 11.51 MHz (32-code sweep at tt on the schematic core).
 
-3.2 Uneven phases
------------------
+3.2 Uneven phases (open)
+------------------------
 
-The latch input and dummy inverters tripped near 0.75 V, because pfet_01v8
-is in weak inversion at mid-rail. Rising and falling nodes were read about
-3 ns apart, so the phase steps alternated near 5.7 ns and 11.9 ns (ring
-period 123 ns, tt, code 12). Each ring node now drives a tap, a copy of the
-next ring stage (same switches, en devices and four starve units a side on
-ibp and ibn), and the tap drives its latch through two minimum inverters.
-Every ring stage has the en devices of stage 1, tied on in stages 2 to 7,
-so the seven stages and their taps are equal. The phase latch keeps only
-its pass gate, output inverter and keeper. The hold sweep gives steps of
-0.84 to 1.18 of T/14 at tt (run phases_tt2, read again after a fix of the
-bench's shift sum), 0.93 to 1.07 at ss (run phases_ss) and 0.77 to 1.25
-at ff (run phases_ff).
+The latch input and dummy inverters trip near 0.75 V, because pfet_01v8
+is in weak inversion at mid-rail. Rising and falling nodes are read about
+3 ns apart, so the phase steps alternate near 5.7 ns and 11.9 ns (ring
+period 123 ns, tt, code 12). The rows phase_step_min and phase_step_max
+(every step within 25 % of T/14) are missed and stand on the pending list.
+
+Attempt 1 fed each latch from a tap, a copy of the next ring stage (same
+switches, en devices and four starve units a side on ibp and ibn), through
+two minimum inverters, and made every ring stage a NAND of equal shape. The
+hold sweep gave steps of 0.84 to 1.18 of T/14 at tt (run phases_tt2), 0.93
+to 1.07 at ss (run phases_ss) and 0.77 to 1.25 at ff (run phases_ff), all
+on the schematic. The taps doubled the core's transistors, and the whole
+channel no longer ran inside CI's time (3.8), so the taps were taken out
+again. A replica that costs a few transistors a stage, not a whole stage,
+is the next attempt.
 
 3.3 Hold kicked the ring through the taps
 -----------------------------------------
+
+This was met in attempt 1 of 3.2, before the taps were taken out.
 
 With each tap driving its latch directly, the hold sweep at tt saw each hit
 slow the ring by about 0.33 ns (300 hits spaced T/200 apart covered only
@@ -240,9 +245,13 @@ With a 29-unit reference diode, code 0 still reached 7.18 MHz at
 ss_1v7_cold_low (6.6 % below the window) against 9.41 MHz for code 31 at
 ff_1v9_hot_high (13.1 % above, runs ring_ss_1v7_cold_low_d29 and
 ring_ff_1v9_hot_high_d29), so the diode went to 30 units to even the two
-margins. Code 0 then lies 9.9 % below the window at ss_1v7_cold_low and
+margins. Code 0 then lay 9.9 % below the window at ss_1v7_cold_low and
 code 31 8.5 % above it at ff_1v9_hot_high (runs ring_range_ss_1v7_cold_low
-and ring_range_ff_1v9_hot_high, stopped after the range figures).
+and ring_range_ff_1v9_hot_high, stopped after the range figures). Those
+figures are of the tap topology. With the first-cut ring back (3.8), a
+26-unit diode left code 31 only 6.0 % above the window at ff_1v9_hot_high
+against 14.5 % for code 0 at ss_1v7_cold_low (run ring_z1), so the diode
+is now 25 units.
 
 3.5 Slow DAC start after the supply ramp
 ----------------------------------------
@@ -254,8 +263,10 @@ from 2 us, found no eighth cycle before their stop and the bench failed.
 They now measure from 3.5 us. The start-up rows count from 6 us and are not
 affected.
 
-3.6 Steps still alternate by up to 25 % (open)
-----------------------------------------------
+3.6 Taps still alternated by up to 25 %
+--------------------------------------
+
+This was met in attempt 1 of 3.2, before the taps were taken out.
 
 The steps still alternate, long while a node rises and short while one
 falls (1.18 and 0.82 of T/14 at tt, 1.25 and 0.77 at ff). The ff figures
@@ -284,6 +295,24 @@ The DAC output settles for about a microsecond after many units switch,
 so the bench now measures from 1.4 us into 3 us slots. A search window
 counts for 16 us after its 0.5 us settling cycle, so the error of that
 first microsecond is about 0.1 % of a count.
+
+3.8 Tap topology too slow to simulate
+-------------------------------------
+
+The taps of 3.2 and the separate starve units took the core from 161 to
+411 transistors with the same DAC. The code search on the schematic core took
+1,125 s of CPU at tt against 501 s before (run cal_tt), and on the
+extracted core the cal bench did not finish inside its 30 minutes (run
+cal_tt_ext8, search done at code 11 with counts 127 and 130). A 4 us run of
+the core alone cost the same CPU on the schematic without wire loads and on
+the extraction, but the extracted ring ran 2.8 times slower, so a ring
+cycle costs about 2.8 times as much once extracted. The whole channel at tt
+on the extracted core simulated 10 us in 470 s of CPU (run chan_probe), so
+its 107 us run alone would take about 84 minutes, and the search before it
+about 33 more. That is past CI's two hours for three corners side by side.
+The ring, the latches and ring_bias went back to the first cut, and the
+wider DAC of 3.4 was kept. The drawn core of section 5 drew the tap
+topology and went out with it, so the benches simulate the schematic core.
 
 4 Benches
 =========
@@ -367,8 +396,20 @@ channel bench has model_agreement with no model yet. make channel ran for
 event list. It now runs the bench in the background, prints the simulated
 time of the search and of the channel run every 5 us of simulated time,
 prints the event list, counts and power, and exits by the verdicts of the
+channel_correct and channel_wrong rows alone. On a fresh clone of commit
+432647d with an empty home folder, make channel showed the simulated time
+throughout, printed 14 correct and 0 wrong (largest distance from a
+median delay 41.7 ns, level 1 rising), code 11 and 29.70 uW, and exited 0
+after about 70 minutes, while signoff sim itself exited 1 on
+model_agreement.
 
-The drawn core is placed by layout/core.tcl with the kit's device
+5 Layout
+========
+
+The core was drawn for the tap topology of 3.2 and taken out of the
+product with it (3.8). The script is kept in the project's history, and
+the notes below keep what drawing it taught. The drawn core was placed by
+layout/core.tcl with the kit's device
 generators, one subcell for each device size. Every band holds a P row and
 an N row between its vdd and vss rails, with metal2 columns to metal1
 tracks. The seven ring stages sit in a row in the order 1, 7, 2, 6, 3, 5, 4,
@@ -378,8 +419,7 @@ node on one straight column. The tap's two inverters and the latch sit
 under the tap stage. The DAC's 86 unit sources form a point-symmetric array
 of four rows with a dummy at both ends of every row, and ring_bias and the
 two MIM decoupling capacitors sit beside the DAC switches. ``make layout``
-builds the core and ``make layout-image`` draws doc/core_layout.png with
-scripts/core_image.py.
+built the core, and ``make layout-image`` drew its picture.
 
 The wiring capacitance of each net, summed over all capacitors of the
 extracted netlist (parasitics "c", ``signoff extract signoff/core.toml
@@ -482,13 +522,10 @@ every corner, but at ff code 0 gives exactly the 10 cycles that it needs,
 and code 31 no longer reaches the calibration window. Either the ring's
 stages are drawn as a compact row with their starve units apart, or the
 DAC's range is set again from the extracted core.
-=======
-channel_correct and channel_wrong rows alone. On a fresh clone of commit
-432647d with an empty home folder, make channel showed the simulated time
-throughout, printed 14 correct and 0 wrong (largest distance from a
-median delay 41.7 ns, level 1 rising), code 11 and 29.70 uW, and exited 0
-after about 70 minutes, while signoff sim itself exited 1 on
-model_agreement.
 
-5 Layout
-=
+With the DAC reference raised to 400 nA, the extracted tap-topology core
+spanned 5.40 to 12.55 MHz at tt with code 11 nearest 8 MHz (7.94 MHz, run
+ring_tt_ext8), so the range can be set from the extraction. The cost of
+simulating it (3.8) is what took the drawn core out. The next drawing must
+keep every ring node's wiring near its schematic estimate, with a ring of
+far fewer transistors, before it goes back into the benches.
