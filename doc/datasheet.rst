@@ -25,7 +25,7 @@ ring frequency and a 14-bit coarse count at a quarter of it, supplies the
 coarse time stamp.
 
 All figures below are from schematic netlists with junction areas and
-estimated wire loads. No block is drawn yet.
+estimated wire loads. No block of the product is drawn yet.
 
 2 Pins
 ======
@@ -121,14 +121,30 @@ rises until it falls.
 The ring has six starved inverters and a starved NAND for en. Each node
 carries the next stage, one latch input, one buffer or dummy inverter and
 about 2.8 fF of wire, so every node has the same load. The DAC gives
-37 + code units of 5.71 nA, and ring_bias mirrors it 1:4 into the ring's
-starve devices. With en low the ring stops with r1 high and ring_clk low,
-and the latch word reads 1010101 (phase 13). Each latch has an input
-inverter, so its load on the ring does not change with hold.
+25 + code units of 8 nA (its 200 nA reference over a 25-unit diode), and
+ring_bias mirrors it 1:4 into the ring's starve devices. Every DAC unit is
+a separate W 1 um, L 4 um device, so the carry steps see each unit's own
+mismatch. With en low the ring stops with r1 high and ring_clk low, and the
+latch word reads 1010101 (phase 13). Each latch has an input inverter, so
+its load on the ring does not change with hold.
 
-The latch word over one period is given in the next table, for code 12 at
-tt (ring period 123.06 ns), from a design run of the core with 40 ns hold
-pulses at stepped phases, kept outside the project.
+The DAC range at the three corners is given in the next table (ring bench,
+crossed-corner run of doc/crossed/ring.rst). The code-31/code-0 ratio of
+2.2 to 2.4 leaves codes 0 and 31 beyond the calibration window at every
+crossed corner.
+
+======  ===========  ============  =======
+Corner  Code 0       Code 31       Ratio
+======  ===========  ============  =======
+tt      5.28 MHz     12.57 MHz     2.38
+ss      5.94 MHz     13.06 MHz     2.20
+ff      4.31 MHz     10.24 MHz     2.37
+======  ===========  ============  =======
+
+The latch word over one period of the first cut is given in the next table,
+for code 12 at tt (ring period 123.06 ns, earlier DAC), from a design run of
+the core with 40 ns hold pulses at stepped phases. The phases bench of the
+project repeats this sweep at every corner.
 
 =====  ========  ============
 Phase  q7..q1    Starts (ns)
@@ -150,8 +166,9 @@ Phase  q7..q1    Starts (ns)
 =====  ========  ============
 
 The phases are uneven (steps near 5.7 ns and 11.9 ns) because the latch and
-dummy inverters trip near 0.75 V. A word outside the 14 states is decoded to
-its nearest state.
+dummy inverters trip near 0.75 V, so a stamp's quantisation error spans
+about 5.9 ns against 4.5 ns for even phases. A word outside the 14 states is
+decoded to its nearest state.
 
 5.4 Logic
 ---------

@@ -38,11 +38,12 @@ and the bench or test that covers it.
      - The model reads a 32-code frequency table, the start delay and a
        slope-dependent comparator delay. A latch's input load does not change
        with hold.
-     - Each latch has an input inverter, and the ring period moved by 0.1 ns
-       or less with 40 ns hold pulses present (design runs of the core at
-       tt, ss and ff, kept outside the project). The model and
-       ``channel.ts_error_ns`` are not built yet and are on the pending
-       list.
+     - Each latch has an input inverter, so its load on the ring does not
+       change with hold. The hold sweep of the phases bench prints the
+       period shift a hit at every corner. The first cut's review found
+       0.14 ns a period on average, more than this row first claimed (V8).
+       The model and ``channel.ts_error_ns`` are not built yet and are on
+       the pending list.
    * - R3
      - With the FIFO written only at evt, a resting input passes coarse wraps
        unrecorded.
@@ -163,3 +164,117 @@ what was done.
      - Not built yet. The FIFO and wrap record are on the pending list with
        this rule and its test (events in each of the last four ring cycles
        before a wrap).
+
+3 Review of the first cut
+=========================
+
+The first cut was reviewed on its netlists and waveforms at typical, on its
+shortest benches at crossed corners, on the cost of its longest bench and
+on ``make channel`` run from a fresh clone. The table below gives each
+finding, what was done and the bench, test or run that covers it. Runs
+named here are design runs outside CI, and their figures are in the
+failure notes and the crossed-corner tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - The ring period read 0.13 % long at the benches' 1 ns step against a
+       converged step, four times the model's ring budget.
+     - high
+     - Every bench that measures the ring uses the channel bench's step
+       control (1 ns largest step, reltol 1e-3, trtol 7, KLU).
+     - ring bench: ``ring.period_ns``, ``ring.period_converged_ns`` (0.25 ns,
+       reltol 1e-4) and ``ring.period_step_error_pct`` at every corner.
+   * - V2
+     - ``make channel`` exited 2 on a row with no figure and printed no event
+       list or progress.
+     - high
+     - scripts/channel.tcl runs the bench in the background, prints the
+       simulated time every 5 us, the event list, the counts and the power,
+       and exits by the two crossing rows.
+     - own test ``job``, and ``make channel`` on a fresh clone of commit
+       432647d with an empty home folder: 14 correct, 0 wrong, 29.70 uW,
+       exit 0 after about 70 minutes (failure note 4.7).
+   * - V3
+     - The channel check took any stamp up to 2 us after its crossing and
+       read a 60 ps re-crossing as a crossing.
+     - high
+     - A stamp must lie within 100 ns of the median delay of its comparator
+       type and direction, and a crossing that the input undoes within 5 ns
+       is dropped with its return.
+     - own test ``events``: a 126 ns and a 503 ns slip of one stamp fail, a
+       sub-ns re-crossing leaves the reference, a 10 ns re-crossing stays.
+       The channel bench prints ``channel.worst_deviation_ns``.
+   * - V4
+     - comp_n hysteresis fell to 0.888 mV at fs, 1.9 V, 85 C.
+     - medium
+     - Each side of comp_n sinks 4 nA from the opposite stage-1 output
+       through an nfet mirror with over 1 V of room.
+     - comp bench at the ten crossed corners: 1.193 to 1.823 mV; rows
+       ``comp_hysteresis_min`` and ``comp_hysteresis_max`` at every corner.
+   * - V5
+     - A shim time reversal of 78 ps voided a finished search.
+     - medium
+     - ngspice rejects a time point after the logic has run up to it. A
+       reversal shorter than the bridges' 0.1 ns delay delivers no input
+       late and is accepted and printed as ``reversal_ps``. A longer one
+       fails the run, and every ring start and cal_done in the logic's log is
+       checked against the circuit.
+     - own test ``cosim`` with a 78 ps and a longer reversal; cal at
+       ss, 1.7 V, 85 C, high R and C (code 11, 8.118 MHz, no reversal).
+   * - V6
+     - Codes 0 and 31 cleared the calibration window by 2 % at crossed
+       corners.
+     - high
+     - A 25-unit base and a 25-unit reference diode of separate W 1 um,
+       L 4 um units give a code-31/code-0 ratio near 2.4.
+     - ring bench rows ``ring_range_ratio``, ``ring_margin_code0``,
+       ``ring_margin_code31`` and ``ring_step`` at every corner, and the ring
+       bench at the ten crossed corners (crossed-corner tables). The margins
+       are on the schematic core, because the drawn core is withdrawn
+       (failure note 3.8).
+   * - V7
+     - The 14 phases alternate 5.8 and 12.2 ns.
+     - medium
+     - Open. Taps that copy the next stage gave steps within 25 % of T/14
+       at tt, ss and ff, but doubled the core's transistors, and the whole
+       channel no longer fitted CI's time, so they were taken out again
+       (failure notes 3.2 and 3.8).
+     - phases bench rows ``phase_step_min`` and ``phase_step_max``, missed
+       and on the pending list.
+   * - V8
+     - A hit slowed the ring by 0.14 ns a period, more than R2 claimed.
+     - low
+     - R2 is corrected, and the model's time origin takes the first two
+       ring edges.
+     - phases bench: ``phases.hit_shift_mean_ns``, ``phases.hit_shift_max_ns``,
+       ``phases.first_period_error_ns`` and
+       ``phases.second_period_error_ns`` at every corner.
+   * - V9
+     - The calibrated period moves 0.8 % per 10 mV and 0.14 % per degree.
+     - medium
+     - Both coefficients are printed and given in the datasheet. Tracking
+       after calibration is a later mode.
+     - ring bench: ``ring.supply_coeff_pct_10mv`` and
+       ``ring.temp_coeff_pct_c`` at every corner.
+   * - V10
+     - en and d0 to d4 came straight from ideal bridges.
+     - low
+     - The logic's outputs pass sky130_fd_sc_hd__buf_2 cells at transistor
+       level.
+     - cal and channel decks.
+   * - V11
+     - The whole-channel run took 68 minutes a corner.
+     - medium
+     - Accepted. The three corners run side by side, and CI stays under 100
+       minutes on 8 cores.
+     - channel bench: ``channel.cpu_s``, ``channel.steps``,
+       ``channel.search_cpu_s`` and ``channel.search_steps``; CI's time in
+       the README.

@@ -314,6 +314,20 @@ The ring, the latches and ring_bias went back to the first cut, and the
 wider DAC of 3.4 was kept. The drawn core of section 5 drew the tap
 topology and went out with it, so the benches simulate the schematic core.
 
+3.9 Range moved by mirror mismatch (open)
+-----------------------------------------
+
+The carry bench with three fixed-seed mismatch samples at tt (run dac_z2)
+gave code 0 at 3.65 to 6.59 MHz against 5.28 MHz without mismatch, and a
+1-2 carry step of 7.54 % in one sample against the 6 % own row. The
+reference path has few devices: the 200 nA reference passes single pfet
+mirrors in the DAC and single W 1 um, L 1 um devices in ring_bias, whose
+threshold mismatch alone moves their current by about 16 % each in weak
+inversion. A shift of 30 % would take code 31 inside the window at the slow
+crossed corners. The reference and ring_bias mirrors need many more units
+before the range margins hold under mismatch. The carry row stands on the
+pending list with its figure.
+
 4 Benches
 =========
 

@@ -1,0 +1,84 @@
+.. ===========================================================================
+.. corners.rst  block benches at the crossed corners
+.. ===========================================================================
+
+=========================
+Wetick crossed corners
+=========================
+
+1 Corners
+=========
+
+CI judges every row at the three corners of the specification. The
+supply and temperature ranges (1.7 to 1.9 V, -20 to 85 C), the process
+corners and the passives' corners also cross in ways those three do not
+cover, so each block's shortest bench is run once at the ten crossings
+below, outside CI, by ``make crossed BENCH=...``. The crossings are defined
+in benches/crossed.toml, which includes the channel's configuration and
+locks nothing.
+
+=================  =======  ======  =====  ============
+Corner             Process  Supply  Temp   R and C
+=================  =======  ======  =====  ============
+tt                 tt       1.8 V   27 C   typical
+ss                 ss       1.7 V   -20 C  high
+ff                 ff       1.9 V   85 C   low
+ff_1v7_hot_low     ff       1.7 V   85 C   low
+ss_1v7_hot_high    ss       1.7 V   85 C   high
+ss_1v7_cold_low    ss       1.7 V   -20 C  low
+ff_1v9_hot_high    ff       1.9 V   85 C   high
+sf_1v7_cold        sf       1.7 V   -20 C  typical
+fs_1v7_cold        fs       1.7 V   -20 C  typical
+sf_1v9_hot         sf       1.9 V   85 C   typical
+fs_1v9_hot         fs       1.9 V   85 C   typical
+tt_1v7_cold        tt       1.7 V   -20 C  typical
+tt_1v9_hot         tt       1.9 V   85 C   typical
+=================  =======  ======  =====  ============
+
+2 Results
+=========
+
+Each table below is written by scripts/crossed.tcl from one ``make
+crossed`` run and names the commit it ran on. Every figure is from the
+schematic netlists.
+
+2.1 Event path
+--------------
+
+The pulse generators, OR tree and encoder (event bench) meet every own row
+at every crossing. The shortest pulse is 28.5 ns at ff, 1.7 V, 85 C, low R
+and C, against 25 ns.
+
+.. include:: crossed/event.rst
+
+2.2 Time base
+-------------
+
+The ring bench gives the frequency at DAC codes 0 and 31, their margins
+beyond the calibration window (7.68 to 8.32 MHz), the code nearest 8 MHz
+and its step, the period's error at the benches' time step, and the
+period's supply and temperature coefficients.
+
+.. include:: crossed/ring.rst
+
+2.3 Comparators
+---------------
+
+The comp bench was run at the ten crossings after the hysteresis source of
+comp_n was given room (failure note 1.8, which gives its table). The
+hysteresis lies between 1.193 and 1.823 mV at every crossing, and every
+comp row is met.
+
+3 Cases that failed
+===================
+
+The review of the first cut found three cases at these crossings, and the
+runs above found no other. The table gives each with what was done.
+
+=====================================  ====================================  ========================================
+Case                                   Crossing                              Done
+=====================================  ====================================  ========================================
+comp_n hysteresis 0.888 mV             fs, 1.9 V, 85 C                       hysteresis source with room (note 1.8)
+shim time reversal voided the search   ss, 1.7 V, 85 C, high R and C         reversal bound and checks (note 4.6)
+DAC range 2 % beyond the window        ss cold low and ff hot high           wider DAC (note 3.4)
+=====================================  ====================================  ========================================

@@ -107,11 +107,16 @@ from its schematic into build/.
 
 | Command | What it does |
 |---|---|
-| `make channel` | runs the whole channel at typical: the code search on the core with the logic under d_cosim, then the channel from that code on one period of a 10 kHz, 1.2 Vpp sine, and prints the event list, the crossing counts and the power |
+| `make channel` | runs the whole channel at typical: the code search on the core with the logic under d_cosim, then the channel from that code on one period of a 10 kHz, 1.2 Vpp sine. It prints the simulated time every 5 us while it runs, then the event list, the crossing counts and the power, and exits by the two crossing rows alone |
 | `make test` | runs the project's own tests, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
 
 `make bench BENCH=comp CORNER=ss` runs one bench at one corner while
-designing.
+designing. `make crossed BENCH=ring JOBS=4` runs one bench at the three
+corners and at the ten crossed corners of benches/crossed.toml (process
+against supply and temperature, passives against transistors) and writes its
+table to doc/crossed/. `make mismatch SAMPLES=20` runs the DAC carry and
+phase benches with more mismatch samples than CI takes. These design runs
+are not part of CI.
 
 ## 4 Tree
 
@@ -121,12 +126,12 @@ The tree is laid out by views.
 |---|---|
 | xschem/ | leaf schematics, the sources of the leaf netlists |
 | spice/ | core.spice and channel.spice, the levels above the leaves |
-| benches/ | ngspice decks and the Tcl of the command benches |
+| benches/ | ngspice decks, the Tcl of the command benches, and the crossed-corner configuration |
 | rtl/ | the calibration, timer and capture logic |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | own tests, cases/ (inputs written here), faults/ (planted bugs) |
-| doc/ | datasheet, design review, failure notes |
-| scripts/ | netlisting, tool set-up and the test command |
+| doc/ | datasheet, design review, failure notes, crossed-corner tables |
+| scripts/ | netlisting, tool set-up, the test command, make channel and make crossed |
 
 The leaf schematics were first laid out by small scripts kept outside the
 project. They are maintained as the sources, and the netlists under build/
