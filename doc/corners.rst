@@ -57,7 +57,11 @@ and C, against 25 ns.
 The ring bench gives the frequency at DAC codes 0 and 31, their margins
 beyond the calibration window (7.68 to 8.32 MHz), the code nearest 8 MHz
 and its step, the period's error at the benches' time step, and the
-period's supply and temperature coefficients.
+period's supply and temperature coefficients. Codes 0 and 31 lie at least
+11.1 % below and 10.5 % above the window at every crossing (ss, 1.7 V,
+-20 C, low R and C, and ff, 1.9 V, 85 C, high R and C), the ratio of their
+frequencies is 2.20 to 2.42, and the step at the code nearest 8 MHz is at
+most 3.7 % (tt, 1.7 V, -20 C).
 
 .. include:: crossed/ring.rst
 

@@ -234,12 +234,13 @@ failure notes and the crossed-corner tables.
        corners.
      - high
      - A 25-unit base and a 25-unit reference diode of separate W 1 um,
-       L 4 um units give a code-31/code-0 ratio near 2.4.
+       L 4 um units give a code-31/code-0 ratio of 2.20 to 2.42.
      - ring bench rows ``ring_range_ratio``, ``ring_margin_code0``,
        ``ring_margin_code31`` and ``ring_step`` at every corner, and the ring
-       bench at the ten crossed corners (crossed-corner tables). The margins
-       are on the schematic core, because the drawn core is withdrawn
-       (failure note 3.8).
+       bench at the ten crossed corners (crossed-corner tables): codes 0
+       and 31 at least 11.1 % and 10.5 % beyond the window. The margins are
+       on the schematic core, because the drawn core is withdrawn (failure
+       note 3.8).
    * - V7
      - The 14 phases alternate 5.8 and 12.2 ns.
      - medium
