@@ -59,7 +59,7 @@ proc cal::main {} {
     set folder [dict get $settings dir]
     set image [cosim::compile $folder]
     set deck [file join $folder cal.sp]
-    cosim::write $deck [cal::deck $settings $image 106]
+    cosim::write $deck [cal::deck $settings [cosim::image_name $image $folder] 106]
     cd $folder
     set text [cosim::run $folder $deck]
 

@@ -88,7 +88,7 @@ proc channel::main {} {
     # Search on the core alone
     file mkdir search
     set deck [file join $folder search cal.sp]
-    cosim::write $deck [cal::deck $settings $image 95]
+    cosim::write $deck [cal::deck $settings [cosim::image_name $image [file dirname $deck]] 95]
     cd search
     set search_text [cosim::run [file join $folder search] $deck]
     set search [cosim::read_log [file join $folder search]]
@@ -104,7 +104,7 @@ proc channel::main {} {
 
     # Whole channel from that code
     set deck [file join $folder channel.sp]
-    cosim::write $deck [channel::deck $settings $image $code]
+    cosim::write $deck [channel::deck $settings [cosim::image_name $image $folder] $code]
     set text [cosim::run $folder $deck]
     set log [cosim::read_log $folder]
     cosim::check_outputs $log "" [cosim::measure $text en_starts]

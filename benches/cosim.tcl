@@ -44,6 +44,26 @@ proc cosim::compile {folder} {
     return $image
 }
 
+# The logic image as ngspice must name it. ngspice lowercases the model
+# line that carries the image's path, so the path is given relative to the
+# folder ngspice runs in (the image's own folder or one below it), and the
+# image's name is lowercase.
+proc cosim::image_name {image folder} {
+    set image  [file normalize $image]
+    set folder [file normalize $folder]
+    set name   [file tail $image]
+    if {$name ne [string tolower $name]} {
+        error "logic image name '$name' is not lowercase"
+    }
+    if {[file dirname $image] eq $folder} {
+        return $name
+    }
+    if {[file dirname $image] eq [file dirname $folder]} {
+        return ../$name
+    }
+    error "logic image $image is not in $folder or the folder above it"
+}
+
 # Bridges and the logic instance. The logic's pins are bench nodes named
 # as in wetick_cosim.sv; analog nodes load the circuit's outputs with the
 # logic's pin and wire capacitance.

@@ -417,6 +417,17 @@ median delay 41.7 ns, level 1 rising), code 11 and 29.70 uW, and exited 0
 after about 70 minutes, while signoff sim itself exited 1 on
 model_agreement.
 
+4.8 Logic image lost in a path with capitals
+--------------------------------------------
+
+The first whole run of this change, in a clone under a folder whose name
+held capitals, ran every cosimulated bench with dead logic: the cal deck
+printed "wetick_cosim.vvp: Unable to open input file" under a lowercased
+path, and d_cosim found 0 of the 21 inputs. ngspice lowercases the model
+line that carries the image's path. The decks now name the image relative
+to the folder that ngspice runs in, and a run under a folder with capitals
+(run Cal_Upper) loaded it.
+
 5 Layout
 ========
 

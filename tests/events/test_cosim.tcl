@@ -111,4 +111,15 @@ set env(PDK_ROOT) [file join $scratch nokit]
 expect_error buffers_no_kit {cosim::logic_lines /tmp/none.vvp 1.8} "*no standard-cell netlist*"
 set env(PDK_ROOT) $saved
 
+# Logic image named relative to the folder ngspice runs in, because
+# ngspice lowercases the model line that carries it
+set run_folder [file join $scratch Run_A]
+set image [file join $run_folder wetick_cosim.vvp]
+set same [cosim::image_name $image $run_folder]
+result image_same_folder [expr {$same eq "wetick_cosim.vvp"}] $same
+set below [cosim::image_name $image [file join $run_folder search]]
+result image_folder_below [expr {$below eq "../wetick_cosim.vvp"}] $below
+expect_error image_uppercase {cosim::image_name [file join $run_folder Logic.vvp] $run_folder} "*not lowercase*"
+expect_error image_elsewhere {cosim::image_name /tmp/other/wetick_cosim.vvp $run_folder} "*is not in*"
+
 finish cosim
