@@ -14,14 +14,7 @@ proc cal::deck {settings image stop_us} {
     set text [format {* wetick calibration bench
 .include %s
 .include %s
-
-* Supplies and bias input
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-ibias_in vdd ibias {ibias}
-xbias ibias ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_c7 ib_p1 ib_p2 ib_p3 ib_p4 ib_p5 ib_p6 ib_p7 ib_dac
-+ vdd vss bias
-
+%s
 * Core, no event during the search
 vhold hold 0 0
 xcore en d0 d1 d2 d3 d4 ib_dac hold q1 q2 q3 q4 q5 q6 q7 ring_clk vdd vss wetick_core
@@ -30,7 +23,7 @@ vlevel0 level0 0 0
 vlevel1 level1 0 0
 vlevel2 level2 0 0
 vdir dir 0 0
-} [dict get $settings header] [dict get $settings netlist]]
+} [dict get $settings header] [dict get $settings netlist] [cosim::bias_lines]]
     append text [cosim::input_lines $settings 0 0]
     append text [cosim::logic_lines $image $vdd]
     append text [format {

@@ -106,7 +106,24 @@ xbuffer_d1 logic_d1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
 xbuffer_d2 logic_d2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
 xbuffer_d3 logic_d3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
 xbuffer_d4 logic_d4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
+}][cosim::core_loads]
+}
 
+# Supplies, the bias input and its cell, for the benches of the core
+proc cosim::bias_lines {} {
+    return {
+* Supplies and bias input
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+ibias_in vdd ibias {ibias}
+xbias ibias ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_c7 ib_p1 ib_p2 ib_p3 ib_p4 ib_p5 ib_p6 ib_p7 ib_dac
++ vdd vss bias
+}
+}
+
+# The logic's pin and wire loads on the core's outputs
+proc cosim::core_loads {} {
+    return {
 * Logic pin and wire loads
 xload_clk ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 xload_q1  q1 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
@@ -116,7 +133,7 @@ xload_q4  q4 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 xload_q5  q5 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 xload_q6  q6 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 xload_q7  q7 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-}]
+}
 }
 
 # Reference clock, reset and the stored code inputs

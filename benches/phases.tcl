@@ -30,18 +30,11 @@ proc phases::deck {settings code stop hits hold_period first_hit data} {
     set text [format {* wetick phase sweep
 .include %s
 .include %s
-
-* Supplies and bias input
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-ibias_in vdd ibias {ibias}
-xbias ibias ib_c1 ib_c2 ib_c3 ib_c4 ib_c5 ib_c6 ib_c7 ib_p1 ib_p2 ib_p3 ib_p4 ib_p5 ib_p6 ib_p7 ib_dac
-+ vdd vss bias
-
+%s
 * en and hold through a source resistance, with 1 ns edges
 ven en_source 0 pwl(0 0 200n 0 201n %g)
 ren en_source en 1k
-} [dict get $settings header] [dict get $settings netlist] $vdd]
+} [dict get $settings header] [dict get $settings netlist] [cosim::bias_lines] $vdd]
     if {$hits > 0} {
         set stop_hits [expr {$first_hit + ($hits + 8) * $hold_period}]
         append text [format "vhold hold_source 0 pulse(0 %g %g 1n 1n %g %g)\n" \
@@ -56,17 +49,9 @@ ren en_source en 1k
     }
     append text {
 xcore en d0 d1 d2 d3 d4 ib_dac hold q1 q2 q3 q4 q5 q6 q7 ring_clk vdd vss wetick_core
-
-* Logic pin and wire loads
-xload_clk ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xload_q1  q1 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xload_q2  q2 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xload_q3  q3 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xload_q4  q4 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xload_q5  q5 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xload_q6  q6 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-xload_q7  q7 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-
+}
+    append text [cosim::core_loads]
+    append text {
 * Same solver settings as the channel bench
 .option klu
 }
