@@ -66,6 +66,10 @@ ss      ss       1.7 V   -20 C  high
 ff      ff       1.9 V   85 C   low
 ======  =======  ======  =====  =============
 
+Each block's shortest bench was also run at ten crossings of process,
+supply, temperature and passives, outside CI. Those results are in the
+crossed-corner document (doc/corners.rst).
+
 4 Characteristics
 =================
 
@@ -140,6 +144,11 @@ tt      5.28 MHz     12.57 MHz     2.38
 ss      5.94 MHz     13.06 MHz     2.20
 ff      4.31 MHz     10.24 MHz     2.37
 ======  ===========  ============  =======
+
+After calibration the period still follows supply and temperature. At the
+code nearest 8 MHz it rises by 0.91 % per 10 mV of supply and by 0.15 %
+per degree at tt (ring bench, crossed-corner run of commit d032a3c), and
+the table in doc/crossed/ring.rst gives both at every corner.
 
 The latch word over one period of the first cut is given in the next table,
 for code 12 at tt (ring period 123.06 ns, earlier DAC), from a design run of
