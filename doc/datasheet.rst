@@ -150,34 +150,33 @@ code nearest 8 MHz it rises by 0.91 % per 10 mV of supply and by 0.15 %
 per degree at tt (ring bench, crossed-corner run of commit d032a3c), and
 the table in doc/crossed/ring.rst gives both at every corner.
 
-The latch word over one period of the first cut is given in the next table,
-for code 12 at tt (ring period 123.06 ns, earlier DAC), from a design run of
-the core with 40 ns hold pulses at stepped phases. The phases bench of the
-project repeats this sweep at every corner.
+The 14 latch words of one ring period, in the order the ring passes them,
+are given in the next table. The logic decodes them to the phase.
 
-=====  ========  ============
-Phase  q7..q1    Starts (ns)
-=====  ========  ============
-0      1010100   0.3
-1      1010110   6.1
-2      1010010   17.9
-3      1011010   23.6
-4      1001010   35.5
-5      1101010   41.2
-6      0101010   53.1
-7      0101011   58.7
-8      0101001   70.8
-9      0101101   76.4
-10     0100101   88.3
-11     0110101   94.0
-12     0010101   105.9
-13     1010101   111.6
-=====  ========  ============
+=====  ========
+Phase  q7..q1
+=====  ========
+0      1010100
+1      1010110
+2      1010010
+3      1011010
+4      1001010
+5      1101010
+6      0101010
+7      0101011
+8      0101001
+9      0101101
+10     0100101
+11     0110101
+12     0010101
+13     1010101
+=====  ========
 
-The phases are uneven (steps near 5.7 ns and 11.9 ns) because the latch and
-dummy inverters trip near 0.75 V, so a stamp's quantisation error spans
-about 5.9 ns against 4.5 ns for even phases. A word outside the 14 states is
-decoded to its nearest state.
+The phases are uneven because the latch and dummy inverters trip near
+0.75 V. The hold sweep gives steps of 5.66 to 12.76 ns, 0.62 to 1.40 of
+T/14, at tt (phases bench, code 11, period 127.9 ns, run phases_z2), so a
+stamp's quantisation error spans about 12.8 ns against 9.1 ns for even
+phases. A word outside the 14 states is decoded to its nearest state.
 
 5.4 Logic
 ---------
