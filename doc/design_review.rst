@@ -228,7 +228,9 @@ failure notes and the crossed-corner tables.
        fails the run, and every ring start and cal_done in the logic's log is
        checked against the circuit.
      - own test ``cosim`` with a 78 ps and a longer reversal; cal at
-       ss, 1.7 V, 85 C, high R and C (code 11, 8.118 MHz, no reversal).
+       ss, 1.7 V, 85 C, high R and C (code 11, 8.118 MHz, no reversal). In
+       the CI run of commit 24a8d61 the cal bench accepted reversals of
+       70 ps at ss and 56 ps at ff.
    * - V6
      - Codes 0 and 31 cleared the calibration window by 2 % at crossed
        corners.
