@@ -73,6 +73,20 @@ comp_n was given room (failure note 1.8, which gives its table). The
 hysteresis lies between 1.193 and 1.823 mV at every crossing, and every
 comp row is met.
 
+The crawl bench gives one pulse a crossing at the pulse generators of the
+0.75 V and 0.90 V comparators on 38 uV/us ramps at every crossing, 28.3 to
+50.5 ns wide against 25 to 60 ns.
+
+.. include:: crossed/crawl.rst
+
+2.4 Not run at the crossings
+----------------------------
+
+The cal bench (the search with the logic under d_cosim, about 13 minutes of
+CPU a corner) and the offset bench (30 mismatch samples, taken at typical)
+were not run at the crossings. The ring bench's margins of codes 0 and 31
+stand for the search's range there.
+
 3 Cases that failed
 ===================
 
