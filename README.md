@@ -33,37 +33,40 @@ more than the bias and the ring. At reset the logic searches the ring's
 ## 1 Results
 
 The table below gives every row of the specification with its figure at
-each corner. Every figure is from the schematic netlists (no block is drawn
-yet). All of them come from one whole `signoff run signoff/wetick.toml`,
-made by .ci/run on a fresh clone of commit 0732868 on 2026-12-20; its
-report is build/signoff/wetick/report.json of that run.
+each corner. Every figure is from the schematic netlists: no block of the
+product is drawn yet (a drawing of an earlier core topology was withdrawn,
+see doc/failures.rst, notes 3.8 and 5). All of them come from one whole
+`signoff run signoff/wetick.toml`, made by .ci/run on a fresh clone of
+commit 24a8d61 on 2026-12-20; its report is build/signoff/wetick/report.json
+of that run.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | channel crossings correct | at least 14 | 14 | 14 | 14 | channel |
 | channel crossings wrong | at most 0 | 0 | 0 | 0 | channel |
-| calibrated code | | 11 | 9 | 21 | cal |
-| calibrated frequency | 7.68 to 8.32 MHz | 7.946 | 7.968 | 7.979 | cal |
+| calibrated code | | 12 | 9 | 20 | cal |
+| calibrated frequency | 7.68 to 8.32 MHz | 8.052 | 8.065 | 8.078 | cal |
 | search done after reset release | at most 100 us | 86.75 | 86.75 | 86.75 | cal |
-| ring cycles at code 0, 5 to 10 us after the supply ramp | at least 10 | 31 | 33 | 25 | ring |
-| ring cycles at code 31 | at least 10 | 58 | 58 | 48 | ring |
-| comparator delay spread, pfet_01v8 pair | at most 1 us | 0.501 | 0.455 | 0.602 | comp |
-| comparator delay spread, nfet_01v8_lvt pair | at most 1 us | 0.200 | 0.150 | 0.500 | comp |
+| ring cycles at code 0, 5 to 10 us after the supply ramp | at least 10 | 26 | 29 | 21 | ring |
+| ring cycles at code 31 | at least 10 | 63 | 65 | 51 | ring |
+| comparator delay spread, pfet_01v8 pair | at most 1 us | 0.501 | 0.380 | 0.602 | comp |
+| comparator delay spread, nfet_01v8_lvt pair | at most 1 us | 0.298 | 0.100 | 0.400 | comp |
 | offset sigma, pfet_01v8 pair (30 samples) | at most 10 mV | 4.39 | | | offset |
-| offset sigma, nfet_01v8_lvt pair (30 samples) | at most 10 mV | 3.31 | | | offset |
-| power, all supplies, ladder and bias input | at most 60 uW at tt | 29.6 | 24.8 | 45.4 | channel |
+| offset sigma, nfet_01v8_lvt pair (30 samples) | at most 10 mV | 3.18 | | | offset |
+| power, all supplies, ladder and bias input | at most 60 uW at tt | 29.7 | 24.9 | 45.6 | channel |
 | model time stamps against transistors | at most 100 ns | not measured | | | model not built |
 | SNDR, 2 kHz tone, 5 kHz band (stretch) | at least 35 dB | not measured | | | model not built |
 | logic bench failures | at most 0 | not measured | | | model not built |
 | logic outputs unknown after reset | at most 0 | 0 | | | logic |
 | flow slack and route rows | | not measured | | | flow not built |
 
-The channel bench also prints its run statistics (CPU time and time points
-of the search on the core and of the channel run). At tt they were
-501 s of CPU time for 107,201 time points in the search and 3,538 s for 120,981 time points in the channel run. The event list of a channel run at tt before the comparator's
-output chain was changed is drawn in doc/channel_tt.png, which
-scripts/plot_channel.tcl made from that run's events.txt (signoff sim,
-2026-12-19).
+The channel bench also prints its run statistics and the worst distance of
+a stamp from the median delay of its comparator type and direction. At tt
+the search took 701 s of CPU time for 106,894 time points and the channel
+run 3,618 s for 120,369 time points, and the worst distance was 40.4 ns.
+The event list of a channel run at tt of the first cut is drawn in
+doc/channel_tt.png, which scripts/plot_channel.tcl made from that run's
+events.txt (signoff sim, 2026-12-19).
 
 The project's own rows hold the plan's budgets that the specification
 leaves to the design. Their figures are given in the next table, from the
@@ -71,24 +74,37 @@ same run.
 
 | Own row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| stage-2 swing past the inverter trip point (R1) | at least 0.1 V | 0.652 | 0.676 | 0.696 |
+| stage-2 swing past the inverter trip point (R1) | at least 0.1 V | 0.707 | 0.607 | 0.712 |
 | tail drain-source voltage at 0.75 V (R9) | at least 100 mV | 501 | 235 | 793 |
-| least hysteresis | at least 1 mV | 1.242 | 1.344 | 1.038 |
-| largest hysteresis | at most 2 mV | 1.574 | 1.500 | 1.257 |
+| least hysteresis | at least 1 mV | 1.248 | 1.268 | 1.242 |
+| largest hysteresis | at most 2 mV | 1.552 | 1.500 | 1.607 |
 | extra edges on 38 uV/us ramps | at most 0 | 0 | 0 | 0 |
 | extra or missing pulses on 38 uV/us ramps | at most 0 | 0 | 0 | 0 |
-| pulse width on 38 uV/us ramps | 25 to 60 ns | 36.5 to 41.2 | 48.3 to 50.5 | 30.1 to 35.0 |
+| pulse width on 38 uV/us ramps | 25 to 60 ns | 36.5 to 40.5 | 47.8 to 50.5 | 30.2 to 37.4 |
+| comparator rms noise, estimate from .noise | at most 166.6 uV | 121.5 | 125.8 | 115.7 |
 | pulse width, event bench | 25 to 60 ns | 37.4 to 41.7 | 48.4 to 51.3 | 31.2 to 36.1 |
-| hit to evt | 5 to 20 ns | 10.3 | 15.5 | 7.0 |
+| hit to evt | 5 to 20 ns | 10.3 | 15.5 | 7.1 |
 | level and dir valid before evt | at least 3 ns | 10.2 | 15.4 | 7.0 |
 | wrong codes at evt, of 14 | at most 0 | 0 | 0 | 0 |
+| ring code-31/code-0 ratio | at least 2.1 | 2.38 | 2.20 | 2.37 |
+| code 0 below 7.68 MHz | at least 5 % | 31.2 | 22.6 | 43.8 |
+| code 31 above 8.32 MHz | at least 5 % | 51.1 | 57.0 | 23.1 |
+| step at the code nearest 8 MHz | at most 4 % | 3.25 | 2.74 | 2.41 |
+| DAC carry steps, 3 mismatch samples at tt | 0 to 6 % | 1.71 to 7.55 (missed) | | |
+| phase steps, of T/14 | 0.75 to 1.25 | 0.62 to 1.40 (missed) | 0.53 to 1.48 (missed) | 0.65 to 1.36 (missed) |
+
+The ring bench also prints the period at the channel's time step against a
+converged step (0.20 %, 0.17 % and 0.08 % long at tt, ss and ff) and the
+period's supply and temperature coefficients (0.91 % per 10 mV and 0.15 %
+per degree at tt). The crossed corners, outside CI, are in
+doc/corners.rst.
 
 Everything not met or not built yet is on the pending list
 (signoff/pending). The whole `signoff run` is the check of record; it
 prints SIGNOFF OPEN while that list has rows. In the run above it ended in
-SIGNOFF OPEN, with 29 of 36 row items met, the planted fault caught and the
-own tests at 6 passed, 0 failed. .ci/run took 73 minutes on 8 cores, most of
-it the three channel runs side by side.
+SIGNOFF OPEN, with 35 of 47 row items met and the 12 others on the pending list, the planted fault caught and the own tests at
+11 passed, 0 failed. .ci/run took 77 minutes on 8 cores, most of it the
+three channel runs side by side.
 
 ## 2 Tools
 
