@@ -35,7 +35,7 @@ more than the bias and the ring. At reset the logic searches the ring's
 The table below gives every row of the specification with its figure at
 each corner. Every figure is from the schematic netlists: no block of the
 product is drawn yet (a drawing of an earlier core topology was withdrawn,
-see doc/failures.rst, notes 3.8 and 5). All of them come from one whole
+as the design failure notes 3.8 and 5 describe). All of them come from one whole
 `signoff run signoff/wetick.toml`, made by .ci/run on a fresh clone of
 commit 24a8d61 on 2026-12-20; its report is build/signoff/wetick/report.json
 of that run.
