@@ -37,13 +37,9 @@ meas tran t_done when v(cal_done)=%g rise=1
 let from = t_done + 1e-9
 meas tran t_first when v(ring_clk)=%g rise=2 td=$&from
 meas tran t_last when v(ring_clk)=%g rise=42 td=$&from
-let en_high = v(en) gt %g
-let points = length(en_high)
-let en_starts = nint(mean((en_high[1,points-1] - en_high[0,points-2]) gt 0) * (points - 1))
-echo "en_starts = $&en_starts"
-.endc
+%s.endc
 .end
-} $stop_us $half $half $half $half $half]
+} $stop_us $half $half $half $half [cosim::en_start_lines $half]]
     return $text
 }
 

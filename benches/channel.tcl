@@ -68,13 +68,10 @@ meas tran t_last when v(ring_clk)=%g rise=701 td=$&t_start
 meas tran i_vdd avg vvdd#branch from=%s to=%s
 meas tran i_vref_lo avg vref_lo#branch from=%s to=%s
 meas tran i_vref_hi avg vref_hi#branch from=%s to=%s
-let en_high = v(en) gt %g
-let points = length(en_high)
-let en_starts = nint(mean((en_high[1,points-1] - en_high[0,points-2]) gt 0) * (points - 1))
-echo "en_starts = $&en_starts"
-.endc
+%s.endc
 .end
-} $stop_us $measures $half $half $half $from $to $from $to $from $to $half]
+} $stop_us $measures $half $half $half $from $to $from $to $from $to \
+        [cosim::en_start_lines $half]]
     return $text
 }
 
@@ -112,7 +109,8 @@ proc channel::main {} {
 
     set first [cosim::measure $text t_first]
     set last  [cosim::measure $text t_last]
-    set lines [list [format "period_ns %.6f" [expr {($last - $first) / 700.0 * 1e9}]] \
+    set period_ns [expr {($last - $first) / 700.0 * 1e9}]
+    set lines [list [format "period_ns %.6f" $period_ns] \
         [format "first_edge_ns %.3f" [expr {$first * 1e9}]]]
     lappend lines {*}[events::crossings_read $text {1 2 3 4 5 6 7}]
     foreach record [dict get $log records] {
@@ -132,7 +130,7 @@ proc channel::main {} {
     puts [format "worst_delay_ns = %.1f" [dict get $result worst_delay_ns]]
     puts [format "worst_deviation_ns = %.1f" [dict get $result worst_deviation_ns]]
     puts [format "power_uw = %.2f" $power]
-    puts [format "period_ns = %.4f" [expr {($last - $first) / 700.0 * 1e9}]]
+    puts [format "period_ns = %.4f" $period_ns]
     puts [format "cpu_s = %.1f" $seconds]
     puts "steps = $steps"
     puts [format "search_cpu_s = %.1f" $search_seconds]

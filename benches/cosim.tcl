@@ -136,6 +136,16 @@ xload_q7  q7 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 }
 }
 
+# Control lines that count the rising edges of en, so the logic's ring
+# starts can be checked against the circuit
+proc cosim::en_start_lines {threshold} {
+    return [format {let en_high = v(en) gt %g
+let points = length(en_high)
+let en_starts = nint(mean((en_high[1,points-1] - en_high[0,points-2]) gt 0) * (points - 1))
+echo "en_starts = $&en_starts"
+} $threshold]
+}
+
 # Reference clock, reset and the stored code inputs
 proc cosim::input_lines {settings load code} {
     set vdd    [dict get $settings vdd]
