@@ -217,7 +217,8 @@ failure notes and the crossed-corner tables.
      - medium
      - Each side of comp_n sinks 4 nA from the opposite stage-1 output
        through an nfet mirror with over 1 V of room.
-     - comp bench at the ten crossed corners: 1.193 to 1.823 mV; rows
+     - comp bench at the ten crossed corners (run comp_crossed of commit
+       afad46a): 1.193 to 1.823 mV; rows
        ``comp_hysteresis_min`` and ``comp_hysteresis_max`` at every corner.
    * - V5
      - A shim time reversal of 78 ps voided a finished search.
