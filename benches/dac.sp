@@ -59,22 +59,31 @@ xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 * ----------------------------------------------------------------------------
 * Run and figures
 * ----------------------------------------------------------------------------
-* Each code's frequency is taken over 6 cycles from 1.4 us into its slot,
-* which ends before the ring stops down to 5 MHz. The DAC needs about a
-* microsecond to settle after the 15-16 carry: from 0.3 us that step read
-* -1.2 % at tt against +2.6 % in steady runs.
+* Each code's frequency is taken over the whole cycles from 1.4 us into its
+* slot to 50 ns before the ring stops. The DAC needs about a microsecond to
+* settle after the 15-16 carry: from 0.3 us that step read -1.2 % at tt
+* against +2.6 % in steady runs. A fixed count of cycles is not used,
+* because below 5 MHz it ran past the stop and read the slot's code low.
 * A step is the rise in frequency from the lower code of a carry, in
 * percent; a negative step is a carry that is not monotonic.
 .control
 set num_threads=1
 tran 1n 27.2u
 let half = v(vdd)[0] / 2
+let n = length(time)
+let before = v(ring_clk)[0, n - 2]
+let after = v(ring_clk)[1, n - 1]
+let time_before = time[0, n - 2]
+let time_after = time[1, n - 1]
 let slot = 0
 foreach code 0 1 2 3 4 7 8 15 16
   let from = 0.2u + slot * 3u + 1.4u
+  let to = from + 1.45u
+  let rises = (before lt half) * (after ge half) * (time_before ge from) * (time_after le to)
+  let count = floor(mean(rises) * (n - 1) + 0.5)
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$&from
-  meas tran t_last when v(ring_clk)=$&half rise=7 td=$&from
-  let freq_$code = 6 / (t_last - t_first)
+  meas tran t_last when v(ring_clk)=$&half rise=$&count td=$&from
+  let freq_$code = (count - 1) / (t_last - t_first)
   let slot = slot + 1
 end
 
