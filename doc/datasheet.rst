@@ -88,6 +88,9 @@ core at 8.1 MHz (ring, DAC, latches)    6.2 uA        32-code ring sweep, tt
 whole channel                           29.6 uW       channel bench, tt, CI run
 ======================================  ============  ======================
 
+The core's figure predates the ring_bias of failure note 3.9, which adds
+1.95 uA at code 12 (bias cell and core, tt, scratch run).
+
 The idle current of the event path is 2.39 uA at ff, over its 1.5 uA share
 of the power budget, because of leakage at 85 C. The whole channel still
 draws 45.4 uW at ff (channel bench, ff, CI run of commit 0732868).
@@ -126,11 +129,29 @@ The ring has six starved inverters and a starved NAND for en. Each node
 carries the next stage, one latch input, one buffer or dummy inverter and
 about 2.8 fF of wire, so every node has the same load. The DAC gives
 25 + code units of 8 nA (its 200 nA reference over a 25-unit diode), and
-ring_bias mirrors it 1:4 into the ring's starve devices. Every DAC unit is
-a separate W 1 um, L 4 um device, so the carry steps see each unit's own
-mismatch. With en low the ring stops with r1 high and ring_clk low, and the
+ring_bias mirrors it 1:4 into the ring's starve devices. Each group of
+equal units in the next table is one schematic device with its unit count
+as mult, which the kit's mismatch model spreads as that many separate
+units. With en low the ring stops with r1 high and ring_clk low, and the
 latch word reads 1010101 (phase 13). Each latch has an input inverter, so
 its load on the ring does not change with hold.
+
+The unit devices of the DAC and ring_bias are given in the next table.
+
+=================================  ==========  ==========  ========  ==========
+Group                              Cell        Device      Units     W / L (um)
+=================================  ==========  ==========  ========  ==========
+reference diode (MPR)              ring_dac    pfet_01v8   8         1 / 4
+reference copy (MPC)               ring_dac    pfet_01v8   8         1 / 4
+unit diode (MD)                    ring_dac    nfet_01v8   25        1 / 4
+base (MU)                          ring_dac    nfet_01v8   25        1 / 4
+bits 0 to 4 (M0 to M4)             ring_dac    nfet_01v8   1 to 16   1 / 4
+switches (MSB, MS0 to MS4)         ring_dac    nfet_01v8   1 each    0.5 / 0.15
+DAC current diode (MP1)            ring_bias   pfet_01v8   4         1 / 4
+copy at four times (MP2)           ring_bias   pfet_01v8   16        1 / 4
+ibn diode and copy (MN1, MN2)      ring_bias   nfet_01v8   4 each    0.5 / 1
+ibp diode (MP3)                    ring_bias   pfet_01v8   4         1 / 1
+=================================  ==========  ==========  ========  ==========
 
 The DAC range at the three corners is given in the next table (ring bench,
 crossed-corner run of doc/crossed/ring.rst). The code-31/code-0 ratio of

@@ -318,15 +318,66 @@ topology and went out with it, so the benches simulate the schematic core.
 -----------------------------------------
 
 The carry bench with three fixed-seed mismatch samples at tt (run dac_z2)
-gave code 0 at 3.65 to 6.59 MHz against 5.28 MHz without mismatch, and a
-1-2 carry step of 7.54 % in one sample against the 6 % own row. The
-reference path has few devices: the 200 nA reference passes single pfet
-mirrors in the DAC and single W 1 um, L 1 um devices in ring_bias, whose
-threshold mismatch alone moves their current by about 16 % each in weak
-inversion. A shift of 30 % would take code 31 inside the window at the slow
-crossed corners. The reference and ring_bias mirrors need many more units
-before the range margins hold under mismatch. The carry row stands on the
-pending list with its figure.
+gave code 0 at 3.65 to 6.59 MHz against 5.28 MHz without mismatch (the
+lowest read 3.56 MHz with the bench of 3.10, run dac_1). The reference path
+had few devices: the 200 nA reference passed pfet mirrors of two W 1 um, L
+2 um units in the DAC, and single W 1 um, L 1 um (W 0.5 um for the nfets)
+devices in ring_bias, whose threshold mismatch (about 8 mV) moves their
+current by 10 to 20 % each in moderate inversion. Operating points of 20
+seeds at code 0, with the ring's starve drains held at 0.9 V, put the
+spread of the ring's mean starve current at 15 % (one sigma, scratch runs).
+
+Each ring_bias diode is now four ring units (W 0.5 um or W 1 um, L 1 um)
+at the ring's unit current. The 16 pfet units feeding them carry four times
+the DAC current, against 4 units in the DAC current's diode (all W 1 um,
+L 4 um), so every starve unit of the ring still carries the DAC current.
+The DAC reference pair is 8 units of W 1 um, L 4 um a side. The operating
+points then put the spread at 9.2 %. With all devices but one group ideal
+(a scratch variant with 4 reference units a side) the shares were 7.1 %
+for the ring_bias diodes, 3.7 % for the DAC reference pair, 2.0 % for the
+ring_bias pfets, 1.7 % for the ring's starve devices, and 0.9 % each for
+the DAC units and the bias cell. The carry bench gave code 0 at 4.50 to
+5.62 MHz (run dac_2). Without mismatch the range did not move: code 0 at
+5.31 MHz, code 31 at 12.62 MHz, ratio 2.38, margins 30.9 % and 51.6 %,
+step at 8 MHz 2.82 % (ring bench, tt, run dac_ring_2). The extra current
+is 1.95 uA: the bias cell and the core at code 12 drew 9.43 uA against
+7.48 uA at tt without mismatch (scratch run), about 3.5 uW more.
+
+A spread of 9 % is close to the 10.5 % and 11.1 % by which code 31 and
+code 0 clear the window at ff_1v9_hot_high and ss_1v7_cold_low (crossed
+ring table, run of commit d032a3c), so mismatch can still bring an end of
+the range inside the window at a crossed corner. No row takes the range
+with mismatch yet. The diodes are what remain, and they can shrink their
+share only with more units at the ring's unit current, four times the bias
+current each time the spread halves.
+
+3.10 Carry step read past the ring stop
+---------------------------------------
+
+The same run gave a 1-2 carry step of 7.54 % in sample 2 against the 6 %
+own row, and 4.30 % and 4.40 % in the other samples. The DAC units are not
+the cause. A W 1 um, L 4 um unit has 2.1 mV of threshold mismatch in the
+kit, or about 6 % of its 8 nA in weak inversion, so the 1-2 step, which
+takes one unit out and two in, spreads by about 0.35 % of the 26-unit
+current. Operating points of the bench's own netlist for that sample gave
+DAC current steps of 3.93 % and 3.55 % at the 0-1 and 1-2 carries. That
+sample ran at 3.6 MHz at code 0. Below 4 to 4.7 MHz (depending on where
+the first edge falls) 6 cycles from 1.4 us into a slot need more than the
+1.5 us left before the ring stops, so the last edge came after the restart
+and read the code low by a varying amount.
+
+The bench now takes the whole cycles from 1.4 us to 50 ns before the stop.
+With the design unchanged it gave 4.23 %, 4.80 % and 4.43 % (run dac_1).
+The frequency steps were 1.03 to 1.13 times the current steps, the most in
+the slow sample: with a ring_bias mirror far off, the ring's current does
+not follow the DAC current in proportion. After the change of 3.9 the
+largest step was 4.55 % (1-2 carry, sample 1) and the least 2.12 % (15-16
+carry, sample 1, run dac_2).
+
+The unit groups of the DAC are now one device each with its unit count as
+mult. The kit divides a device's threshold mismatch by the square root of
+W L mult, so a group of n units spreads as n separate units do, and the
+core fell from 228 to 152 transistors for the simulator.
 
 4 Benches
 =========
