@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-T {iref diode, 200 nA; 8 units of W 1 L 4 hold the copy to 2 %} 40 -245 0 0 0.15 0.15 {}
+T {iref diode, 200 nA, 8 units of W 1 L 4 for 2.5 % copy matching} 40 -245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPC L=4 W=1 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l6 lab=nb}
