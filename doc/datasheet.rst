@@ -89,7 +89,7 @@ whole channel                           29.6 uW       channel bench, tt, CI run
 ======================================  ============  ======================
 
 The core's figure predates the ring_bias of failure note 3.9, which adds
-1.95 uA at code 12 (bias cell and core, tt, scratch run).
+1.72 uA at code 12 (bias cell and core, tt, scratch run).
 
 The idle current of the event path is 2.39 uA at ff, over its 1.5 uA share
 of the power budget, because of leakage at 85 C. The whole channel still
@@ -141,14 +141,14 @@ The unit devices of the DAC and ring_bias are given in the next table.
 =================================  ==========  ==========  ========  ==========
 Group                              Cell        Device      Units     W / L (um)
 =================================  ==========  ==========  ========  ==========
-reference diode (MPR)              ring_dac    pfet_01v8   8         1 / 4
-reference copy (MPC)               ring_dac    pfet_01v8   8         1 / 4
+reference diode (MPR)              ring_dac    pfet_01v8   2         1 / 4
+reference copy (MPC)               ring_dac    pfet_01v8   2         1 / 4
 unit diode (MD)                    ring_dac    nfet_01v8   25        1 / 4
 base (MU)                          ring_dac    nfet_01v8   25        1 / 4
 bits 0 to 4 (M0 to M4)             ring_dac    nfet_01v8   1 to 16   1 / 4
 switches (MSB, MS0 to MS4)         ring_dac    nfet_01v8   1 each    0.5 / 0.15
-DAC current diode (MP1)            ring_bias   pfet_01v8   4         1 / 4
-copy at four times (MP2)           ring_bias   pfet_01v8   16        1 / 4
+DAC current diode (MP1)            ring_bias   pfet_01v8   1         1 / 4
+copy at four times (MP2)           ring_bias   pfet_01v8   4         1 / 4
 ibn diode and copy (MN1, MN2)      ring_bias   nfet_01v8   4 each    0.5 / 1
 ibp diode (MP3)                    ring_bias   pfet_01v8   4         1 / 1
 =================================  ==========  ==========  ========  ==========

@@ -327,29 +327,45 @@ current by 10 to 20 % each in moderate inversion. Operating points of 20
 seeds at code 0, with the ring's starve drains held at 0.9 V, put the
 spread of the ring's mean starve current at 15 % (one sigma, scratch runs).
 
-Each ring_bias diode is now four ring units (W 0.5 um or W 1 um, L 1 um)
-at the ring's unit current. The 16 pfet units feeding them carry four times
-the DAC current, against 4 units in the DAC current's diode (all W 1 um,
-L 4 um), so every starve unit of the ring still carries the DAC current.
-The DAC reference pair is 8 units of W 1 um, L 4 um a side. The operating
-points then put the spread at 9.2 %. With all devices but one group ideal
-(a scratch variant with 4 reference units a side) the shares were 7.1 %
-for the ring_bias diodes, 3.7 % for the DAC reference pair, 2.0 % for the
-ring_bias pfets, 1.7 % for the ring's starve devices, and 0.9 % each for
-the DAC units and the bias cell. The carry bench gave code 0 at 4.50 to
-5.62 MHz (run dac_2). Without mismatch the range did not move: code 0 at
-5.31 MHz, code 31 at 12.62 MHz, ratio 2.38, margins 30.9 % and 51.6 %,
-step at 8 MHz 2.82 % (ring bench, tt, run dac_ring_2). The extra current
-is 1.95 uA: the bias cell and the core at code 12 drew 9.43 uA against
-7.48 uA at tt without mismatch (scratch run), about 3.5 uW more.
+In a first change each ring_bias diode became four ring units (W 0.5 um or
+W 1 um, L 1 um) at the ring's unit current, fed four times the DAC current
+by 16 pfet units against 4 in the DAC current's diode (W 1 um, L 4 um), so
+every starve unit of the ring still carries the DAC current. The DAC
+reference pair became 8 units of W 1 um, L 4 um a side. The operating
+points put the spread at 9.2 %, and the carry bench gave code 0 at 4.50 to
+5.62 MHz (run dac_2) with the range at tt unchanged (run dac_ring_2). With
+all devices but one group ideal (a scratch variant with 4 reference units a
+side) the shares were 7.1 % for the ring_bias diodes, 3.7 % for the DAC
+reference pair, 2.0 % for the ring_bias pfets, 1.7 % for the ring's starve
+devices, and 0.9 % each for the DAC units and the bias cell.
 
-A spread of 9 % is close to the 10.5 % and 11.1 % by which code 31 and
-code 0 clear the window at ff_1v9_hot_high and ss_1v7_cold_low (crossed
-ring table, run of commit d032a3c), so mismatch can still bring an end of
-the range inside the window at a crossed corner. No row takes the range
-with mismatch yet. The diodes are what remain, and they can shrink their
-share only with more units at the ring's unit current, four times the bias
-current each time the spread halves.
+That change slowed the start. The 64 um2 of pfet gate on the reference node
+and 80 um2 on the DAC output start near vdd after the supply ramp and are
+pulled down by only 200 to 300 nA, so ibn came up at 3.3 us against 2.4 us,
+and at code 12 the ring was still 1.7 % slow at 3.5 us against 0.7 % before
+(scratch runs on the ring bench's netlists). The ring bench's coefficient
+runs measure from 3.5 us and read 0.194 %/C against 0.149 %/C for the old
+design (run dac_ring_0), though both gave 0.17 %/C from 8 us.
+
+The pfet mirrors now get their matching from overdrive rather than from
+area: W 1 um, L 4 um units, 2 a side in the DAC reference, and 1 against 4
+in ring_bias, which keeps 8 um2 and 20 um2 of gate on those nodes. ibn
+comes up by 3 us as before. The operating points put the spread at 10.8 %,
+and the carry bench gave code 0 at 4.23 to 5.32 MHz (run dac_3). The ring
+bench at tt gave code 0 at 5.17 MHz, code 31 at 12.25 MHz, ratio 2.37,
+margins 32.7 % and 47.2 %, step at 8 MHz 2.79 % (code 13), and 0.135 %/C
+(run dac_ring_3). The higher overdrive lowers the current by about 2 %, so
+code 31 now clears the window by 7.8 % at ff_1v9_hot_high (10.5 % before)
+and code 0 by 13.1 % at ss_1v7_cold_low (11.1 % before, runs
+dac_ring_3_ffhh and dac_ring_3_sscl). The extra current is 1.72 uA: the
+bias cell and the core at code 12 drew 9.20 uA against 7.48 uA at tt
+without mismatch (scratch run), about 3.1 uW more.
+
+A spread of 11 % is more than those two margins, so mismatch can still
+bring an end of the range inside the window at a crossed corner. No row
+takes the range with mismatch yet. The ring_bias diodes are what remain,
+and they can shrink their share only with more units at the ring's unit
+current, four times the bias current each time their share halves.
 
 3.10 Carry step read past the ring stop
 ---------------------------------------
@@ -371,8 +387,8 @@ With the design unchanged it gave 4.23 %, 4.80 % and 4.43 % (run dac_1).
 The frequency steps were 1.03 to 1.13 times the current steps, the most in
 the slow sample: with a ring_bias mirror far off, the ring's current does
 not follow the DAC current in proportion. After the change of 3.9 the
-largest step was 4.55 % (1-2 carry, sample 1) and the least 2.12 % (15-16
-carry, sample 1, run dac_2).
+largest step was 4.55 % (1-2 carry, sample 1) and the least 1.93 % (15-16
+carry, sample 1, run dac_3).
 
 The unit groups of the DAC are now one device each with its unit count as
 mult. The kit divides a device's threshold mismatch by the square root of

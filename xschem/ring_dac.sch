@@ -15,18 +15,18 @@ C {devices/iopin.sym} -600 -60 0 0 {name=p7 lab=iout}
 C {devices/iopin.sym} -600 -20 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -600 20 0 0 {name=p9 lab=vss}
 T {reference} -300 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPR L=4 W=1 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPR L=4 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-T {iref diode, 200 nA, 8 units of W 1 L 4 for 2.5 % copy matching} 40 -245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPC L=4 W=1 nf=1 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {iref diode, 200 nA, 2 units of W 1 L 4, small gate for a fast start} 40 -245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPC L=4 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l6 lab=nb}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l7 lab=iref}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l8 lab=vdd}
-T {copy to the nfet diode, 8 units as the diode} 640 -245 0 0 0.15 0.15 {}
+T {copy to the nfet diode, 2 units as the diode} 640 -245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MD L=4 W=1 nf=1 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l9 lab=nb}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l10 lab=vss}
