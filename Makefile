@@ -13,11 +13,13 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 CORE_CELLS := ring ring_dac phase_latch ring_bias
 CORE_NET   := $(BUILD)/core/wetick_core.spice
+LAYOUT     := $(BUILD)/layout/wetick_core.mag
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists core-netlist logic channel bench crossed crossed-table mismatch
+.PHONY: all setup netlists core-netlist layout layout-image logic channel bench crossed crossed-table mismatch
 .PHONY: views test own-tests signoff pending clean
 
-all: netlists logic
+all: netlists core-netlist layout logic
 
 # Tools
 setup:
@@ -29,14 +31,26 @@ netlists: $(NETLISTS)
 $(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl $< $@
 
-# Every view the benches simulate: leaf netlists and the core's netlist
-views: netlists core-netlist
+# Every view the benches simulate: leaf netlists, the core's netlist and
+# its layout
+views: netlists core-netlist layout
 
-# Core: one schematic netlist of the time-base core
+# Core: one schematic netlist, and the layout drawn by Magic
 core-netlist: $(CORE_NET)
 
 $(CORE_NET): spice/core.spice $(CORE_CELLS:%=$(BUILD)/xschem/%.spice) scripts/core_netlist.tcl
 	$(TCLSH) scripts/core_netlist.tcl spice/core.spice $(BUILD)/xschem $@
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.tcl
+	rm -rf $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	test -f $@
+
+# Picture of the layout for the datasheet
+layout-image: $(LAYOUT)
+	$(PYTHON_EXE) scripts/core_image.py $(BUILD)/layout/wetick_core.gds doc/core_layout.png
 
 # Logic: compiles in Icarus and synthesises in Yosys
 logic:

@@ -22,7 +22,4 @@ xlat5  r5 hold q5 vdd vss phase_latch
 xlat6  r6 hold q6 vdd vss phase_latch
 xlat7  r7 hold q7 vdd vss phase_latch
 
-* hold wire along the latch row
-xchold hold vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
-
 .ends wetick_core

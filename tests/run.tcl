@@ -75,6 +75,7 @@ foreach {name script} {
     job     tests/events/test_job.tcl
     crossed tests/crossed/test_crossed.tcl
     phases  tests/timebase/test_phases.tcl
+    cycles  tests/core/test_cycles.tcl
     decks   tests/timebase/test_decks.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]

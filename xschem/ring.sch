@@ -55,10 +55,6 @@ C {devices/lab_pin.sym} 270 230 0 0 {name=l22 lab=ns1}
 C {devices/lab_pin.sym} 230 200 0 0 {name=l23 lab=en}
 C {devices/lab_pin.sym} 270 200 0 0 {name=l24 lab=vss}
 T {series with r7 switch} 310 155 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 80 0 0 {name=CW1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 450 50 0 0 {name=l25 lab=r1}
-C {devices/lab_pin.sym} 450 110 0 0 {name=l26 lab=vss}
-T {wire to latch, next stage} 480 35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 450 0 0 {name=MPD1 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 420 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 270 480 0 0 {name=l28 lab=cb1}
@@ -96,10 +92,6 @@ C {devices/lab_pin.sym} 720 350 0 0 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l49 lab=ibn}
 C {devices/lab_pin.sym} 720 320 0 0 {name=l50 lab=vss}
 T {starve, 4 bias units} 760 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 80 0 0 {name=CW2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1150 50 0 0 {name=l51 lab=r2}
-C {devices/lab_pin.sym} 1150 110 0 0 {name=l52 lab=vss}
-T {wire to latch, next stage} 1180 35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 950 450 0 0 {name=MPD2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 420 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 970 480 0 0 {name=l54 lab=dm2}
@@ -137,10 +129,6 @@ C {devices/lab_pin.sym} 1420 350 0 0 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 1380 320 0 0 {name=l75 lab=ibn}
 C {devices/lab_pin.sym} 1420 320 0 0 {name=l76 lab=vss}
 T {starve, 4 bias units} 1460 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 80 0 0 {name=CW3 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1850 50 0 0 {name=l77 lab=r3}
-C {devices/lab_pin.sym} 1850 110 0 0 {name=l78 lab=vss}
-T {wire to latch, next stage} 1880 35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1650 450 0 0 {name=MPD3 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1670 420 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1670 480 0 0 {name=l80 lab=dm3}
@@ -178,10 +166,6 @@ C {devices/lab_pin.sym} 2120 350 0 0 {name=l100 lab=vss}
 C {devices/lab_pin.sym} 2080 320 0 0 {name=l101 lab=ibn}
 C {devices/lab_pin.sym} 2120 320 0 0 {name=l102 lab=vss}
 T {starve, 4 bias units} 2160 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 80 0 0 {name=CW4 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2550 50 0 0 {name=l103 lab=r4}
-C {devices/lab_pin.sym} 2550 110 0 0 {name=l104 lab=vss}
-T {wire to latch, next stage} 2580 35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2350 450 0 0 {name=MPD4 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2370 420 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 2370 480 0 0 {name=l106 lab=dm4}
@@ -219,10 +203,6 @@ C {devices/lab_pin.sym} 2820 350 0 0 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 2780 320 0 0 {name=l127 lab=ibn}
 C {devices/lab_pin.sym} 2820 320 0 0 {name=l128 lab=vss}
 T {starve, 4 bias units} 2860 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3250 80 0 0 {name=CW5 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3250 50 0 0 {name=l129 lab=r5}
-C {devices/lab_pin.sym} 3250 110 0 0 {name=l130 lab=vss}
-T {wire to latch, next stage} 3280 35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3050 450 0 0 {name=MPD5 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3070 420 0 0 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 3070 480 0 0 {name=l132 lab=dm5}
@@ -260,10 +240,6 @@ C {devices/lab_pin.sym} 3520 350 0 0 {name=l152 lab=vss}
 C {devices/lab_pin.sym} 3480 320 0 0 {name=l153 lab=ibn}
 C {devices/lab_pin.sym} 3520 320 0 0 {name=l154 lab=vss}
 T {starve, 4 bias units} 3560 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3950 80 0 0 {name=CW6 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 3950 50 0 0 {name=l155 lab=r6}
-C {devices/lab_pin.sym} 3950 110 0 0 {name=l156 lab=vss}
-T {wire to latch, next stage} 3980 35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3750 450 0 0 {name=MPD6 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3770 420 0 0 {name=l157 lab=vdd}
 C {devices/lab_pin.sym} 3770 480 0 0 {name=l158 lab=dm6}
@@ -301,10 +277,6 @@ C {devices/lab_pin.sym} 4220 350 0 0 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 4180 320 0 0 {name=l179 lab=ibn}
 C {devices/lab_pin.sym} 4220 320 0 0 {name=l180 lab=vss}
 T {starve, 4 bias units} 4260 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4650 80 0 0 {name=CW7 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4650 50 0 0 {name=l181 lab=r7}
-C {devices/lab_pin.sym} 4650 110 0 0 {name=l182 lab=vss}
-T {wire to latch, next stage} 4680 35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4450 450 0 0 {name=MPD7 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4470 420 0 0 {name=l183 lab=vdd}
 C {devices/lab_pin.sym} 4470 480 0 0 {name=l184 lab=dm7}
