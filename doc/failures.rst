@@ -312,7 +312,8 @@ its 107 us run alone would take about 84 minutes, and the search before it
 about 33 more. That is past CI's two hours for three corners side by side.
 The ring, the latches and ring_bias went back to the first cut, and the
 wider DAC of 3.4 was kept. The drawn core of section 5 drew the tap
-topology and went out with it, so the benches simulate the schematic core.
+topology and went out with it. The first-cut core has since been drawn
+again (section 5), and the benches simulate its extraction.
 
 3.9 Range moved by mirror mismatch (open)
 -----------------------------------------
@@ -431,37 +432,43 @@ to the folder that ngspice runs in, and a run under a folder with capitals
 5 Layout
 ========
 
-The core was drawn for the tap topology of 3.2 and taken out of the
-product with it (3.8). The script is kept in the project's history, and
-the notes below keep what drawing it taught. The drawn core was placed by
-layout/core.tcl with the kit's device
-generators, one subcell for each device size. Every band holds a P row and
-an N row between its vdd and vss rails, with metal2 columns to metal1
-tracks. The seven ring stages sit in a row in the order 1, 7, 2, 6, 3, 5, 4,
-so that no hop spans more than two tiles, and every node track spans exactly
-two tile pitches. Each stage's tap stage sits under its load and takes the
-node on one straight column. The tap's two inverters and the latch sit
-under the tap stage. The DAC's 86 unit sources form a point-symmetric array
-of four rows with a dummy at both ends of every row, and ring_bias and the
-two MIM decoupling capacitors sit beside the DAC switches. ``make layout``
-built the core, and ``make layout-image`` drew its picture.
+layout/core.tcl draws the core with the kit's device generators, one
+subcell for each device size, and ``make layout`` builds it. Every band
+holds a P row and an N row between its vdd and vss rails, with metal2
+columns to metal1 tracks. The seven ring stages sit in a row in the order
+1, 7, 2, 6, 3, 5, 4. A tile holds a stage's load inverter, its switch pair
+and its latch input inverter, so the node's own terminals lie symmetric
+about the switch gate and every node track spans two tiles plus one slot.
+The two one-tile hops (4 to 5 and 7 to 1) are drawn as long. The starve
+units are not in the tile: two bands of P units above the ring and two of
+N units below it hold two units of each stage, so the tile pitch is 6.0 um
+against 13.9 um for the earlier drawing. Each latch body sits beyond the
+starve bands (even positions below, odd positions above) and takes its
+input inverter's output on one column through gaps in the starve bands.
+The DAC's 81 unit sources form a point-symmetric array of four rows with a
+dummy at both ends of every row, and ring_bias and the two MIM decoupling
+capacitors sit beside the DAC switches. ``make layout-image`` draws the
+picture doc/core_layout.png.
 
 The wiring capacitance of each net, summed over all capacitors of the
 extracted netlist (parasitics "c", ``signoff extract signoff/core.toml
-wetick_core`` on commit a83f2de), is given in the table below. The
-schematic's estimate was one 1 um x 1 um MIM capacitor (about 3 fF) on each
-ring node and one 2 um x 2 um on hold.
+wetick_core``), is given in the table below. It includes the coupling to
+each device's own other terminals (a node to its load's and input
+inverter's outputs, about 1.5 fF). The earlier tap-topology drawing gave
+13.1 to 14.4 fF on r1 to r7, 2.3 to 3.5 fF of it to other ring nodes, and
+40.5 fF on hold.
 
-=================================  ===============  ===================  ========================
-Net                                Wiring           Part to vdd and vss  Part to other ring nodes
-=================================  ===============  ===================  ========================
-r1 to r7                           13.1 to 14.4 fF  4.8 to 8.5 fF        2.3 to 3.5 fF
-s1 to s7 (tap stage outputs)       6.8 to 7.1 fF    3.6 to 3.8 fF
-t1 to t7 (latch inputs)            3.0 to 3.1 fF    0.9 fF
-hold                               40.5 fF          13.9 fF
-ibp                                102.3 fF         49.2 fF
-ibn                                98.5 fF          60.8 fF
-=================================  ===============  ===================  ========================
+=================================  =============  ===================  ========================
+Net                                Wiring         Part to vdd and vss  Part to other ring nodes
+=================================  =============  ===================  ========================
+r1 to r7                           7.3 to 8.3 fF  2.6 to 3.1 fF        2.6 to 3.6 fF
+dn (latch input inverter outputs)  5.1 to 6.3 fF  2.2 to 2.9 fF        0.4 to 0.6 fF
+ps1 to ps7                         5.3 to 6.9 fF  3.8 to 4.4 fF        0.3 to 0.5 fF
+ns1 to ns7                         4.3 to 5.4 fF  3.1 to 3.4 fF        0.2 fF or less
+hold                               45.0 fF        18.9 fF
+ibp                                42.6 fF        30.0 fF
+ibn                                46.8 fF        29.7 fF
+=================================  =============  ===================  ========================
 
 5.1 Half-dummy units in the DAC array
 -------------------------------------
@@ -507,12 +514,13 @@ prints no figure, so its row fails.
 5.6 Node wiring slows the ring (open)
 -------------------------------------
 
-Drawn wiring adds 13 to 14 fF to each ring node, about four times the
-schematic's 3 fF estimate. Part of it couples neighbouring nodes that switch
-in opposite directions. The table below gives the full-swing frequency of
-ring_clk from the core bench at codes 0 and 31. The first topology is the
-ring before the tap stages, the tap topology has tap stages feeding the
-latches directly, and the present one adds the tap's two inverters.
+The earlier drawing added 13 to 14 fF to each ring node, about four times
+the schematic's 3 fF estimate, and its ring ran about three times slower
+than the schematic. The table below gives the full-swing frequency of
+ring_clk from the core bench at codes 0 and 31 for that drawing. The first
+topology is the ring before the tap stages, the tap topology has tap
+stages feeding the latches directly, and the present one adds the tap's
+two inverters.
 
 =========================================  =========  ==========  ===========================================
 Core                                       Code 0     Code 31     Run
@@ -528,29 +536,41 @@ present topology, extracted                3.02 MHz   6.62 MHz    build/runs/cor
 present topology, extracted                1.97 MHz   4.68 MHz    build/runs/core_signoff_2_report, ff
 =========================================  =========  ==========  ===========================================
 
-The ring nodes' own wiring causes the loss. With the capacitors on r1 to
-r7 taken out of the tap topology's extraction, code 31 runs at 19.74 MHz at
-tt. With those on the starve nodes (ps, ns and nm) taken out instead, it
-runs at 5.22 MHz, slower than the full extraction, because those capacitors
-feed each stage's edges (build/runs/diag, 5 us runs). Three changes were
-tried on the first topology: node tracks end to end on shared levels and
-off neighbouring levels, bias and starve nets in channels beyond the rows,
-and no middle channel with each node dropping straight from its load. They
-took the first layout's 15.8 to 17.8 fF down to 11.9 to 14.1 fF. Wider or
-narrower spacing of the node tracks (0.6 um and 2.4 um pitch) and node
-tracks next to the P row gave 13.4 to 14.1 fF on the tap topology, no
-better than the 1.2 um pitch.
+In that drawing the tile pitch was set by the four starve units of each
+stage, and every node track spanned two tiles of 13.9 um. Node tracks end
+to end on shared levels, bias and starve nets in channels beyond the rows,
+no middle channel, and 0.6 um to 2.4 um track pitch took the nodes only
+from 15.8 to 17.8 fF down to 11.9 to 14.4 fF.
 
-The tile pitch is set by the four starve units of each ring stage and of
-its tap stage, and every node track must span two tiles. The row is met at
-every corner, but at ff code 0 gives exactly the 10 cycles that it needs,
-and code 31 no longer reaches the calibration window. Either the ring's
-stages are drawn as a compact row with their starve units apart, or the
-DAC's range is set again from the extracted core.
+The present drawing puts the starve units in bands of their own and draws
+the first-cut ring again. Its nodes carry 7.3 to 8.3 fF (table of section
+5), against a goal of about 5 fF. The node tracks lie at 0.6 um pitch,
+where a 1.2 um pitch gave 7.8 to 8.8 fF. What is left is in three nearly
+equal parts: the track and columns over the substrate and rails, the
+coupling to the other nodes (each stage's switch gate column runs beside
+its drain column, and four node levels share the channel), and the
+coupling inside the devices to their own outputs. The tile is 6.0 um
+because each starve band needs a gap for the latch and second-band links;
+three slots alone would give 5.05 um. Shorter tracks (a 5 um tile) and the
+node tracks on their own levels next to the rows are the next steps.
 
-With the DAC reference raised to 400 nA, the extracted tap-topology core
-spanned 5.40 to 12.55 MHz at tt with code 11 nearest 8 MHz (7.94 MHz, run
-ring_tt_ext8), so the range can be set from the extraction. The cost of
-simulating it (3.8) is what took the drawn core out. The next drawing must
-keep every ring node's wiring near its schematic estimate, with a ring of
-far fewer transistors, before it goes back into the benches.
+The table below compares the ring bench at tt on the schematic core (with
+its 1 um x 1 um wire-load estimates, commit 4d9fd4f) and on this
+extraction. The core bench on the extraction gave 3.56 and 8.66 MHz at tt,
+4.45 and 9.85 MHz at ss and 2.59 and 6.28 MHz at ff for codes 0 and 31
+(``signoff run signoff/core.toml``), against 2.56 and 6.06 MHz at tt for
+the earlier drawing.
+
+==========================  ===========  ===========  =========  =========  =========  ==============================
+Core                        Code 0       Code 31      Margin 0   Margin 31  CPU        Run
+==========================  ===========  ===========  =========  =========  =========  ==============================
+schematic, wire estimates   5.284 MHz    12.569 MHz   31.2 %     51.1 %     348 s      build/runs/layout_ring_sch_tt
+extracted                   3.618 MHz    8.799 MHz    52.9 %     5.8 %      632 s      build/runs/layout_ring_tt
+==========================  ===========  ===========  =========  =========  =========  ==============================
+
+The extracted ring runs about 31 % slower, and code 31 clears the window
+by only 5.8 % at tt (code 28 lies nearest 8 MHz, step 2.85 %). A DAC
+reference about 1.45 times larger (300 nA, six bias units, in place of
+200 nA) would put the extracted range back where the schematic's was. Both
+runs simulate the same times, and the extracted core costs 1.82 times the
+CPU of the schematic core per simulated microsecond.
