@@ -55,7 +55,6 @@ set dac_bits      5
 set grid          0.005
 set slot_extra    1.3
 set track_pitch   0.6
-set wide_pitch    1.2
 set drop_slot     0.8
 set link_space    0.5
 set rail_half     0.24
@@ -163,7 +162,6 @@ proc new_band {name base sign levels {far_p {}} {far_n {}}} {
     set band($name,levels)  $levels
     set band($name,far_p)   $far_p
     set band($name,far_n)   $far_n
-    set band($name,wide)    {}
     set band($name,devices) {}
     set band($name,x0)      1e9
     set band($name,x1)      -1e9
@@ -221,7 +219,7 @@ proc add_slots {name x slots} {
 # heights of the rails, rows and tracks of a band, from its widest devices.
 # Nets of one row alone run in far channels between that row and its rail.
 proc band_geometry {name} {
-    global band track_pitch wide_pitch
+    global band track_pitch
     set pw $band($name,pw)
     set nw $band($name,nw)
 
@@ -240,8 +238,7 @@ proc band_geometry {name} {
     set previous ""
     foreach key [lreverse $band($name,levels)] {
         if {$previous ne ""} {
-            set wide [expr {$key in $band($name,wide) && $previous in $band($name,wide)}]
-            set u [expr {$u + ($wide ? $wide_pitch : $track_pitch)}]
+            set u [expr {$u + $track_pitch}]
         }
         set band($name,u,$key) $u
         set previous $key
@@ -254,12 +251,9 @@ proc band_geometry {name} {
     }
 
     set u [expr {$band($name,up) + $pw / 2.0 + 0.98 - $track_pitch}]
-    set previous ""
     foreach key $band($name,far_p) {
-        set wide [expr {$key in $band($name,wide) && $previous in $band($name,wide)}]
-        set u [expr {$u + ($wide ? $wide_pitch : $track_pitch)}]
+        set u [expr {$u + $track_pitch}]
         set band($name,u,$key) $u
-        set previous $key
     }
     set u [expr {$u + $track_pitch}]
     if {[llength $band($name,far_p)] > 0} {
@@ -561,7 +555,6 @@ set x_load   [expr {$load_width / 2.0}]
 set x_switch [expr {$load_width + $switch_width / 2.0}]
 set x_in     [expr {$load_width + $switch_width + [slot_width {{in_p - - -} -}] / 2.0}]
 if {abs(($x_switch - $x_load) - ($x_in - $x_switch)) > 0.001} { error "load and input inverter differ in width" }
-set starve_edge [expr {[lindex $kinds(starve_p) 2] / 2.0 + 0.45}]
 set x_link   [expr {max($x_in, $x_switch + $starve_width / 2.0 - 0.2 + $link_space)}]
 set x_second [expr {$x_link + $link_space + 0.1}]
 set tile [ongrid [expr {max($x_in + [slot_width {{in_p - - -} -}] / 2.0,
@@ -653,7 +646,6 @@ foreach entry [lsort -real -index 0 $spans] {
 set node_levels {}
 for {set i 0} {$i < [llength $ends]} {incr i} { lappend node_levels node$i }
 set band(ring,levels) $node_levels
-# set band(ring,wide) $node_levels
 
 # ----------------------------------------------------------------------------
 # Band heights, stacked from the ring outwards
