@@ -14,7 +14,7 @@ namespace eval phases {
     variable hold_width 40e-9
     variable sample_at  20e-9
     variable sweep_from 2.6e-6
-    variable probe_from 4.8e-6
+    variable probe_from 6.0e-6
 }
 
 # ----------------------------------------------------------------------------
@@ -209,6 +209,26 @@ proc phases::boundaries {hits} {
     return [list $bounds $gap]
 }
 
+# Index of the first of the last hits that span one period, from the
+# positions of all hits in the order of time. The sweep covers more than a
+# period, and where it overlaps itself its early and late passes can differ
+# by tens of picoseconds, enough to put two states out of order, so only
+# the late pass is kept.
+proc phases::last_period {positions} {
+    set span 0.0
+    set later [lindex $positions end]
+    for {set index [expr {[llength $positions] - 2}]} {$index >= 0} {incr index -1} {
+        set position [lindex $positions $index]
+        set advance [expr {$later - $position}]
+        set span [expr {$span + $advance - round($advance)}]
+        if {$span >= 1.0} {
+            return [expr {$index + 1}]
+        }
+        set later $position
+    }
+    error "the hits span only [format %.3f $span] of a period"
+}
+
 # Steps between boundaries in units of a fourteenth of the period, step k
 # being the time spent in state k
 proc phases::steps {bounds} {
@@ -299,7 +319,8 @@ proc phases::main {} {
     cd $folder
 
     # code nearest 8 MHz, from the DAC's unit counts and a run at code 16
-    set data [phases::run $settings $folder probe 16 4.8e-6 0 0]
+    variable probe_from
+    set data [phases::run $settings $folder probe 16 $probe_from 0 0]
     set probe [phases::steady [phases::crossings [dict get $data time] [dict get $data ring_clk] $half 1]]
     set code [expr {round(($base_units + 16) * $target * $probe) - $base_units}]
     set code [expr {min(31, max(0, $code))}]
@@ -307,7 +328,6 @@ proc phases::main {} {
     # steady period and start at that code, then a few hits a tenth of a
     # period apart for the ring's mean shift a hit
     variable probe_hits
-    variable probe_from
     variable sweep_from
     set guess [expr {1.0 / $target}]
     set data [phases::run $settings $folder start $code 0 $probe_hits [expr {1.1 * $guess}] $probe_from]
@@ -340,11 +360,12 @@ proc phases::main {} {
         error "[llength $holds] hold pulses of $hits"
     }
     set holds [lrange $holds 0 [expr {$hits - 1}]]
+    set positions [lmap hit $holds {phases::position $rises $hit}]
+    set kept [phases::last_period $positions]
     set found {}
     set invalid 0
     set by_state [dict create]
-    foreach hit $holds {
-        set position [phases::position $rises $hit]
+    foreach hit [lrange $holds $kept end] position [lrange $positions $kept end] {
         set word ""
         foreach node {q7 q6 q5 q4 q3 q2 q1} {
             set level [phases::sample $times [dict get $data $node] [expr {$hit + $sample_at}]]

@@ -75,6 +75,18 @@ expect_error boundaries_backwards {phases::boundaries $backwards} "*follows*"
 expect_error boundaries_few {phases::boundaries [lrange $hits 0 10]} "*only*"
 expect_error steps_short {phases::steps {0 0.1}} "*14 boundaries*"
 
+# One pass of a sweep: hits 1/280 of a period apart over 1.2 periods, the
+# late ones read back half a hit early. The last 281 hits span one period.
+set positions {}
+for {set index 0} {$index < 336} {incr index} {
+    set position [expr {fmod(0.55 + $index / 280.0, 1.0)}]
+    if {$index >= 300} { set position [expr {fmod($position + 1.0 - 0.5 / 280, 1.0)}] }
+    lappend positions $position
+}
+set kept [phases::last_period $positions]
+result last_period_known [expr {$kept == 336 - 281}] "kept from $kept"
+expect_error last_period_short {phases::last_period [lrange $positions 0 200]} "*span only*"
+
 # Steady period: 16 cycles of 125 ns after 2.5 us
 set rises {}
 for {set k 0} {$k < 40} {incr k} { lappend rises [expr {1e-6 + $k * 125e-9}] }
