@@ -59,13 +59,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 450 80 0 0 {name=CW1 model=cap_mim_m3_1 W=1 L=
 C {devices/lab_pin.sym} 450 50 0 0 {name=l25 lab=r1}
 C {devices/lab_pin.sym} 450 110 0 0 {name=l26 lab=vss}
 T {wire to latch, next stage} 480 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 450 0 0 {name=MPD1 L=0.15 W=1.9 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 450 0 0 {name=MPD1 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 420 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 270 480 0 0 {name=l28 lab=cb1}
 C {devices/lab_pin.sym} 230 450 0 0 {name=l29 lab=r1}
 C {devices/lab_pin.sym} 270 450 0 0 {name=l30 lab=vdd}
 T {same as latch input} 310 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 550 0 0 {name=MND1 L=0.15 W=0.95 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 550 0 0 {name=MND1 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 520 0 0 {name=l31 lab=cb1}
 C {devices/lab_pin.sym} 270 580 0 0 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 230 550 0 0 {name=l33 lab=r1}
@@ -100,13 +100,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 80 0 0 {name=CW2 model=cap_mim_m3_1 W=1 L
 C {devices/lab_pin.sym} 1150 50 0 0 {name=l51 lab=r2}
 C {devices/lab_pin.sym} 1150 110 0 0 {name=l52 lab=vss}
 T {wire to latch, next stage} 1180 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 450 0 0 {name=MPD2 L=0.15 W=1.9 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 950 450 0 0 {name=MPD2 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 420 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 970 480 0 0 {name=l54 lab=dm2}
 C {devices/lab_pin.sym} 930 450 0 0 {name=l55 lab=r2}
 C {devices/lab_pin.sym} 970 450 0 0 {name=l56 lab=vdd}
 T {dummy, same as latch input} 1010 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 950 550 0 0 {name=MND2 L=0.15 W=0.95 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 950 550 0 0 {name=MND2 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 520 0 0 {name=l57 lab=dm2}
 C {devices/lab_pin.sym} 970 580 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 930 550 0 0 {name=l59 lab=r2}
@@ -141,13 +141,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 80 0 0 {name=CW3 model=cap_mim_m3_1 W=1 L
 C {devices/lab_pin.sym} 1850 50 0 0 {name=l77 lab=r3}
 C {devices/lab_pin.sym} 1850 110 0 0 {name=l78 lab=vss}
 T {wire to latch, next stage} 1880 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1650 450 0 0 {name=MPD3 L=0.15 W=1.9 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 450 0 0 {name=MPD3 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1670 420 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1670 480 0 0 {name=l80 lab=dm3}
 C {devices/lab_pin.sym} 1630 450 0 0 {name=l81 lab=r3}
 C {devices/lab_pin.sym} 1670 450 0 0 {name=l82 lab=vdd}
 T {dummy, same as latch input} 1710 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 550 0 0 {name=MND3 L=0.15 W=0.95 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 550 0 0 {name=MND3 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1670 520 0 0 {name=l83 lab=dm3}
 C {devices/lab_pin.sym} 1670 580 0 0 {name=l84 lab=vss}
 C {devices/lab_pin.sym} 1630 550 0 0 {name=l85 lab=r3}
@@ -182,13 +182,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 80 0 0 {name=CW4 model=cap_mim_m3_1 W=1 L
 C {devices/lab_pin.sym} 2550 50 0 0 {name=l103 lab=r4}
 C {devices/lab_pin.sym} 2550 110 0 0 {name=l104 lab=vss}
 T {wire to latch, next stage} 2580 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2350 450 0 0 {name=MPD4 L=0.15 W=1.9 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2350 450 0 0 {name=MPD4 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2370 420 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 2370 480 0 0 {name=l106 lab=dm4}
 C {devices/lab_pin.sym} 2330 450 0 0 {name=l107 lab=r4}
 C {devices/lab_pin.sym} 2370 450 0 0 {name=l108 lab=vdd}
 T {dummy, same as latch input} 2410 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2350 550 0 0 {name=MND4 L=0.15 W=0.95 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 550 0 0 {name=MND4 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2370 520 0 0 {name=l109 lab=dm4}
 C {devices/lab_pin.sym} 2370 580 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 2330 550 0 0 {name=l111 lab=r4}
@@ -223,13 +223,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3250 80 0 0 {name=CW5 model=cap_mim_m3_1 W=1 L
 C {devices/lab_pin.sym} 3250 50 0 0 {name=l129 lab=r5}
 C {devices/lab_pin.sym} 3250 110 0 0 {name=l130 lab=vss}
 T {wire to latch, next stage} 3280 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3050 450 0 0 {name=MPD5 L=0.15 W=1.9 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3050 450 0 0 {name=MPD5 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3070 420 0 0 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 3070 480 0 0 {name=l132 lab=dm5}
 C {devices/lab_pin.sym} 3030 450 0 0 {name=l133 lab=r5}
 C {devices/lab_pin.sym} 3070 450 0 0 {name=l134 lab=vdd}
 T {dummy, same as latch input} 3110 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3050 550 0 0 {name=MND5 L=0.15 W=0.95 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3050 550 0 0 {name=MND5 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3070 520 0 0 {name=l135 lab=dm5}
 C {devices/lab_pin.sym} 3070 580 0 0 {name=l136 lab=vss}
 C {devices/lab_pin.sym} 3030 550 0 0 {name=l137 lab=r5}
@@ -264,13 +264,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3950 80 0 0 {name=CW6 model=cap_mim_m3_1 W=1 L
 C {devices/lab_pin.sym} 3950 50 0 0 {name=l155 lab=r6}
 C {devices/lab_pin.sym} 3950 110 0 0 {name=l156 lab=vss}
 T {wire to latch, next stage} 3980 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3750 450 0 0 {name=MPD6 L=0.15 W=1.9 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3750 450 0 0 {name=MPD6 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3770 420 0 0 {name=l157 lab=vdd}
 C {devices/lab_pin.sym} 3770 480 0 0 {name=l158 lab=dm6}
 C {devices/lab_pin.sym} 3730 450 0 0 {name=l159 lab=r6}
 C {devices/lab_pin.sym} 3770 450 0 0 {name=l160 lab=vdd}
 T {dummy, same as latch input} 3810 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3750 550 0 0 {name=MND6 L=0.15 W=0.95 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3750 550 0 0 {name=MND6 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3770 520 0 0 {name=l161 lab=dm6}
 C {devices/lab_pin.sym} 3770 580 0 0 {name=l162 lab=vss}
 C {devices/lab_pin.sym} 3730 550 0 0 {name=l163 lab=r6}
@@ -305,13 +305,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4650 80 0 0 {name=CW7 model=cap_mim_m3_1 W=1 L
 C {devices/lab_pin.sym} 4650 50 0 0 {name=l181 lab=r7}
 C {devices/lab_pin.sym} 4650 110 0 0 {name=l182 lab=vss}
 T {wire to latch, next stage} 4680 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4450 450 0 0 {name=MPD7 L=0.15 W=1.9 nf=1 mult=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4450 450 0 0 {name=MPD7 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4470 420 0 0 {name=l183 lab=vdd}
 C {devices/lab_pin.sym} 4470 480 0 0 {name=l184 lab=dm7}
 C {devices/lab_pin.sym} 4430 450 0 0 {name=l185 lab=r7}
 C {devices/lab_pin.sym} 4470 450 0 0 {name=l186 lab=vdd}
 T {dummy, same as latch input} 4510 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 550 0 0 {name=MND7 L=0.15 W=0.95 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4450 550 0 0 {name=MND7 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4470 520 0 0 {name=l187 lab=dm7}
 C {devices/lab_pin.sym} 4470 580 0 0 {name=l188 lab=vss}
 C {devices/lab_pin.sym} 4430 550 0 0 {name=l189 lab=r7}
