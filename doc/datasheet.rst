@@ -172,11 +172,14 @@ Phase  q7..q1
 13     1010101
 =====  ========
 
-The phases are uneven because the latch and dummy inverters trip near
-0.75 V. The hold sweep gives steps of 5.66 to 12.76 ns, 0.62 to 1.40 of
-T/14, at tt (phases bench, code 11, period 127.9 ns, run phases_z2), so a
-stamp's quantisation error spans about 12.8 ns against 9.1 ns for even
-phases. A word outside the 14 states is decoded to its nearest state.
+The latch input, dummy and ring_clk input inverters are pfet W 2.2 um and
+nfet W 0.73 um at L 0.15 um, the length of the ring's switches, so they
+trip where rising and falling nodes are read evenly and follow that level
+across process. The hold sweep gives steps of 8.68 to 9.44 ns, 0.95 to
+1.04 of T/14, at tt (phases bench, code 11, period 127.5 ns, run
+phases_tt_3), so a stamp's quantisation error spans about 9.4 ns against
+9.1 ns for even phases. A word outside the 14 states is decoded to its
+nearest state.
 
 5.4 Logic
 ---------

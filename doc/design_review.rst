@@ -247,12 +247,13 @@ failure notes and the crossed-corner tables.
    * - V7
      - The 14 phases alternate 5.8 and 12.2 ns.
      - medium
-     - Open. Taps that copy the next stage gave steps within 25 % of T/14
-       at tt, ss and ff, but doubled the core's transistors, and the whole
-       channel no longer fitted CI's time, so they were taken out again
-       (failure notes 3.2 and 3.8).
-     - phases bench rows ``phase_step_min`` and ``phase_step_max``, missed
-       and on the pending list.
+     - The latch input and dummy inverters are L 0.15 um at a 3:1 width
+       ratio, so they trip where the reads fall evenly, with no transistor
+       added (failure note 3.2). Under mismatch one sample still reaches
+       1.33 of T/14, from the ring_bias mirrors (failure note 3.9).
+     - phases bench rows ``phase_step_min`` and ``phase_step_max`` at every
+       corner and ``phase_step_min_mismatch``, met;
+       ``phase_step_max_mismatch``, missed and on the pending list.
    * - V8
      - A hit slowed the ring by 0.14 ns a period, more than R2 claimed.
      - low

@@ -200,14 +200,15 @@ because each ring node came out near 12 fF instead of the planned 20 fF.
 A 35-unit reference diode (5.71 nA LSB) and a 37-unit base give 6.02 to
 11.51 MHz (32-code sweep at tt on the schematic core).
 
-3.2 Uneven phases (open)
-------------------------
+3.2 Uneven phases (open under mismatch)
+---------------------------------------
 
-The latch input and dummy inverters trip near 0.75 V, because pfet_01v8
-is in weak inversion at mid-rail. Rising and falling nodes are read about
-3 ns apart, so the phase steps alternate near 5.7 ns and 11.9 ns (ring
-period 123 ns, tt, code 12). The rows phase_step_min and phase_step_max
-(every step within 25 % of T/14) are missed and stand on the pending list.
+The latch input and dummy inverters were first pfet W 0.84 um and nfet
+W 0.42 um, both L 0.5 um. They tripped near 0.75 V, because the long
+pfet_01v8 is in weak inversion at mid-rail. Rising and falling nodes were
+read about 3 ns apart, so the phase steps alternated near 5.7 ns and
+12.8 ns, 0.62 to 1.40 of T/14 at tt (code 11, period 127.9 ns, run
+phases_z2), and the rows phase_step_min and phase_step_max were missed.
 
 Attempt 1 fed each latch from a tap, a copy of the next ring stage (same
 switches, en devices and four starve units a side on ibp and ibn), through
@@ -216,8 +217,73 @@ hold sweep gave steps of 0.84 to 1.18 of T/14 at tt (run phases_tt2), 0.93
 to 1.07 at ss (run phases_ss) and 0.77 to 1.25 at ff (run phases_ff), all
 on the schematic. The taps doubled the core's transistors, and the whole
 channel no longer ran inside CI's time (3.8), so the taps were taken out
-again. A replica that costs a few transistors a stage, not a whole stage,
-is the next attempt.
+again.
+
+The free-running ring at the code nearest 8 MHz shows where the reads must
+fall (scratch runs phases_wave, node waveforms from 2.9 us to 4 us). The
+crossings of all seven nodes at one level are evenly spaced at 0.85 V at
+tt (steps 0.98 to 1.04 of T/14), 0.80 V at ss and 0.93 V at ff, near 0.48
+of the supply, and each 0.1 V off that level moves every other step by
+about 0.28 of T/14. That level is set by the ring's own switches, which
+are L 0.15 um. Widening the L 0.5 um pfet hardly moved the trip point
+(0.74 to 0.76 V at tt for three times the width, DC sweep), whereas an
+L 0.15 um inverter at the switches' 2:1 width ratio trips at 0.88 V at tt,
+0.81 V at ss and 0.94 V at ff, and so follows the ring across process.
+
+Attempt 2 made the latch input and dummy inverters pfet W 1.9 um and nfet
+W 0.95 um at L 0.15 um, a width that keeps the node load (period
+127.98 ns against 127.91 ns at code 11, tt). It met the rows at every
+corner and in the three mismatch samples, but sample 3 reached 1.24 of
+T/14, and every process corner still read rising nodes a little early: in
+the ring runs at tt, ss, ff, sf and fs the steps that follow a falling
+node were 0.09 to 0.20 of T/14 shorter than the others.
+
+Attempt 3, the present design, sets the ratio to 3:1 (pfet W 2.2 um, nfet
+W 0.73 um, L 0.15 um). In the ring runs that difference is within 0.09 of
+T/14 at the five process corners (at ss and ff with W 2.1 and 0.7 um,
+which differ only in the period), and the period at code 11 is within
+0.3 % of the first cut's. No transistor was added. The figures of both
+attempts are given in the next table (hold sweep on the schematic core).
+
+=======  ===================  ====  ==========  ========  ========  =================
+Attempt  Corner               Code  Period      Shortest  Longest   Run
+=======  ===================  ====  ==========  ========  ========  =================
+2        tt                   11    127.98 ns   0.890     1.105     phases_mismatch_2
+2        ss                   8     126.05 ns   0.862     1.142     phases_ss_1
+2        ff                   19    123.36 ns   0.879     1.125     phases_ff_1
+2        tt, three samples    4-28  121-128 ns  0.764     1.237     phases_mismatch_2
+3        tt                   11    127.47 ns   0.953     1.037     phases_tt_3
+3        ss                   8     125.64 ns   0.896     1.104     phases_ss_2
+3        ff                   19    123.09 ns   0.940     1.092     phases_ff_3
+3        tt, three samples    4-28  120-128 ns  0.788     1.328     phases_tt_3
+=======  ===================  ====  ==========  ========  ========  =================
+
+Run phases_ss_1 was made before the bench fix described at the end of
+this note. Attempt 3 meets phase_step_min and phase_step_max at every corner and
+phase_step_min_mismatch, but mismatch sample 1 reaches 1.33 of T/14
+(samples 2 and 3 give 0.88 to 1.13 and 0.92 to 1.13). Its start deck,
+rerun with the node waveforms saved (scratch run phases_wave), shows why:
+every node rises from 0.6 V to 1.2 V in about 9.2 ns and falls in 5.1 ns,
+so its pull-up starve current is about 45 % below its pull-down and the
+evenly read level drops by about 0.08 V. That imbalance comes from the
+single-device mirrors of ring_bias that make ibp and ibn (3.9), and no
+trip point serves both signs of it. Free-running runs with eight further
+seeds (11 to 18, scratch run phases_wave, steps from the latch inverter
+outputs, which agree with the hold sweep within about 0.03 of T/14) left
+four samples of eight outside 0.75 to 1.25 with attempt 2 and two with
+attempt 3. The mean difference between the steps after falling and after
+rising nodes was -0.15 and 0.00 of T/14, so attempt 3 is the centred
+design and attempt 2 met the three fixed samples only through its offset.
+The row phase_step_max_mismatch stays on the pending list until the
+ring_bias mirrors have more units.
+
+The bench needed two fixes on the way. Its 330 hits cover about 1.18
+periods, and in mismatch sample 1 the early and late passes disagreed by
+about 0.07 ns where they overlap, which put states 11 and 12 out of order
+and gave no figure. The sweep is now judged on the last period of hits
+alone. The ring of mismatch sample 2 was too slow at code 16 to give 17
+edges between 2.5 us and 4.8 us, so the probe and start runs now reach
+6 us.
 
 3.3 Hold kicked the ring through the taps
 -----------------------------------------
