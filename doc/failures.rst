@@ -508,13 +508,17 @@ and its latch input inverter, so the node's own terminals lie symmetric
 about the switch gate and every node track spans two tiles plus one slot.
 The two one-tile hops (4 to 5 and 7 to 1) are drawn as long. The starve
 units are not in the tile: two bands of P units above the ring and two of
-N units below it hold two units of each stage, so the tile pitch is 6.0 um
+N units below it hold two units of each stage, so the tile pitch is 5.8 um
 against 13.9 um for the earlier drawing. Each latch body sits beyond the
 starve bands (even positions below, odd positions above) and takes its
 input inverter's output on one column through gaps in the starve bands.
 The DAC's 81 unit sources form a point-symmetric array of four rows with a
-dummy at both ends of every row, and ring_bias and the two MIM decoupling
-capacitors sit beside the DAC switches. ``make layout-image`` draws the
+dummy at both ends of every row. The DAC reference pair (diode, copy, copy,
+diode), ring_bias and the two MIM decoupling capacitors sit beside the DAC
+switches. In ring_bias the DAC current diode sits amid its four-unit copy,
+and the ibn diode and its copy alternate in common centroid under the ibp
+diode. LVS merges the parallel units against the schematic's mult
+devices. ``make layout-image`` draws the
 picture doc/core_layout.png.
 
 The wiring capacitance of each net, summed over all capacitors of the
@@ -528,14 +532,18 @@ inverter's outputs, about 1.5 fF). The earlier tap-topology drawing gave
 =================================  =============  ===================  ========================
 Net                                Wiring         Part to vdd and vss  Part to other ring nodes
 =================================  =============  ===================  ========================
-r1 to r7                           7.3 to 8.3 fF  2.6 to 3.1 fF        2.6 to 3.6 fF
-dn (latch input inverter outputs)  5.1 to 6.3 fF  2.2 to 2.9 fF        0.4 to 0.6 fF
-ps1 to ps7                         5.3 to 6.9 fF  3.8 to 4.4 fF        0.3 to 0.5 fF
+r1 to r7                           7.6 to 8.6 fF  2.7 to 3.2 fF        2.6 to 3.5 fF
+dn (latch input inverter outputs)  5.9 to 7.1 fF  2.7 to 3.5 fF        0.5 to 0.7 fF
+ps1 to ps7                         5.4 to 7.0 fF  3.8 to 4.5 fF        0.3 to 0.5 fF
 ns1 to ns7                         4.3 to 5.4 fF  3.1 to 3.4 fF        0.2 fF or less
-hold                               45.0 fF        18.9 fF
-ibp                                42.6 fF        30.0 fF
-ibn                                46.8 fF        29.7 fF
+hold                               44.9 fF        18.7 fF
+ibp                                56.3 fF        34.6 fF
+ibn                                61.9 fF        39.2 fF
 =================================  =============  ===================  ========================
+
+The ring nodes carry 0.3 fF more than with the earlier load and latch input
+inverters of L 0.5 um. ibp and ibn grew with the wider ring_bias, and
+12.1 fF of their wiring lies between the two.
 
 5.1 Half-dummy units in the DAC array
 -------------------------------------

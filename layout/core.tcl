@@ -12,12 +12,12 @@ array set kinds {
     switch_n   {nfet 0.5  0.15}
     enable_p   {pfet 1    0.15}
     enable_n   {nfet 0.5  0.15}
-    load_p     {pfet 0.84 0.5}
-    load_n     {nfet 0.42 0.5}
+    load_p     {pfet 2.2  0.15}
+    load_n     {nfet 0.73 0.15}
     buf_p      {pfet 0.84 0.15}
     buf_n      {nfet 0.42 0.15}
-    in_p       {pfet 0.84 0.5}
-    in_n       {nfet 0.42 0.5}
+    in_p       {pfet 2.2  0.15}
+    in_n       {nfet 0.73 0.15}
     hold_p     {pfet 0.84 0.15}
     hold_n     {nfet 0.42 0.15}
     pass_p     {pfet 0.42 0.15}
@@ -26,9 +26,10 @@ array set kinds {
     out_n      {nfet 0.42 0.15}
     keep_p     {pfet 0.42 0.15}
     keep_n     {nfet 0.42 0.15}
-    mirror_p   {pfet 1    2}
+    mirror_p   {pfet 1    4}
     unit_n     {nfet 1    4}
     dswitch_n  {nfet 0.5  0.15}
+    scale_p    {pfet 1    4}
     bias_p     {pfet 1    1}
     bias_n     {nfet 0.5  1}
     decap      {cap  2    2}
@@ -48,6 +49,10 @@ set dac_units     {nb 25 nu 25 x0 1 x1 2 x2 4 x3 8 x4 16}
 set dac_rows      4
 set dac_mirror    2
 set dac_bits      5
+
+# ring_bias: units of the scaled copy, the ibn diode, its copy and the ibp
+# diode
+set bias_units    4
 
 # ----------------------------------------------------------------------------
 # Drawing rules (um)
@@ -668,17 +673,31 @@ set band(latch_lo,base) [expr {[lindex [band_span sn2] 0] - $edge_gap}]
 
 set latch_top [band_y latch_hi $band(latch_hi,uv)]
 new_band periphery [expr {$latch_top + $band_gap}] 1 \
-    {iref nb idac ibn ibp d0 d1 d2 d3 d4 nu x0 x1 x2 x3 x4}
+    {iref nb idac ibp ibn d0 d1 d2 d3 d4 nu x0 x1 x2 x3 x4}
 
+# DAC reference pair in the order diode, copy, copy, diode
 set slots {}
-for {set i 0} {$i < $dac_mirror} {incr i} { lappend slots {{mirror_p vdd iref iref} -} }
-for {set i 0} {$i < $dac_mirror} {incr i} { lappend slots {{mirror_p vdd iref nb} -} }
+set half [expr {$dac_mirror / 2}]
+foreach drain [concat [lrepeat $half iref] [lrepeat $dac_mirror nb] [lrepeat [expr {$dac_mirror - $half}] iref]] {
+    lappend slots [list "mirror_p vdd iref $drain" -]
+}
 lappend slots {- {dswitch_n nu vdd idac}}
 for {set i 0} {$i < $dac_bits} {incr i} { lappend slots [list - "dswitch_n x$i d$i idac"] }
 lappend slots {gap 2.0}
-lappend slots {{bias_p vdd idac idac} {bias_n vss ibn ibn}}
-lappend slots {{bias_p vdd idac ibn}  {bias_n vss ibn ibp}}
-lappend slots {{bias_p vdd ibp ibp}   -}
+
+# ring_bias: the diode amid its scaled copy, then the nfet pair
+# interleaved in common centroid with the ibp diode over the copy's units
+for {set i 0} {$i < $bias_units} {incr i} {
+    if {$i == $bias_units / 2} { lappend slots {{scale_p vdd idac idac} -} }
+    lappend slots {{scale_p vdd idac ibn} -}
+}
+foreach unit [lrepeat [expr {$bias_units / 2}] diode copy copy diode] {
+    if {$unit eq "diode"} {
+        lappend slots {- {bias_n vss ibn ibn}}
+    } else {
+        lappend slots {{bias_p vdd ibp ibp} {bias_n vss ibn ibp}}
+    }
+}
 add_slots periphery 0 $slots
 band_geometry periphery
 
