@@ -6,12 +6,12 @@
 * ----------------------------------------------------------------------------
 * Supply and DAC reference
 * ----------------------------------------------------------------------------
-* The bias block's DAC output is a 200 nA mirror, 4 of the 20 units of the
+* The bias block's DAC output is a 300 nA mirror, 6 of the 20 units of the
 * bias input, stood in for here by a current sink.
 vdd     vdd     0       pwl(0 0 1u {vdd})
 vss     vss     0       0
-iref0   iref0   vss     {0.2 * ibias}
-iref31  iref31  vss     {0.2 * ibias}
+iref0   iref0   vss     {0.3 * ibias}
+iref31  iref31  vss     {0.3 * ibias}
 
 * ----------------------------------------------------------------------------
 * Cores

@@ -127,8 +127,9 @@ rises until it falls.
 
 The ring has six starved inverters and a starved NAND for en. Each node
 carries the next stage, one latch input, one buffer or dummy inverter and
-about 2.8 fF of wire, so every node has the same load. The DAC gives
-25 + code units of 8 nA (its 200 nA reference over a 25-unit diode), and
+about 8 fF of wire in the drawn core, so every node has the same load.
+The DAC gives 25 + code units of 12 nA (its 300 nA reference over a
+25-unit diode), and
 ring_bias mirrors it 1:4 into the ring's starve devices. Each group of
 equal units in the next table is one schematic device with its unit count
 as mult, which the kit's mismatch model spreads as that many separate

@@ -173,12 +173,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 180 0 0 {name=C14 model=cap_mim_m3_1 W=3 
 C {devices/lab_pin.sym} 1000 150 0 0 {name=l89 lab=ib_p7}
 C {devices/lab_pin.sym} 1000 210 0 0 {name=l90 lab=vss}
 T {wire to pulse generator} 1020 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M15 L=8 W=1 nf=1 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M15 L=8 W=1 nf=1 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l91 lab=ib_dac}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l92 lab=ibias}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l94 lab=vss}
-T {4 units, 200 nA} 1240 -20 0 0 0.2 0.2 {}
+T {6 units, 300 nA} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -120 0 0 {name=C15 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -150 0 0 {name=l95 lab=ib_dac}
 C {devices/lab_pin.sym} 1200 -90 0 0 {name=l96 lab=vss}

@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l2 lab=iref}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 lab=iref}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-T {iref diode, 200 nA, 2 units of W 1 L 4, small gate for a fast start} 40 -245 0 0 0.15 0.15 {}
+T {iref diode, 300 nA, 2 units of W 1 L 4, small gate for a fast start} 40 -245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPC L=4 W=1 nf=1 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l6 lab=nb}
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=l9 lab=nb}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l11 lab=nb}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l12 lab=vss}
-T {diode, 25 units of W 1 L 4, 8 nA a unit in weak inversion} 40 55 0 0 0.15 0.15 {}
+T {diode, 25 units of W 1 L 4, 12 nA a unit in weak inversion} 40 55 0 0 0.15 0.15 {}
 T {base} -300 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MU L=4 W=1 nf=1 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l13 lab=nu}
