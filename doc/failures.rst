@@ -264,7 +264,7 @@ They now measure from 3.5 us. The start-up rows count from 6 us and are not
 affected.
 
 3.6 Taps still alternated by up to 25 %
---------------------------------------
+---------------------------------------
 
 This was met in attempt 1 of 3.2, before the taps were taken out.
 
@@ -586,8 +586,8 @@ printed the previous node's count under the missing name. Its test
 (tests/core/test_cycles.tcl) caught it. A node without a waveform now
 prints no figure, so its row fails.
 
-5.6 Node wiring slows the ring (open)
--------------------------------------
+5.6 Node wiring slows the ring
+------------------------------
 
 The earlier drawing added 13 to 14 fF to each ring node, about four times
 the schematic's 3 fF estimate, and its ring ran about three times slower
@@ -618,23 +618,21 @@ no middle channel, and 0.6 um to 2.4 um track pitch took the nodes only
 from 15.8 to 17.8 fF down to 11.9 to 14.4 fF.
 
 The present drawing puts the starve units in bands of their own and draws
-the first-cut ring again. Its nodes carry 7.3 to 8.3 fF (table of section
+the first-cut ring again. Its nodes carry 7.6 to 8.6 fF (table of section
 5), against a goal of about 5 fF. The node tracks lie at 0.6 um pitch,
 where a 1.2 um pitch gave 7.8 to 8.8 fF. What is left is in three nearly
 equal parts: the track and columns over the substrate and rails, the
 coupling to the other nodes (each stage's switch gate column runs beside
 its drain column, and four node levels share the channel), and the
-coupling inside the devices to their own outputs. The tile is 6.0 um
+coupling inside the devices to their own outputs. The tile is 5.8 um
 because each starve band needs a gap for the latch and second-band links;
-three slots alone would give 5.05 um. Shorter tracks (a 5 um tile) and the
-node tracks on their own levels next to the rows are the next steps.
+three slots alone would give 4.35 um. Shorter tracks and the node tracks
+on their own levels next to the rows are the next steps.
 
 The table below compares the ring bench at tt on the schematic core (with
-its 1 um x 1 um wire-load estimates, commit 4d9fd4f) and on this
-extraction. The core bench on the extraction gave 3.56 and 8.66 MHz at tt,
-4.45 and 9.85 MHz at ss and 2.59 and 6.28 MHz at ff for codes 0 and 31
-(``signoff run signoff/core.toml``), against 2.56 and 6.06 MHz at tt for
-the earlier drawing.
+its 1 um x 1 um wire-load estimates, commit 4d9fd4f) and on the first
+extraction of this drawing, both with the 200 nA reference and the sizes
+before 3.9.
 
 ==========================  ===========  ===========  =========  =========  =========  ==============================
 Core                        Code 0       Code 31      Margin 0   Margin 31  CPU        Run
@@ -643,9 +641,41 @@ schematic, wire estimates   5.284 MHz    12.569 MHz   31.2 %     51.1 %     348 
 extracted                   3.618 MHz    8.799 MHz    52.9 %     5.8 %      632 s      build/runs/layout_ring_tt
 ==========================  ===========  ===========  =========  =========  =========  ==============================
 
-The extracted ring runs about 31 % slower, and code 31 clears the window
-by only 5.8 % at tt (code 28 lies nearest 8 MHz, step 2.85 %). A DAC
-reference about 1.45 times larger (300 nA, six bias units, in place of
-200 nA) would put the extracted range back where the schematic's was. Both
-runs simulate the same times, and the extracted core costs 1.82 times the
-CPU of the schematic core per simulated microsecond.
+The extracted ring ran about 31 % slower, and code 31 cleared the window
+by only 5.8 % at tt. Both runs simulate the same times, and the extracted
+core cost 1.82 times the CPU of the schematic core per simulated
+microsecond.
+
+The drawing now has the mirrors of 3.9 and the load and latch input
+inverters of L 0.15 um. With the 200 nA reference the core bench on its
+extraction gave 3.26 and 7.80 MHz at tt, 4.13 and 9.16 MHz at ss and 2.51
+and 5.95 MHz at ff for codes 0 and 31 (``signoff run signoff/core.toml``,
+build/runs/layout2_core_signoff.log), about 9 % below the first extraction.
+The DAC reference is now six 50 nA units of the bias cell (300 nA), which
+gives the ring bench figures of the next table on the extraction. The
+core bench with 300 nA gave 25 and 60 cycles (5.03 and 12.03 MHz) at tt
+(build/runs/layout2_core_tt_300n).
+
+================  =========  ==========  ========  =========  =====  ========  =====  ===================================
+Corner            Code 0     Code 31     Margin 0  Margin 31  Ratio  Step      CPU    Run
+================  =========  ==========  ========  =========  =====  ========  =====  ===================================
+tt                5.079 MHz  12.152 MHz  33.9 %    46.1 %     2.39   2.82 %    515 s  build/runs/layout2_ring_m6_tt
+ss                6.165 MHz  13.207 MHz  19.7 %    58.7 %     2.14   3.42 %    512 s  build/runs/layout2_ring_m6_ss
+ff                3.936 MHz  9.444 MHz   48.7 %    13.5 %     2.40   2.29 %    536 s  build/runs/layout2_ring_m6_ff
+ss_1v7_cold_low   6.163 MHz  13.203 MHz  19.7 %    58.7 %     2.14   3.38 %    475 s  build/runs/layout2_ring_m6_ss_1v7_cold_low
+ff_1v9_hot_high   3.936 MHz  9.444 MHz   48.7 %    13.5 %     2.40   2.38 %    490 s  build/runs/layout2_ring_m6_ff_1v9_hot_high
+================  =========  ==========  ========  =========  =====  ========  =====  ===================================
+
+The two margins that bound the range are 19.7 % for code 0 at
+ss_1v7_cold_low and 13.5 % for code 31 at ff_1v9_hot_high. Scaled in
+proportion to the reference, they would be equal near 310 nA. Five units
+would put code 31 at ff_1v9_hot_high about 5 % inside the window and seven
+would leave code 0 at ss_1v7_cold_low only about 6 % below it, so six
+units lie nearest the centre. Both margins now exceed the 11 % spread of
+3.9 (one sigma, tt), which no row takes yet.
+
+The extracted core has 293 transistors and two MIM capacitors. They are
+the 282 units of the schematic's 152 devices and the 11 dummies of the DAC
+array, so no drawn device can go without a change of the schematic. The
+extraction gives no nrd or nrs, so every transistor carries two internal
+source and drain nodes in the simulation.
