@@ -236,14 +236,16 @@ failure notes and the crossed-corner tables.
      - Codes 0 and 31 cleared the calibration window by 2 % at crossed
        corners.
      - high
-     - A 25-unit base and a 25-unit reference diode of separate W 1 um,
-       L 4 um units give a code-31/code-0 ratio of 2.20 to 2.42.
+     - A 25-unit base and a 25-unit reference diode of W 1 um, L 4 um units
+       give a code-31/code-0 ratio of 2.14 to 2.42. The drawn core's node
+       wiring slowed the ring by about 31 %, so the DAC reference was raised
+       from 200 nA to 300 nA (failure note 5.6).
      - ring bench rows ``ring_range_ratio``, ``ring_margin_code0``,
-       ``ring_margin_code31`` and ``ring_step`` at every corner, and the ring
-       bench at the ten crossed corners (crossed-corner tables): codes 0
-       and 31 at least 11.1 % and 10.5 % beyond the window. The margins are
-       on the schematic core, because the drawn core is withdrawn (failure
-       note 3.8).
+       ``ring_margin_code31`` and ``ring_step`` at every corner on the
+       extracted core, and the ring bench at the crossed corners
+       (crossed-corner tables). On the extraction, codes 0 and 31 clear the
+       window by at least 19.7 % (ss, 1.7 V, -20 C) and 13.5 % (ff, 1.9 V,
+       85 C), runs layout2_ring_m6 of failure note 5.6.
    * - V7
      - The 14 phases alternate 5.8 and 12.2 ns.
      - medium
