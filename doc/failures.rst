@@ -745,3 +745,48 @@ the 282 units of the schematic's 152 devices and the 11 dummies of the DAC
 array, so no drawn device can go without a change of the schematic. The
 extraction gives no nrd or nrs, so every transistor carries two internal
 source and drain nodes in the simulation.
+
+5.7 Extracted core costs more per iteration
+-------------------------------------------
+
+The extraction gives its transistors no nrd or nrs, so the kit's model
+takes its default of 0.14/W squares on each side, about 74 ohm for W 1 um,
+and each transistor gets an internal source and drain node. The schematic
+sets both to zero. Scratch decks of 6 us at code 31 and tt, on the core of
+the first drawing of section 5, gave the figures below.
+
+=========================================  ==========  ======  =============
+Core netlist                               Iterations  CPU     Per iteration
+=========================================  ==========  ======  =============
+schematic                                  33,257      26.9 s  0.81 ms
+extraction                                 29,103      42.9 s  1.47 ms
+extraction without its capacitors          39,786      50.1 s  1.26 ms
+extraction with nrd and nrs set to zero    28,934      28.2 s  0.98 ms
+=========================================  ==========  ======  =============
+
+The internal nodes account for most of the cost, and the extraction is the
+sign-off's own output, so it is simulated as it is. The channel bench's
+search on that extraction took 859 s of CPU at tt against 701 s on the
+schematic (run probe_channel_tt). Its channel run had reached 81 us of
+107 us when the bench's 90-minute time-out stopped it, under a load of
+about 15 on 8 cores from other runs. The cal, phases and channel benches
+now have time-outs of 60, 60 and 130 minutes, and the sign-off runs start
+before the own tests in CI.
+
+5.8 Hold kicks the starve bias (open)
+-------------------------------------
+
+On the extracted core the hold sweep of the phases bench found no phase
+steps. Its 330 hits, each meant to land T/280 later in the ring's period
+than the one before, covered only 0.001 of a period at tt, -0.049 at ss
+and 0.008 in mismatch sample 3 (runs pre_phases_tt and pre_phases_ss), so
+the ring locked to the hits. The extraction puts 3.4 fF between hold and
+ibn, the starve gate bias of every ring stage (the same extraction in
+runs pre_phases). A hold edge steps ibn by a few tens of millivolts, and
+in weak inversion that moves every stage's pull-down current by tens of
+percent until the ring_bias diode recovers, which takes about a ring
+period. On the schematic, which has no such wire, each hit shifted the ring
+by 0.025 ns at tt (run phases_tt_3). The hold wire must be drawn away from
+ibn and ibp, or shielded, and ibn and ibp need more decoupling than their
+two 2 um x 2 um MIM capacitors. The four phase rows stand on the pending
+list until the drawing is changed.

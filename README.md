@@ -113,7 +113,9 @@ The project needs `signoff`, the sign-off command of this machine image
 off. SIGNOFF OPEN means that everything that failed is on the pending list
 (signoff/pending), which `make test` prints. The other tools are ngspice
 with d_cosim and Icarus Verilog, Icarus Verilog itself, Yosys (read_slang),
-xschem, Tcl and GNU make, all with the SKY130A kit under `$PDK_ROOT`.
+xschem, Magic (the core's layout script), Python with the klayout module
+(the layout picture), Tcl and GNU make, all with the SKY130A kit under
+`$PDK_ROOT`.
 
 ## 3 Use
 
@@ -124,7 +126,7 @@ from its schematic into build/.
 | Command | What it does |
 |---|---|
 | `make channel` | runs the whole channel at typical: the code search on the core with the logic under d_cosim, then the channel from that code on one period of a 10 kHz, 1.2 Vpp sine. It prints the simulated time every 5 us while it runs, then the event list, the crossing counts and the power, and exits by the two crossing rows alone |
-| `make test` | runs the project's own tests, then `signoff run` whole on each configuration in signoff/, and prints signoff/pending |
+| `make test` | starts `signoff run` whole on each configuration in signoff/ (the channel's and the drawn core's), runs the project's own tests beside them, prints each run's report and signoff/pending |
 
 `make bench BENCH=comp CORNER=ss` runs one bench at one corner while
 designing. `make crossed BENCH=ring JOBS=4` runs one bench at the three
@@ -142,12 +144,13 @@ The tree is laid out by views.
 |---|---|
 | xschem/ | leaf schematics, the sources of the leaf netlists |
 | spice/ | core.spice and channel.spice, the levels above the leaves |
+| layout/ | core.tcl, the Magic script that draws the core (`make layout`) |
 | benches/ | ngspice decks, the Tcl of the command benches, and the crossed-corner configuration |
 | rtl/ | the calibration, timer and capture logic |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | own tests, cases/ (inputs written here), faults/ (planted bugs) |
 | doc/ | datasheet, design review, failure notes, crossed-corner tables |
-| scripts/ | netlisting, tool set-up, the test command, make channel and make crossed |
+| scripts/ | netlisting, tool set-up, the test command, make channel, make crossed and the layout picture |
 
 The leaf schematics were first laid out by small scripts kept outside the
 project. They are maintained as the sources, and the netlists under build/
