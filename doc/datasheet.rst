@@ -24,8 +24,10 @@ ring cycles over 32 cycles of the 2 MHz reference and searches the code for
 ring frequency and a 14-bit coarse count at a quarter of it, supplies the
 coarse time stamp.
 
-All figures below are from schematic netlists with junction areas and
-estimated wire loads. No block of the product is drawn yet.
+The time-base core (ring, DAC, phase latches and ring_bias) is drawn, and
+every core figure below is from its extraction (capacitance only). The
+comparators, pulse generators, OR tree, encoder, ladder and bias are
+schematic netlists with junction areas.
 
 2 Pins
 ======
@@ -154,23 +156,26 @@ ibn diode and copy (MN1, MN2)      ring_bias   nfet_01v8   4 each    0.5 / 1
 ibp diode (MP3)                    ring_bias   pfet_01v8   4         1 / 1
 =================================  ==========  ==========  ========  ==========
 
-The DAC range at the three corners is given in the next table (ring bench,
-crossed-corner run of doc/crossed/ring.rst). The code-31/code-0 ratio of
-2.2 to 2.4 leaves codes 0 and 31 beyond the calibration window at every
-crossed corner.
+The DAC range of the extracted core at the three corners is given in the
+next table (ring bench, runs layout2_ring_m6 of failure note 5.6). The
+code-31/code-0 ratio of 2.1 to 2.4 leaves codes 0 and 31 at least 19.7 %
+and 13.5 % beyond the calibration window, also at the crossed corners
+that bound the range (ss, 1.7 V, -20 C, low R and C, and ff, 1.9 V, 85 C,
+high R and C).
 
 ======  ===========  ============  =======
 Corner  Code 0       Code 31       Ratio
 ======  ===========  ============  =======
-tt      5.28 MHz     12.57 MHz     2.38
-ss      5.94 MHz     13.06 MHz     2.20
-ff      4.31 MHz     10.24 MHz     2.37
+tt      5.08 MHz     12.15 MHz     2.39
+ss      6.17 MHz     13.21 MHz     2.14
+ff      3.94 MHz     9.44 MHz      2.40
 ======  ===========  ============  =======
 
 After calibration the period still follows supply and temperature. At the
-code nearest 8 MHz it rises by 0.91 % per 10 mV of supply and by 0.15 %
-per degree at tt (ring bench, crossed-corner run of commit d032a3c), and
-the table in doc/crossed/ring.rst gives both at every corner.
+code nearest 8 MHz it rises by 0.88 % per 10 mV of supply and by 0.17 %
+per degree at tt on the extracted core (ring bench, run layout2_ring_m6_tt),
+and the table in doc/crossed/ring.rst gives both at every crossed corner on
+the schematic.
 
 The 14 latch words of one ring period, in the order the ring passes them,
 are given in the next table. The logic decodes them to the phase.
@@ -233,6 +238,8 @@ prescaler has wrapped since the event.
 ========
 
 The pending list (signoff/pending) names every row that is not met and
-every part that is not built yet. The drawn core, the record FIFO with its
-wrap and lost-record markers, the real-number model, the reconstruction
-filter and the logic flow are not built yet.
+every part that is not built yet. The record FIFO with its wrap and
+lost-record markers, the real-number model, the reconstruction filter and
+the logic flow are not built yet. On the extracted core the hold edge
+couples into the ring's starve bias, so the phase steps have no figure
+there (failure note 5.8).
