@@ -61,7 +61,15 @@ period's supply and temperature coefficients. Codes 0 and 31 lie at least
 11.1 % below and 10.5 % above the window at every crossing (ss, 1.7 V,
 -20 C, low R and C, and ff, 1.9 V, 85 C, high R and C), the ratio of their
 frequencies is 2.20 to 2.42, and the step at the code nearest 8 MHz is at
-most 3.7 % (tt, 1.7 V, -20 C).
+most 3.7 % (tt, 1.7 V, -20 C). That table is from the schematic core
+with its wire-load estimates and the 200 nA DAC reference. The drawn core
+runs about 31 % slower, and with the 300 nA reference its extraction
+clears the window by 19.7 % at ss, 1.7 V, -20 C, low R and C (code 0) and
+13.5 % at ff, 1.9 V, 85 C, high R and C (code 31), the two crossings that
+bound the range (failure note 5.6). The other crossings were not run on
+the extraction. The core holds no resistor and its extraction is the same
+at high and low R and C, so those two crossings gave the same figures as
+the locked ss and ff corners.
 
 .. include:: crossed/ring.rst
 

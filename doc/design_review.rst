@@ -251,11 +251,15 @@ failure notes and the crossed-corner tables.
      - medium
      - The latch input and dummy inverters are L 0.15 um at a 3:1 width
        ratio, so they trip where the reads fall evenly, with no transistor
-       added (failure note 3.2). Under mismatch one sample still reaches
-       1.33 of T/14, from the ring_bias mirrors (failure note 3.9).
-     - phases bench rows ``phase_step_min`` and ``phase_step_max`` at every
-       corner and ``phase_step_min_mismatch``, met;
-       ``phase_step_max_mismatch``, missed and on the pending list.
+       added (failure note 3.2). On the extracted core the hold edge
+       couples into the starve bias and the ring locks to the sweep's hits,
+       so the drawing must keep hold away from ibn and ibp (failure note
+       5.8, open).
+     - phases bench rows ``phase_step_min``, ``phase_step_max`` and the two
+       mismatch rows: met at every corner on the schematic (runs
+       phases_tt_3, phases_ss_2, phases_ff_3) except 1.33 of T/14 in one
+       mismatch sample; no figure on the extraction, all four on the
+       pending list.
    * - V8
      - A hit slowed the ring by 0.14 ns a period, more than R2 claimed.
      - low
