@@ -778,9 +778,9 @@ before the own tests in CI.
 
 On the extracted core the hold sweep of the phases bench found no phase
 steps. Its 330 hits, each meant to land T/280 later in the ring's period
-than the one before, covered only 0.001 of a period at tt, -0.049 at ss
-and 0.008 in mismatch sample 3 (runs pre_phases_tt and pre_phases_ss), so
-the ring locked to the hits. The extraction puts 3.4 fF between hold and
+than the one before, covered only 0.001 of a period at tt, -0.049 at ss,
+0.043 at ff and 0.008 in mismatch sample 3 (runs pre_phases_tt,
+pre_phases_ss and pre_phases_ff), so the ring locked to the hits. The extraction puts 3.4 fF between hold and
 ibn, the starve gate bias of every ring stage (the same extraction in
 runs pre_phases). A hold edge steps ibn by a few tens of millivolts, and
 in weak inversion that moves every stage's pull-down current by tens of
