@@ -790,3 +790,18 @@ by 0.025 ns at tt (run phases_tt_3). The hold wire must be drawn away from
 ibn and ibp, or shielded, and ibn and ibp need more decoupling than their
 two 2 um x 2 um MIM capacitors. The four phase rows stand on the pending
 list until the drawing is changed.
+
+5.9 Crowbar current of the L 0.15 um read inverters (open)
+----------------------------------------------------------
+
+The channel power on the extracted core rose to 83.05 uW at tt, 38.01 uW
+at ss and 213.97 uW at ff (CI run of commit 39952cf), against the 60 uW
+limit at tt and 29.7, 24.9 and 45.6 uW before (CI run of commit 24a8d61).
+The latch input inverters and the ring's load inverters went from L 0.5 um
+to L 0.15 um at W 2.2 / 0.73 um for even phases (3.2). Every ring node
+swings in about 10 to 20 ns, so each of these 14 inverters conducts from
+vdd to vss for much of every edge, 16 million edges a second. The
+schematic runs of 3.2 did not print the power. The read inverters need a
+limit on that current (a longer or narrower device at the same trip point,
+or a starved read stage) before the phase fix can stay. The power row is
+on the pending list until then.

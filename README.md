@@ -33,37 +33,39 @@ more than the bias and the ring. At reset the logic searches the ring's
 ## 1 Results
 
 The table below gives every row of the specification with its figure at
-each corner. Every figure is from the schematic netlists: no block of the
-product is drawn yet (a drawing of an earlier core topology was withdrawn,
-as the design failure notes 3.8 and 5 describe). All of them come from one whole
-`signoff run signoff/wetick.toml`, made by .ci/run on a fresh clone of
-commit 24a8d61 on 2026-12-20; its report is build/signoff/wetick/report.json
-of that run.
+each corner. The time-base core (ring, DAC, phase latches and ring_bias)
+is drawn, and the ring, dac, phases, cal and channel benches simulate its
+extraction (capacitance only). The comparators, pulse generators, OR tree,
+encoder, ladder and bias are schematic netlists in every bench, the
+channel's included. The last column says which. All figures come from one
+whole `signoff run signoff/wetick.toml`, made by .ci/run on a fresh clone
+of commit 39952cf on 2026-12-20; its report is
+build/signoff/wetick/report.json of that run.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| channel crossings correct | at least 14 | 14 | 14 | 14 | channel |
-| channel crossings wrong | at most 0 | 0 | 0 | 0 | channel |
-| calibrated code | | 12 | 9 | 20 | cal |
-| calibrated frequency | 7.68 to 8.32 MHz | 8.052 | 8.065 | 8.078 | cal |
-| search done after reset release | at most 100 us | 86.75 | 86.75 | 86.75 | cal |
-| ring cycles at code 0, 5 to 10 us after the supply ramp | at least 10 | 26 | 29 | 21 | ring |
-| ring cycles at code 31 | at least 10 | 63 | 65 | 51 | ring |
-| comparator delay spread, pfet_01v8 pair | at most 1 us | 0.501 | 0.380 | 0.602 | comp |
-| comparator delay spread, nfet_01v8_lvt pair | at most 1 us | 0.298 | 0.100 | 0.400 | comp |
-| offset sigma, pfet_01v8 pair (30 samples) | at most 10 mV | 4.39 | | | offset |
-| offset sigma, nfet_01v8_lvt pair (30 samples) | at most 10 mV | 3.18 | | | offset |
-| power, all supplies, ladder and bias input | at most 60 uW at tt | 29.7 | 24.9 | 45.6 | channel |
-| model time stamps against transistors | at most 100 ns | not measured | | | model not built |
-| SNDR, 2 kHz tone, 5 kHz band (stretch) | at least 35 dB | not measured | | | model not built |
-| logic bench failures | at most 0 | not measured | | | model not built |
-| logic outputs unknown after reset | at most 0 | 0 | | | logic |
-| flow slack and route rows | | not measured | | | flow not built |
+| Row | Limit | tt | ss | ff | Bench | Core |
+|---|---|---|---|---|---|---|
+| channel crossings correct | at least 14 | 14 | 14 | 14 | channel | extracted |
+| channel crossings wrong | at most 0 | 0 | 0 | 0 | channel | extracted |
+| calibrated code | | 13 | 8 | 23 | cal | extracted |
+| calibrated frequency | 7.68 to 8.32 MHz | 7.998 | 8.065 | 7.972 | cal | extracted |
+| search done after reset release | at most 100 us | 86.75 | 86.75 | 86.75 | cal | extracted |
+| ring cycles at code 0, 5 to 10 us after the supply ramp | at least 10 | 25 | 31 | 19 | ring | extracted |
+| ring cycles at code 31 | at least 10 | 60 | 66 | 47 | ring | extracted |
+| comparator delay spread, pfet_01v8 pair | at most 1 us | 0.531 | 0.380 | 0.602 | comp | schematic |
+| comparator delay spread, nfet_01v8_lvt pair | at most 1 us | 0.298 | 0.101 | 0.400 | comp | schematic |
+| offset sigma, pfet_01v8 pair (30 samples) | at most 10 mV | 4.39 | | | offset | schematic |
+| offset sigma, nfet_01v8_lvt pair (30 samples) | at most 10 mV | 3.18 | | | offset | schematic |
+| power, all supplies, ladder and bias input | at most 60 uW at tt | 83.05 (missed) | 38.01 | 213.97 | channel | extracted |
+| model time stamps against transistors | at most 100 ns | not measured | | | model not built | |
+| SNDR, 2 kHz tone, 5 kHz band (stretch) | at least 35 dB | not measured | | | model not built | |
+| logic bench failures | at most 0 | not measured | | | model not built | |
+| logic outputs unknown after reset | at most 0 | 0 | | | logic | |
+| flow slack and route rows | | not measured | | | flow not built | |
 
 The channel bench also prints its run statistics and the worst distance of
 a stamp from the median delay of its comparator type and direction. At tt
-the search took 701 s of CPU time for 106,894 time points and the channel
-run 3,618 s for 120,369 time points, and the worst distance was 40.4 ns.
+the search took 1,798 s of CPU time for 107,864 time points and the channel
+run 5,536 s for 122,639 time points, and the worst distance was 40.3 ns.
 The event list of a channel run at tt of the first cut is drawn in
 doc/channel_tt.png, which scripts/plot_channel.tcl made from that run's
 events.txt (signoff sim, 2026-12-19).
@@ -72,39 +74,42 @@ The project's own rows hold the plan's budgets that the specification
 leaves to the design. Their figures are given in the next table, from the
 same run.
 
-| Own row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| stage-2 swing past the inverter trip point (R1) | at least 0.1 V | 0.707 | 0.607 | 0.712 |
-| tail drain-source voltage at 0.75 V (R9) | at least 100 mV | 501 | 235 | 793 |
-| least hysteresis | at least 1 mV | 1.248 | 1.268 | 1.242 |
-| largest hysteresis | at most 2 mV | 1.552 | 1.500 | 1.607 |
-| extra edges on 38 uV/us ramps | at most 0 | 0 | 0 | 0 |
-| extra or missing pulses on 38 uV/us ramps | at most 0 | 0 | 0 | 0 |
-| pulse width on 38 uV/us ramps | 25 to 60 ns | 36.5 to 40.5 | 47.8 to 50.5 | 30.2 to 37.4 |
-| comparator rms noise, estimate from .noise | at most 166.6 uV | 121.5 | 125.8 | 115.7 |
-| pulse width, event bench | 25 to 60 ns | 37.4 to 41.7 | 48.4 to 51.3 | 31.2 to 36.1 |
-| hit to evt | 5 to 20 ns | 10.3 | 15.5 | 7.1 |
-| level and dir valid before evt | at least 3 ns | 10.2 | 15.4 | 7.0 |
-| wrong codes at evt, of 14 | at most 0 | 0 | 0 | 0 |
-| ring code-31/code-0 ratio | at least 2.1 | 2.38 | 2.20 | 2.37 |
-| code 0 below 7.68 MHz | at least 5 % | 31.2 | 22.6 | 43.8 |
-| code 31 above 8.32 MHz | at least 5 % | 51.1 | 57.0 | 23.1 |
-| step at the code nearest 8 MHz | at most 4 % | 3.25 | 2.74 | 2.41 |
-| DAC carry steps, 3 mismatch samples at tt | 0 to 6 % | 1.71 to 7.55 (missed) | | |
-| phase steps, of T/14 | 0.75 to 1.25 | 0.62 to 1.40 (missed) | 0.53 to 1.48 (missed) | 0.65 to 1.36 (missed) |
+| Own row | Limit | tt | ss | ff | Core |
+|---|---|---|---|---|---|
+| stage-2 swing past the inverter trip point (R1) | at least 0.1 V | 0.749 | 0.666 | 0.712 | |
+| tail drain-source voltage at 0.75 V (R9) | at least 100 mV | 501 | 235 | 793 | |
+| least hysteresis | at least 1 mV | 1.242 | 1.263 | 1.236 | |
+| largest hysteresis | at most 2 mV | 1.550 | 1.492 | 1.606 | |
+| extra edges on 38 uV/us ramps | at most 0 | 0 | 0 | 0 | |
+| extra or missing pulses on 38 uV/us ramps | at most 0 | 0 | 0 | 0 | |
+| pulse width on 38 uV/us ramps | 25 to 60 ns | 36.5 to 42.3 | 48.3 to 50.5 | 30.0 to 37.4 | |
+| comparator rms noise, estimate from .noise | at most 166.6 uV | 121.5 | 125.8 | 115.7 | |
+| pulse width, event bench | 25 to 60 ns | 37.4 to 41.7 | 48.4 to 51.3 | 31.2 to 36.1 | |
+| hit to evt | 5 to 20 ns | 10.4 | 15.6 | 7.1 | |
+| level and dir valid before evt | at least 3 ns | 10.3 | 15.5 | 7.1 | |
+| wrong codes at evt, of 14 | at most 0 | 0 | 0 | 0 | |
+| ring code-31/code-0 ratio | at least 2.1 | 2.39 | 2.14 | 2.40 | extracted |
+| code 0 below 7.68 MHz | at least 5 % | 33.9 | 19.7 | 48.7 | extracted |
+| code 31 above 8.32 MHz | at least 5 % | 46.1 | 58.7 | 13.5 | extracted |
+| step at the code nearest 8 MHz | at most 4 % | 2.82 | 3.42 | 2.29 | extracted |
+| DAC carry steps, 3 mismatch samples at tt | 0 to 6 % | 1.86 to 5.33 | | | extracted |
+| phase steps, of T/14 | 0.75 to 1.25 | no figure (missed) | no figure (missed) | no figure (missed) | extracted |
 
-The ring bench also prints the period at the channel's time step against a
-converged step (0.20 %, 0.17 % and 0.08 % long at tt, ss and ff) and the
-period's supply and temperature coefficients (0.91 % per 10 mV and 0.15 %
-per degree at tt). The crossed corners, outside CI, are in
-doc/corners.rst.
+The phase sweep found no figure on the extraction because the hold edge
+kicked the ring's starve bias and the ring locked to the hits (failure
+note 5.8). On the schematic the steps were 0.90 to 1.10 of T/14 at every
+corner (runs phases_tt_3, phases_ss_2 and phases_ff_3). The ring bench
+also prints the period at the channel's time step against a converged step
+(0.09 %, 0.05 % and 0.08 % long at tt, ss and ff) and the period's supply
+and temperature coefficients (0.88 % per 10 mV and 0.17 % per degree at
+tt). The crossed corners, outside CI, are in doc/corners.rst.
 
 Everything not met or not built yet is on the pending list
 (signoff/pending). The whole `signoff run` is the check of record; it
 prints SIGNOFF OPEN while that list has rows. In the run above it ended in
-SIGNOFF OPEN, with 35 of 47 row items met and the 12 others on the pending list, the planted fault caught and the own tests at
-11 passed, 0 failed. .ci/run took 77 minutes on 8 cores, most of it the
-three channel runs side by side.
+SIGNOFF FAIL: 35 of 47 row items met, and every failing item but the power at tt (83.05 uW against 60 uW, failure note 5.9) was on the pending list, which now holds that row too. The planted comp fault was caught, `signoff run signoff/core.toml` gave SIGNOFF PASS, and the own tests gave 12 passed, 0 failed. .ci/run exited 1 after about 130 minutes on 8 cores, over the 100-minute target, most of it the three
+channel benches side by side, each a search and then the channel on the
+extracted core.
 
 ## 2 Tools
 
