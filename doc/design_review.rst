@@ -286,7 +286,7 @@ failure notes and the crossed-corner tables.
      - medium
      - Open. The three corners run side by side. On the extracted core
        the search and channel at tt took 122 minutes of CPU time, and
-       .ci/run took about 130 minutes on 8 cores, over the 100-minute
+       .ci/run took 130 minutes on 8 cores, over the 100-minute
        target (failure note 5.7).
      - channel bench: ``channel.cpu_s``, ``channel.steps``,
        ``channel.search_cpu_s`` and ``channel.search_steps``; CI's time in

@@ -107,7 +107,7 @@ tt). The crossed corners, outside CI, are in doc/corners.rst.
 Everything not met or not built yet is on the pending list
 (signoff/pending). The whole `signoff run` is the check of record; it
 prints SIGNOFF OPEN while that list has rows. In the run above it ended in
-SIGNOFF FAIL: 35 of 47 row items met, and every failing item but the power at tt (83.05 uW against 60 uW, failure note 5.9) was on the pending list, which now holds that row too. The planted comp fault was caught, `signoff run signoff/core.toml` gave SIGNOFF PASS, and the own tests gave 12 passed, 0 failed. .ci/run exited 1 after about 130 minutes on 8 cores, over the 100-minute target, most of it the three
+SIGNOFF FAIL: 35 of 47 row items met, and every failing item but the power at tt (83.05 uW against 60 uW, failure note 5.9) was on the pending list, which now holds that row too. The planted comp fault was caught, `signoff run signoff/core.toml` gave SIGNOFF PASS, and the own tests gave 12 passed, 0 failed. .ci/run exited with status 2 (from make) after 130 minutes on 8 cores, over the 100-minute target, most of it the three
 channel benches side by side, each a search and then the channel on the
 extracted core.
 
