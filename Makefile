@@ -50,7 +50,7 @@ $(LAYOUT): layout/core.tcl
 
 # Picture of the layout for the datasheet
 layout-image: $(LAYOUT)
-	$(PYTHON_EXE) scripts/core_image.py $(BUILD)/layout/wetick_core.gds doc/core_layout.png
+	$(PYTHON_EXE) scripts/core_image.py $(LAYOUT:.mag=.gds) doc/core_layout.png
 
 # Logic: compiles in Icarus and synthesises in Yosys
 logic:
