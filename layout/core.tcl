@@ -32,7 +32,7 @@ array set kinds {
     scale_p    {pfet 1    4}
     bias_p     {pfet 1    1}
     bias_n     {nfet 0.5  1}
-    decap      {cap  2    2}
+    decap      {cap  9    9}
 }
 
 # ----------------------------------------------------------------------------
@@ -403,12 +403,14 @@ proc upper_vias {x y} {
     rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-# MIM decoupling cap at (x, y): top plate to a track of the band, bottom
-# plate to its vss rail. Offsets are those of the kit's 2 um x 2 um cell.
-proc decap {name x y net} {
+# MIM decoupling cap centred on the top plate's via strip at (x, y): top
+# plate to a track of the band, bottom plate to a rail. Offsets are those
+# of the kit's generator for a W x L cell.
+proc decap {name x y net rail} {
+    lassign [kind_size decap] type width length
     place decap $x $y
     set xt [expr {$x - 0.73}]
-    set yt [expr {$y + 2.8}]
+    set yt [expr {$y + $length / 2.0 + 1.8}]
     rect metal4 [expr {$xt - 0.25}] $y [expr {$xt + 0.25}] [expr {$yt + 0.25}]
     upper_vias $xt $yt
     set track [target_y $name $net]
@@ -416,13 +418,13 @@ proc decap {name x y net} {
     via $xt $track x
     add_track_x $name $net $xt
 
-    set xb [expr {$x + 2.6}]
-    rect metal3 [expr {$x + 1.8}] [expr {$y - 0.25}] [expr {$xb + 0.25}] [expr {$y + 0.25}]
+    set xb [expr {$x + $width / 2.0 + 1.6}]
+    rect metal3 [expr {$x + $width / 2.0 + 0.8}] [expr {$y - 0.25}] [expr {$xb + 0.25}] [expr {$y + 0.25}]
     rect metal2 [expr {$xb - 0.19}] [expr {$y - 0.21}] [expr {$xb + 0.19}] [expr {$y + 0.21}]
     rect via2   [expr {$xb - 0.16}] [expr {$y - 0.16}] [expr {$xb + 0.16}] [expr {$y + 0.16}]
-    set rail [target_y $name vss]
-    column $xb $y $rail
-    via $xb $rail x
+    set rail_y [target_y $name $rail]
+    column $xb $y $rail_y
+    via $xb $rail_y x
 }
 
 proc draw_tracks {name} {
@@ -702,9 +704,10 @@ add_slots periphery 0 $slots
 band_geometry periphery
 
 # starve gate decoupling beside ring_bias
-set decap_x [expr {$band(periphery,x1) + 3.0}]
+set decap_width [lindex [kind_size decap] 1]
+set decap_x [expr {$band(periphery,x1) + 2.0 + $decap_width / 2.0}]
 set decap_y [band_y periphery [expr {($band(periphery,un) + $band(periphery,up)) / 2.0}]]
-set band(periphery,x1) [expr {$decap_x + 10.0}]
+set band(periphery,x1) [expr {$decap_x + 1.5 * $decap_width + 7.0}]
 
 # ============================================================================
 # DAC unit array
@@ -830,11 +833,16 @@ for {set k 1} {$k <= $stages} {incr k} {
     link [expr {$x + $x_second}] sn1 ns.$k sn2 ns.$k
     link [expr {$x + $x_in}] ring dn.$k $latch_of($k) dn.$k
 }
-decap periphery $decap_x $decap_y ibp
-decap periphery [expr {$decap_x + 6.0}] $decap_y ibn
+decap periphery $decap_x $decap_y ibp vdd
+decap periphery [expr {$decap_x + $decap_width + 4.0}] $decap_y ibn vss
+
+# hold column right of the ring and latch bands. Beside the left spine it
+# ran along ibn and kicked every stage's starve bias at each hold edge.
+set hold_x [expr {max($band(latch_lo,x1), $band(latch_hi,x1)) + 1.0}]
+link $hold_x latch_lo hold latch_hi hold
 
 # spine columns left of the bands join rails and shared nets
-set spine_nets {vdd vss ibp ibn hold nb nu}
+set spine_nets {vdd vss ibp ibn nb nu}
 for {set i 0} {$i < $dac_bits} {incr i} { lappend spine_nets x$i }
 set i 0
 foreach net $spine_nets {

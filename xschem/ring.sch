@@ -314,11 +314,11 @@ C {devices/lab_pin.sym} 5220 580 0 0 {name=l204 lab=vss}
 C {devices/lab_pin.sym} 5180 550 0 0 {name=l205 lab=cb2}
 C {devices/lab_pin.sym} 5220 550 0 0 {name=l206 lab=vss}
 T {drives logic pin} 5260 505 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -150 0 0 {name=CWP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -150 0 0 {name=CWP model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4900 -180 0 0 {name=l207 lab=ibp}
-C {devices/lab_pin.sym} 4900 -120 0 0 {name=l208 lab=vss}
-T {bias wire along row} 4930 -195 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 -150 0 0 {name=CWN model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4900 -120 0 0 {name=l208 lab=vdd}
+T {to vdd, the pfet sources; largest square in the bias band} 4930 -195 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 -150 0 0 {name=CWN model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5200 -180 0 0 {name=l209 lab=ibn}
 C {devices/lab_pin.sym} 5200 -120 0 0 {name=l210 lab=vss}
-T {bias wire along row} 5230 -195 0 0 0.15 0.15 {}
+T {holds ibn through hold edges; largest square in the bias band} 5230 -195 0 0 0.15 0.15 {}
