@@ -580,8 +580,9 @@ starve bands (even positions below, odd positions above) and takes its
 input inverter's output on one column through gaps in the starve bands.
 The DAC's 81 unit sources form a point-symmetric array of four rows with a
 dummy at both ends of every row. The DAC reference pair (diode, copy, copy,
-diode), ring_bias and the two MIM decoupling capacitors sit beside the DAC
-switches. In ring_bias the DAC current diode sits amid its four-unit copy,
+diode), ring_bias and the two 9 um x 9 um MIM decoupling capacitors (ibp to
+vdd, ibn to vss) sit beside the DAC switches. The hold column runs right of
+the ring and latch bands, away from the bias spine (5.8). In ring_bias the DAC current diode sits amid its four-unit copy,
 and the ibn diode and its copy alternate in common centroid under the ibp
 diode. LVS merges the parallel units against the schematic's mult
 devices. ``make layout-image`` draws the
@@ -602,14 +603,14 @@ r1 to r7                           7.6 to 8.6 fF  2.7 to 3.2 fF        2.6 to 3.
 dn (latch input inverter outputs)  5.9 to 7.1 fF  2.7 to 3.5 fF        0.5 to 0.7 fF
 ps1 to ps7                         5.4 to 7.0 fF  3.8 to 4.5 fF        0.3 to 0.5 fF
 ns1 to ns7                         4.3 to 5.4 fF  3.1 to 3.4 fF        0.2 fF or less
-hold                               44.9 fF        18.7 fF
-ibp                                56.3 fF        34.6 fF
-ibn                                61.9 fF        39.2 fF
+hold                               40.0 fF        17.3 fF
+ibp                                65.4 fF        43.5 fF
+ibn                                70.6 fF        51.0 fF
 =================================  =============  ===================  ========================
 
 The ring nodes carry 0.3 fF more than with the earlier load and latch input
 inverters of L 0.5 um. ibp and ibn grew with the wider ring_bias, and
-12.1 fF of their wiring lies between the two.
+12.4 fF of their wiring lies between the two.
 
 5.1 Half-dummy units in the DAC array
 -------------------------------------
