@@ -582,11 +582,11 @@ The DAC's 81 unit sources form a point-symmetric array of four rows with a
 dummy at both ends of every row. The DAC reference pair (diode, copy, copy,
 diode), ring_bias and the two 9 um x 9 um MIM decoupling capacitors (ibp to
 vdd, ibn to vss) sit beside the DAC switches. The hold column runs right of
-the ring and latch bands, away from the bias spine (5.8). In ring_bias the DAC current diode sits amid its four-unit copy,
-and the ibn diode and its copy alternate in common centroid under the ibp
-diode. LVS merges the parallel units against the schematic's mult
-devices. ``make layout-image`` draws the
-picture doc/core_layout.png.
+the ring and latch bands, away from the bias spine (5.8). In ring_bias the
+DAC current diode sits amid its four-unit copy, and the ibn diode and its
+copy alternate in common centroid under the ibp diode. LVS merges the
+parallel units against the schematic's mult devices. ``make layout-image``
+draws the picture doc/core_layout.png.
 
 The wiring capacitance of each net, summed over all capacitors of the
 extracted netlist (parasitics "c", ``signoff extract signoff/core.toml
@@ -774,20 +774,58 @@ about 15 on 8 cores from other runs. The cal, phases and channel benches
 now have time-outs of 60, 60 and 130 minutes, and the sign-off runs start
 before the own tests in CI.
 
-5.8 Hold kicks the starve bias (open)
--------------------------------------
+5.8 Hold kicked the starve bias (open under mismatch)
+-----------------------------------------------------
 
 On the extracted core the hold sweep of the phases bench found no phase
 steps. Its 330 hits, each meant to land T/280 later in the ring's period
 than the one before, covered only 0.001 of a period at tt, -0.049 at ss
 and 0.008 in mismatch sample 3 (runs pre_phases_tt and pre_phases_ss), so
-the ring locked to the hits. The extraction puts 3.4 fF between hold and
-ibn, the starve gate bias of every ring stage (the same extraction in
-runs pre_phases). A hold edge steps ibn by a few tens of millivolts, and
-in weak inversion that moves every stage's pull-down current by tens of
-percent until the ring_bias diode recovers, which takes about a ring
-period. On the schematic, which has no such wire, each hit shifted the ring
-by 0.025 ns at tt (run phases_tt_3). The hold wire must be drawn away from
-ibn and ibp, or shielded, and ibn and ibp need more decoupling than their
-two 2 um x 2 um MIM capacitors. The four phase rows stand on the pending
-list until the drawing is changed.
+the ring locked to the hits. The hold spine column ran beside the ibn
+column at 0.6 um pitch over the whole height of the ring and its starve
+and latch bands, which put 3.4 fF between hold and ibn, the starve gate
+bias of every ring stage. A hold edge stepped ibn by a few tens of
+millivolts, and in weak inversion that moved every stage's pull-down
+current by tens of percent until the ring_bias diode recovered. On the
+schematic, which has no such wire, each hit shifted the ring by 0.025 ns
+at tt (run phases_tt_3).
+
+The hold column now runs right of the ring and latch bands, 1 um beyond
+the last latch, where no bias wire or ring node track passes. The
+decoupling capacitors grew from 2 um x 2 um (9.5 fF) to 9 um x 9 um
+(169 fF), the largest square whose top plate vias stay inside the bias
+band, so the core is no wider. The ibp capacitor now goes to vdd, the
+source of the pfet starve devices, so that a supply step leaves their
+gate to source voltage in place. The coupling of hold in the extraction
+is given in the table below (pairs summed over the extracted netlist).
+
+==========================  ==============  =============
+Capacitance                 Before          After
+==========================  ==============  =============
+hold to ibn                 3.423 fF        0.022 fF
+hold to ibp                 0.060 fF        0.009 fF
+hold to r1 to r7            none extracted  none extracted
+ibn decoupling, to vss      9.5 fF          169 fF
+ibp decoupling              9.5 fF, to vss  169 fF, to vdd
+==========================  ==============  =============
+
+The phases bench at tt on the new extraction (run layout3_phases_tt) gave
+the figures of the next table. The ring no longer locks, and the mean
+shift of a hit is 0.04 to 0.10 ns, against 0.025 ns on the schematic.
+
+=================  ====  =========  ========  ========  ==============
+Run                Code  Period     Shortest  Longest   Shift of a hit
+=================  ====  =========  ========  ========  ==============
+tt                 13    124.98 ns  0.907     1.087     0.087 ns
+tt, sample 1       17    125.22 ns  0.852     1.137     0.102 ns
+tt, sample 2       9     126.16 ns  0.821     1.168     0.042 ns
+tt, sample 3       9     124.98 ns  0.798     1.320     0.097 ns
+=================  ====  =========  ========  ========  ==============
+
+Steps are in T/14. phase_step_min, phase_step_max and
+phase_step_min_mismatch are met at tt, and phase_step_max_mismatch is
+missed by sample 3 at 1.32. The three samples on the schematic spread
+about as far (0.788 to 1.328, run phases_tt_3), so the miss is the
+mismatch spread of 3.2 and not the hold wire. The nominal steps spread a
+little wider than on the schematic (0.953 to 1.037). The ss and ff
+corners were not run on this drawing.
