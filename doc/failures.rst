@@ -829,3 +829,8 @@ about as far (0.788 to 1.328, run phases_tt_3), so the miss is the
 mismatch spread of 3.2 and not the hold wire. The nominal steps spread a
 little wider than on the schematic (0.953 to 1.037). The ss and ff
 corners were not run on this drawing.
+
+The range hardly moved. The ring bench at tt gave code 0 at 5.082 MHz,
+code 31 at 12.160 MHz, ratio 2.39, margins 33.8 % and 46.2 % and a step of
+2.71 % at code 13 (run layout3_ring_tt), against 5.079 MHz, 12.152 MHz,
+2.39, 33.9 %, 46.1 % and 2.82 % before (run layout2_ring_m6_tt).
