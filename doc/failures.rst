@@ -580,12 +580,13 @@ starve bands (even positions below, odd positions above) and takes its
 input inverter's output on one column through gaps in the starve bands.
 The DAC's 81 unit sources form a point-symmetric array of four rows with a
 dummy at both ends of every row. The DAC reference pair (diode, copy, copy,
-diode), ring_bias and the two MIM decoupling capacitors sit beside the DAC
-switches. In ring_bias the DAC current diode sits amid its four-unit copy,
-and the ibn diode and its copy alternate in common centroid under the ibp
-diode. LVS merges the parallel units against the schematic's mult
-devices. ``make layout-image`` draws the
-picture doc/core_layout.png.
+diode), ring_bias and the two 9 um x 9 um MIM decoupling capacitors (ibp to
+vdd, ibn to vss) sit beside the DAC switches. The hold column runs right of
+the ring and latch bands, away from the bias spine (5.8). In ring_bias the
+DAC current diode sits amid its four-unit copy, and the ibn diode and its
+copy alternate in common centroid under the ibp diode. LVS merges the
+parallel units against the schematic's mult devices. ``make layout-image``
+draws the picture doc/core_layout.png.
 
 The wiring capacitance of each net, summed over all capacitors of the
 extracted netlist (parasitics "c", ``signoff extract signoff/core.toml
@@ -602,14 +603,14 @@ r1 to r7                           7.6 to 8.6 fF  2.7 to 3.2 fF        2.6 to 3.
 dn (latch input inverter outputs)  5.9 to 7.1 fF  2.7 to 3.5 fF        0.5 to 0.7 fF
 ps1 to ps7                         5.4 to 7.0 fF  3.8 to 4.5 fF        0.3 to 0.5 fF
 ns1 to ns7                         4.3 to 5.4 fF  3.1 to 3.4 fF        0.2 fF or less
-hold                               44.9 fF        18.7 fF
-ibp                                56.3 fF        34.6 fF
-ibn                                61.9 fF        39.2 fF
+hold                               40.0 fF        17.3 fF
+ibp                                65.4 fF        43.5 fF
+ibn                                70.6 fF        51.0 fF
 =================================  =============  ===================  ========================
 
 The ring nodes carry 0.3 fF more than with the earlier load and latch input
 inverters of L 0.5 um. ibp and ibn grew with the wider ring_bias, and
-12.1 fF of their wiring lies between the two.
+12.4 fF of their wiring lies between the two.
 
 5.1 Half-dummy units in the DAC array
 -------------------------------------
@@ -773,23 +774,67 @@ about 15 on 8 cores from other runs. The cal, phases and channel benches
 now have time-outs of 60, 60 and 130 minutes, and the sign-off runs start
 before the own tests in CI.
 
-5.8 Hold kicks the starve bias (open)
--------------------------------------
+5.8 Hold kicked the starve bias (open under mismatch)
+-----------------------------------------------------
 
 On the extracted core the hold sweep of the phases bench found no phase
 steps. Its 330 hits, each meant to land T/280 later in the ring's period
 than the one before, covered only 0.001 of a period at tt, -0.049 at ss,
 0.043 at ff and 0.008 in mismatch sample 3 (runs pre_phases_tt,
-pre_phases_ss and pre_phases_ff), so the ring locked to the hits. The extraction puts 3.4 fF between hold and
-ibn, the starve gate bias of every ring stage (the same extraction in
-runs pre_phases). A hold edge steps ibn by a few tens of millivolts, and
-in weak inversion that moves every stage's pull-down current by tens of
-percent until the ring_bias diode recovers, which takes about a ring
-period. On the schematic, which has no such wire, each hit shifted the ring
-by 0.025 ns at tt (run phases_tt_3). The hold wire must be drawn away from
-ibn and ibp, or shielded, and ibn and ibp need more decoupling than their
-two 2 um x 2 um MIM capacitors. The four phase rows stand on the pending
-list until the drawing is changed.
+pre_phases_ss and pre_phases_ff), so
+the ring locked to the hits. The hold spine column ran beside the ibn
+column at 0.6 um pitch over the whole height of the ring and its starve
+and latch bands, which put 3.4 fF between hold and ibn, the starve gate
+bias of every ring stage. A hold edge stepped ibn by a few tens of
+millivolts, and in weak inversion that moved every stage's pull-down
+current by tens of percent until the ring_bias diode recovered. On the
+schematic, which has no such wire, each hit shifted the ring by 0.025 ns
+at tt (run phases_tt_3).
+
+The hold column now runs right of the ring and latch bands, 1 um beyond
+the last latch, where no bias wire or ring node track passes. The
+decoupling capacitors grew from 2 um x 2 um (9.5 fF) to 9 um x 9 um
+(169 fF), the largest square whose top plate vias stay inside the bias
+band, so the core is no wider. The ibp capacitor now goes to vdd, the
+source of the pfet starve devices, so that a supply step leaves their
+gate to source voltage in place. The coupling of hold in the extraction
+is given in the table below (pairs summed over the extracted netlist).
+
+==========================  ==============  =============
+Capacitance                 Before          After
+==========================  ==============  =============
+hold to ibn                 3.423 fF        0.022 fF
+hold to ibp                 0.060 fF        0.009 fF
+hold to r1 to r7            none extracted  none extracted
+ibn decoupling, to vss      9.5 fF          169 fF
+ibp decoupling              9.5 fF, to vss  169 fF, to vdd
+==========================  ==============  =============
+
+The phases bench at tt on the new extraction (run layout3_phases_tt) gave
+the figures of the next table. The ring no longer locks, and the mean
+shift of a hit is 0.04 to 0.10 ns, against 0.025 ns on the schematic.
+
+=================  ====  =========  ========  ========  ==============
+Run                Code  Period     Shortest  Longest   Shift of a hit
+=================  ====  =========  ========  ========  ==============
+tt                 13    124.98 ns  0.907     1.087     0.087 ns
+tt, sample 1       17    125.22 ns  0.852     1.137     0.102 ns
+tt, sample 2       9     126.16 ns  0.821     1.168     0.042 ns
+tt, sample 3       9     124.98 ns  0.798     1.320     0.097 ns
+=================  ====  =========  ========  ========  ==============
+
+Steps are in T/14. phase_step_min, phase_step_max and
+phase_step_min_mismatch are met at tt, and phase_step_max_mismatch is
+missed by sample 3 at 1.32. The three samples on the schematic spread
+about as far (0.788 to 1.328, run phases_tt_3), so the miss is the
+mismatch spread of 3.2 and not the hold wire. The nominal steps spread a
+little wider than on the schematic (0.953 to 1.037). The ss and ff
+corners were not run on this drawing.
+
+The range hardly moved. The ring bench at tt gave code 0 at 5.082 MHz,
+code 31 at 12.160 MHz, ratio 2.39, margins 33.8 % and 46.2 % and a step of
+2.71 % at code 13 (run layout3_ring_tt), against 5.079 MHz, 12.152 MHz,
+2.39, 33.9 %, 46.1 % and 2.82 % before (run layout2_ring_m6_tt).
 
 5.9 Crowbar current of the L 0.15 um read inverters (open)
 ----------------------------------------------------------
