@@ -30,7 +30,7 @@ vdir dir 0 0
 .control
 set num_threads=1
 save ring_clk cal_done rst_n en
-tran 1n %gu
+tran 1n %gu 0 2n
 rusage totiter accept rejected time
 meas tran t_release when v(rst_n)=%g rise=1
 meas tran t_done when v(cal_done)=%g rise=1

@@ -60,7 +60,7 @@ xload_evt    evt    vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 set num_threads=1
 save vin ring_clk en xchannel.l1 xchannel.l2 xchannel.l3 xchannel.l4 xchannel.l5 xchannel.l6 xchannel.l7
 + vvdd#branch vref_lo#branch vref_hi#branch
-tran 1n %gu
+tran 1n %gu 0 2n
 rusage totiter accept rejected time
 %smeas tran t_start when v(en)=%g rise=1
 meas tran t_first when v(ring_clk)=%g rise=1 td=$&t_start

@@ -41,6 +41,9 @@ xlb6 b6 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
 xlb7 b7 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
 xlbc code31 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
 
+* Same solver settings as the channel bench
+.option klu bypass=1
+
 .save v(code0) v(code31) v(vdd)
 
 * ----------------------------------------------------------------------------
@@ -48,7 +51,7 @@ xlbc code31 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 1n 11u
+tran 1n 11u 0 2n
 set cycle_nodes = ( code0 code31 )
 let cycle_start = 6u
 let cycle_stop = 11u

@@ -86,7 +86,9 @@ proc cosim::logic_lines {image vdd} {
 * XSPICE devices cut trtol from 7 to 1, which triples the time points of
 * the ring. It is set back to ngspice's default, as in the benches without
 * XSPICE; the ring period then reads 0.7 % long against trtol 1.
-.option xtrtol=7 klu
+* Device bypass and a 2 ns largest step halve the cost of a run; the ring
+* period moves by less than 0.2 % (failure note 5.10).
+.option xtrtol=7 klu bypass=1
 .model logic_model d_cosim simulation="ivlng" sim_args=["@IMAGE@"] delay=1e-10
 .model to_logic adc_bridge(in_low=@LOW@ in_high=@HIGH@ rise_delay=1e-10 fall_delay=1e-10)
 .model from_logic dac_bridge(out_low=0 out_high=@VDD@ out_undef=0 t_rise=2e-10 t_fall=2e-10)

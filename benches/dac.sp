@@ -52,7 +52,7 @@ xlq7 q7 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 * Same solver settings as the channel bench
-.option klu
+.option klu bypass=1
 
 .save v(ring_clk) v(vdd)
 
@@ -68,7 +68,7 @@ xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 * percent; a negative step is a carry that is not monotonic.
 .control
 set num_threads=1
-tran 1n 27.2u
+tran 1n 27.2u 0 2n
 let half = v(vdd)[0] / 2
 let n = length(time)
 let before = v(ring_clk)[0, n - 2]

@@ -53,7 +53,7 @@ xcore en d0 d1 d2 d3 d4 ib_dac hold q1 q2 q3 q4 q5 q6 q7 ring_clk vdd vss wetick
     append text [cosim::core_loads]
     append text {
 * Same solver settings as the channel bench
-.option klu
+.option klu bypass=1
 }
     append text [format {
 .control
@@ -61,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save en hold ring_clk q1 q2 q3 q4 q5 q6 q7
-tran 1n %g
+tran 1n %g 0 2n
 rusage totiter accept rejected time
 wrdata %s v(en) v(hold) v(ring_clk) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .endc

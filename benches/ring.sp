@@ -45,7 +45,7 @@ xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 * Same solver settings as the channel bench, whose runs the model table
 * must match
-.option klu
+.option klu bypass=1
 
 .save v(ring_clk) v(vdd) v(tsense)
 
@@ -68,7 +68,7 @@ foreach code 0 31
     alter ed$&bit gain = $&level
     let bit = bit + 1
   end
-  tran 1n 11u
+  tran 1n 11u 0 2n
   let supply = v(vdd)[length(time) - 1]
   let half = supply / 2
   let lo = 0.1 * supply
@@ -130,7 +130,7 @@ while $runs < 8
     alter ed$&bit gain = $&level
     let bit = bit + 1
   end
-  tran 1n 4.9u
+  tran 1n 4.9u 0 2n
   let half = v(vdd)[length(time) - 1] / 2
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
   meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
@@ -199,7 +199,7 @@ end
 * supply coefficient: 25 mV either side
 foreach trim 0.025 -0.025
   alter vtrim dc = $trim
-  tran 1n 4.9u
+  tran 1n 4.9u 0 2n
   let half = v(vdd)[length(time) - 1] / 2
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
   meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
@@ -217,7 +217,7 @@ foreach shift 5 -5
   let moved = $temp_base + $shift
   set moved = "$&moved"
   option temp = $moved
-  tran 1n 4.9u
+  tran 1n 4.9u 0 2n
   let now = v(tsense)[0]
   if abs(now - $moved) > 0.01
     echo "ring: the temperature did not move"
@@ -235,8 +235,9 @@ foreach shift 5 -5
 end
 option temp = $temp_base
 
-* converged step: 0.25 ns and reltol 1e-4
+* converged step: 0.25 ns, reltol 1e-4 and no device bypass
 option reltol = 1e-4
+option bypass = 0
 tran 0.25n 4.9u
 let half = v(vdd)[length(time) - 1] / 2
 meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
