@@ -11,6 +11,12 @@ namespace eval channel {
     # Sine from its minimum at 5 us, records checked up to 107 us
     variable sine_start_us 5.0
     variable stop_us       107.0
+
+    # Calibrated codes of the CI run of commit 39952cf. The channel starts
+    # at its corner's code while the search runs, and starts again from the
+    # searched code if that differs, so a stale entry costs time and never
+    # changes a result.
+    variable expected_codes {tt 13 ss 8 ff 23}
 }
 
 proc channel::deck {settings image code} {
@@ -60,6 +66,8 @@ xload_evt    evt    vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 set num_threads=1
 save vin ring_clk en xchannel.l1 xchannel.l2 xchannel.l3 xchannel.l4 xchannel.l5 xchannel.l6 xchannel.l7
 + vvdd#branch vref_lo#branch vref_hi#branch
+* A 2 ns largest step takes a third fewer iterations than 1 ns and moves
+* the period by 0.13 %% (failure note 5.10)
 tran 1n %gu 0 2n
 rusage totiter accept rejected time
 %smeas tran t_start when v(en)=%g rise=1
@@ -82,27 +90,67 @@ proc channel::main {} {
     set image [cosim::compile $folder]
     cd $folder
 
-    # Search on the core alone
+    # Search on the core alone, and the channel from the expected code
+    # beside it
+    variable expected_codes
     file mkdir search
-    set deck [file join $folder search cal.sp]
-    cosim::write $deck [cal::deck $settings [cosim::image_name $image [file dirname $deck]] 95]
-    cd search
-    set search_text [cosim::run [file join $folder search] $deck]
-    set search [cosim::read_log [file join $folder search]]
-    cd $folder
-    if {![dict exists $search cal_done]} {
-        error "the search did not finish"
+    set search_deck [file join $folder search cal.sp]
+    cosim::write $search_deck [cal::deck $settings [cosim::image_name $image [file dirname $search_deck]] 95]
+    set search_log [file join $folder search cal.log]
+    set deck [file join $folder channel.sp]
+    set channel_log [file join $folder channel.log]
+    set corner [dict get $settings corner]
+    set guess ""
+    if {[dict exists $expected_codes $corner]} {
+        set guess [dict get $expected_codes $corner]
+        cosim::write $deck [channel::deck $settings [cosim::image_name $image $folder] $guess]
+        set early [cosim::start $deck $channel_log $channel_log.status.1]
     }
-    cosim::check_outputs $search [cosim::measure $search_text t_done] \
-        [cosim::measure $search_text en_starts]
+    cd search
+    try {
+        set search_run [cosim::start $search_deck $search_log $search_log.status.1]
+        while {1} {
+            set search_run [cosim::poll $search_run]
+            if {$guess ne "" && [dict get $early result] eq "running"} {
+                set early [cosim::poll $early]
+            }
+            if {[dict get $search_run result] ne "running"} break
+            after $cosim::poll_ms
+        }
+        set search_text [cosim::run [file join $folder search] $search_deck [dict get $search_run result]]
+        set search [cosim::read_log [file join $folder search]]
+        if {![dict exists $search cal_done]} {
+            error "the search did not finish"
+        }
+        cosim::check_outputs $search [cosim::measure $search_text t_done] \
+            [cosim::measure $search_text en_starts]
+    } on error {message options} {
+        if {$guess ne ""} { cosim::stop $early }
+        return -options $options $message
+    }
+    cd $folder
     set code [dict get $search code]
     lassign [cosim::rusage $search_text] search_seconds search_steps
     puts "code = $code"
 
     # Whole channel from that code
-    set deck [file join $folder channel.sp]
-    cosim::write $deck [channel::deck $settings [cosim::image_name $image $folder] $code]
-    set text [cosim::run $folder $deck]
+    if {$guess eq $code} {
+        while {[dict get $early result] eq "running"} {
+            after $cosim::poll_ms
+            set early [cosim::poll $early]
+        }
+        set text [cosim::run $folder $deck [dict get $early result]]
+    } else {
+        if {$guess ne ""} {
+            puts stderr "channel: the search found code $code, not $guess; the channel starts again"
+            cosim::stop $early
+            after 500
+            file delete -force [file join $folder logic.log]
+        }
+        cosim::write $deck [channel::deck $settings [cosim::image_name $image $folder] $code]
+        set text [cosim::run $folder $deck]
+    }
+    puts "expected_code_used = [expr {$guess eq $code}]"
     set log [cosim::read_log $folder]
     cosim::check_outputs $log "" [cosim::measure $text en_starts]
     lassign [cosim::rusage $text] seconds steps

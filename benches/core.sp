@@ -42,7 +42,7 @@ xlb7 b7 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
 xlbc code31 vss sky130_fd_pr__cap_mim_m3_1 W=1.7 L=1.7 MF=1 m=1
 
 * Same solver settings as the channel bench
-.option klu bypass=1
+.option klu
 
 .save v(code0) v(code31) v(vdd)
 

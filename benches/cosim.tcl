@@ -86,9 +86,7 @@ proc cosim::logic_lines {image vdd} {
 * XSPICE devices cut trtol from 7 to 1, which triples the time points of
 * the ring. It is set back to ngspice's default, as in the benches without
 * XSPICE; the ring period then reads 0.7 % long against trtol 1.
-* Device bypass and a 2 ns largest step halve the cost of a run; the ring
-* period moves by less than 0.2 % (failure note 5.10).
-.option xtrtol=7 klu bypass=1
+.option xtrtol=7 klu
 .model logic_model d_cosim simulation="ivlng" sim_args=["@IMAGE@"] delay=1e-10
 .model to_logic adc_bridge(in_low=@LOW@ in_high=@HIGH@ rise_delay=1e-10 fall_delay=1e-10)
 .model from_logic dac_bridge(out_low=0 out_high=@VDD@ out_undef=0 t_rise=2e-10 t_fall=2e-10)
@@ -203,51 +201,88 @@ proc cosim::progress_us {folder} {
     return $latest
 }
 
-proc cosim::run_once {deck path status_path} {
-    variable stall_polls
-    variable poll_ms
+# Starts ngspice on a deck in the background; returns the run's state
+proc cosim::start {deck path status_path} {
     file delete -force $status_path
     set pid [exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $path $status_path &]
-    set last -2
-    set still 0
-    set shown ""
-    while {![file exists $status_path]} {
-        after $poll_ms
-        set now [cosim::progress_us [file dirname $path]]
-        if {$now ne "" && $now ne $shown} {
-            puts stderr [format "cosim: %s at %.0f us" [file tail $deck] $now]
-            set shown $now
-        }
-        if {[catch {exec pgrep -P $pid -x ngspice} child]} {
-            set child ""
-        }
-        set ticks [expr {$child eq "" ? -1 : [cosim::cpu_ticks $child]}]
-        if {$ticks >= 0 && $ticks == $last} {
-            incr still
-        } else {
-            set still 0
-        }
-        set last $ticks
-        if {$still >= $stall_polls} {
-            # The shell goes first, so it never writes a status for this run
-            catch {exec kill -KILL $pid}
-            catch {exec kill -KILL $child}
-            return stalled
-        }
-    }
-    after 200
-    set handle [open $status_path]
-    set code [string trim [read $handle]]
-    close $handle
-    return $code
+    return [dict create deck $deck path $path status $status_path pid $pid \
+        last -2 still 0 shown "" result running]
 }
 
-proc cosim::run {folder deck} {
+# One look at a run: its state with result "running", "stalled" or the
+# exit status of ngspice
+proc cosim::poll {run} {
+    variable stall_polls
+    set path [dict get $run path]
+    set status_path [dict get $run status]
+    if {[file exists $status_path]} {
+        after 200
+        set handle [open $status_path]
+        dict set run result [string trim [read $handle]]
+        close $handle
+        return $run
+    }
+    set now [cosim::progress_us [file dirname $path]]
+    if {$now ne "" && $now ne [dict get $run shown]} {
+        puts stderr [format "cosim: %s at %.0f us" [file tail [dict get $run deck]] $now]
+        dict set run shown $now
+    }
+    set pid [dict get $run pid]
+    if {[catch {exec pgrep -P $pid -x ngspice} child]} {
+        set child ""
+    }
+    set ticks [expr {$child eq "" ? -1 : [cosim::cpu_ticks $child]}]
+    if {$ticks >= 0 && $ticks == [dict get $run last]} {
+        dict incr run still
+    } else {
+        dict set run still 0
+    }
+    dict set run last $ticks
+    if {[dict get $run still] >= $stall_polls} {
+        # The shell goes first, so it never writes a status for this run
+        catch {exec kill -KILL $pid}
+        catch {exec kill -KILL $child}
+        dict set run result stalled
+        return $run
+    }
+    dict set run result running
+    return $run
+}
+
+# Stops a run whose result is no longer wanted
+proc cosim::stop {run} {
+    set pid [dict get $run pid]
+    if {[catch {exec pgrep -P $pid -x ngspice} child]} {
+        set child ""
+    }
+    catch {exec kill -KILL $pid}
+    if {$child ne ""} { catch {exec kill -KILL $child} }
+}
+
+proc cosim::run_once {deck path status_path} {
+    variable poll_ms
+    set run [cosim::start $deck $path $status_path]
+    while {1} {
+        set run [cosim::poll $run]
+        if {[dict get $run result] ne "running"} {
+            return [dict get $run result]
+        }
+        after $poll_ms
+    }
+}
+
+# Runs a deck to its end and returns its log. A run already made by
+# cosim::start and cosim::poll passes its result as the first attempt.
+proc cosim::run {folder deck {first ""}} {
     variable attempts
     set path [file join $folder [file rootname [file tail $deck]].log]
     set status_path $path.status
     for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
-        set code [cosim::run_once $deck $path $status_path.$attempt]
+        if {$attempt == 1 && $first ne ""} {
+            set code $first
+        } else {
+            set code [cosim::run_once $deck $path $status_path.$attempt]
+        }
         if {$code ne "stalled"} break
         puts stderr "cosim: ngspice stalled on $deck (attempt $attempt of $attempts)"
         file delete -force [file join [file dirname $deck] logic.log]

@@ -52,7 +52,7 @@ xlq7 q7 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 * Same solver settings as the channel bench
-.option klu bypass=1
+.option klu
 
 .save v(ring_clk) v(vdd)
 

@@ -53,7 +53,7 @@ xcore en d0 d1 d2 d3 d4 ib_dac hold q1 q2 q3 q4 q5 q6 q7 ring_clk vdd vss wetick
     append text [cosim::core_loads]
     append text {
 * Same solver settings as the channel bench
-.option klu bypass=1
+.option klu
 }
     append text [format {
 .control

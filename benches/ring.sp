@@ -45,7 +45,7 @@ xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 
 * Same solver settings as the channel bench, whose runs the model table
 * must match
-.option klu bypass=1
+.option klu
 
 .save v(ring_clk) v(vdd) v(tsense)
 
@@ -235,9 +235,8 @@ foreach shift 5 -5
 end
 option temp = $temp_base
 
-* converged step: 0.25 ns, reltol 1e-4 and no device bypass
+* converged step: 0.25 ns and reltol 1e-4
 option reltol = 1e-4
-option bypass = 0
 tran 0.25n 4.9u
 let half = v(vdd)[length(time) - 1] / 2
 meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle

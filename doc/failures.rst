@@ -850,3 +850,41 @@ schematic runs of 3.2 did not print the power. The read inverters need a
 limit on that current (a longer or narrower device at the same trip point,
 or a starved read stage) before the phase fix can stay. The power row is
 on the pending list until then.
+
+5.10 CI over its time on the extracted core
+-------------------------------------------
+
+CI took 130 minutes on 8 cores (CI run of commit 39952cf), over the
+100-minute target and the 120 minutes CI allows. The chain at tt, the
+search on the core and then the whole channel from its code, took
+1,798 s and 5,536 s of CPU, one after the other. Its 684,906 iterations
+cost 8.1 ms each, where the same deck alone on a lightly loaded machine
+takes 4.7 ms (scratch run speed_A), so eight busy jobs slow each one by
+about 1.7.
+
+Scratch decks at code 14 and tt on the extraction of section 5.8 (runs
+stepcheck) gave the ring periods of the next table, over 4.9 us.
+
+==========================  =========  ==========  ======================
+Step control                Period     Iterations  Against converged run
+==========================  =========  ==========  ======================
+1 ns largest step           122.21 ns  20,411      +0.04 %
+1 ns, device bypass         125.19 ns  20,036      +2.48 %
+2 ns largest step           122.05 ns  13,443      -0.10 %
+2 ns, device bypass         123.65 ns  13,297      +1.22 %
+0.25 ns, reltol 1e-4        122.17 ns  67,997      converged
+==========================  =========  ==========  ======================
+
+Device bypass saved a quarter of the channel's CPU, where the front end
+sits still between crossings, but it moved the ring period by over 1 %,
+so it is not used. The time-base benches now take a 2 ns largest step.
+The ring bench at tt then reads the period 0.107 % short of the converged
+run (run fast2_ring_tt), against 0.088 % long at 1 ns. A 3 ns largest step
+took more iterations than 2 ns in the channel deck (runs speed_C and
+speed_E).
+
+The channel bench also starts the channel beside the search, from the
+code the search found at that corner in the last CI run, and starts it
+again from the searched code if the two differ. A stale entry costs the
+search's time and never changes a result, and the bench prints
+expected_code_used. The chain at tt is then the channel alone.

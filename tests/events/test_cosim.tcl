@@ -122,4 +122,29 @@ result image_folder_below [expr {$below eq "../wetick_cosim.vvp"}] $below
 expect_error image_uppercase {cosim::image_name [file join $run_folder Logic.vvp] $run_folder} "*not lowercase*"
 expect_error image_elsewhere {cosim::image_name /tmp/other/wetick_cosim.vvp $run_folder} "*is not in*"
 
+# Background runs: a short deck ends with its log, a long one is stopped
+set short_deck [file join $scratch short.sp]
+cosim::write $short_deck "* short\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\necho \"done_mark = 1\"\n.endc\n.end"
+set short_log [file join $scratch short.log]
+set run [cosim::start $short_deck $short_log $short_log.status.1]
+set polls 0
+while {[dict get $run result] eq "running" && $polls < 200} {
+    after 100
+    set run [cosim::poll $run]
+    incr polls
+}
+result start_poll_ends [expr {[dict get $run result] eq "0"}] "result [dict get $run result] after $polls polls"
+set text [cosim::run $scratch $short_deck [dict get $run result]]
+result start_poll_log [expr {[cosim::measure $text done_mark] == 1}] "log without done_mark"
+
+set long_deck [file join $scratch long.sp]
+cosim::write $long_deck "* long\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1p 1\n.endc\n.end"
+set long_log [file join $scratch long.log]
+set run [cosim::start $long_deck $long_log $long_log.status.1]
+after 500
+cosim::stop $run
+after 500
+set left [expr {[catch {exec pgrep -f $long_deck}] ? "" : "running"}]
+result stop_ends_run [expr {$left eq "" && ![file exists $long_log.status.1]}] "ngspice $left"
+
 finish cosim
