@@ -199,13 +199,14 @@ Phase  q7..q1
 13     1010101
 =====  ========
 
-The latch input, dummy and ring_clk input inverters are pfet W 2.2 um and
-nfet W 0.73 um at L 0.15 um, the length of the ring's switches, so they
-trip where rising and falling nodes are read evenly and follow that level
-across process. The hold sweep gives steps of 8.68 to 9.44 ns, 0.95 to
-1.04 of T/14, at tt (phases bench, code 11, period 127.5 ns, run
-phases_tt_3), so a stamp's quantisation error spans about 9.4 ns against
-9.1 ns for even phases. A word outside the 14 states is decoded to its
+The latch input, dummy and ring_clk input inverters are pfet W 2.3 um and
+nfet W 0.42 um at L 0.19 um, a little longer than the ring's switches so
+that their crowbar current stays small (failure note 5.9). They trip near
+0.48 of the supply, where rising and falling nodes are read about evenly,
+and follow that level across process. On the extracted core the hold sweep
+gives steps of 8.06 to 9.89 ns, 0.90 to 1.10 of T/14, at tt (phases bench,
+code 13, period 125.3 ns, run power_phases_tt), so a stamp's quantisation
+error spans about 9.9 ns against 9.0 ns for even phases. A word outside the 14 states is decoded to its
 nearest state.
 
 5.4 Logic

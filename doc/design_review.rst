@@ -249,9 +249,10 @@ failure notes and the crossed-corner tables.
    * - V7
      - The 14 phases alternate 5.8 and 12.2 ns.
      - medium
-     - The latch input and dummy inverters are L 0.15 um at a 3:1 width
-       ratio, so they trip where the reads fall evenly, with no transistor
-       added (failure note 3.2). On the extracted core the hold edge
+     - The latch input and dummy inverters are pfet W 2.3 um and nfet
+       W 0.42 um at L 0.19 um, so they trip near where the reads fall
+       evenly with little crowbar current, and no transistor was added
+       (failure notes 3.2 and 5.9). On the extracted core the hold edge
        couples into the starve bias and the ring locks to the sweep's hits,
        so the drawing must keep hold away from ibn and ibp (failure note
        5.8, open).

@@ -836,8 +836,8 @@ code 31 at 12.160 MHz, ratio 2.39, margins 33.8 % and 46.2 % and a step of
 2.71 % at code 13 (run layout3_ring_tt), against 5.079 MHz, 12.152 MHz,
 2.39, 33.9 %, 46.1 % and 2.82 % before (run layout2_ring_m6_tt).
 
-5.9 Crowbar current of the L 0.15 um read inverters (open)
-----------------------------------------------------------
+5.9 Crowbar current of the L 0.15 um read inverters
+---------------------------------------------------
 
 The channel power on the extracted core rose to 83.05 uW at tt, 38.01 uW
 at ss and 213.97 uW at ff (CI run of commit 39952cf), against the 60 uW
@@ -846,7 +846,60 @@ The latch input inverters and the ring's load inverters went from L 0.5 um
 to L 0.15 um at W 2.2 / 0.73 um for even phases (3.2). Every ring node
 swings in about 10 to 20 ns, so each of these 14 inverters conducts from
 vdd to vss for much of every edge, 16 million edges a second. The
-schematic runs of 3.2 did not print the power. The read inverters need a
-limit on that current (a longer or narrower device at the same trip point,
-or a starved read stage) before the phase fix can stay. The power row is
-on the pending list until then.
+schematic runs of 3.2 did not print the power.
+
+Candidates were compared in two scratch decks. Run power_trip sweeps each
+inverter alone for its trip point and drives it with 15 ns ramps into
+3 fF for the charge drawn from vdd in one 135 ns cycle. Run power_core_i
+runs the extracted core at code 13 and tt from a 300 nA reference sink,
+with the candidate sizes written into the extracted netlist, and averages
+the core's vdd power from 4 us to 8 us. The next table gives the figures
+(W of pfet / nfet, both devices of one L).
+
+=================================  =====================  ======  ==========  =========
+Inverter                           Trip at tt, ss, ff     Charge  Core power  Period
+=================================  =====================  ======  ==========  =========
+L 0.15 um, 2.2 / 0.73 (3.2)        0.893, 0.810, 0.972 V  125 fC  65.0 uW     126.28 ns
+L 0.5 um, 0.84 / 0.42 (first cut)  0.741, 0.689, 0.792 V  10 fC   24.8 uW     120.04 ns
+L 0.15 um, 1.26 / 0.42             0.893, 0.816, 0.983 V  63 fC
+L 0.5 um, 0.63 / 0.42, lvt pfet    0.924, 0.870, 0.971 V  54 fC
+L 0.2 um, 2.2 / 0.42               0.855, 0.783, 0.946 V  29 fC   32.5 uW     126.80 ns
+L 0.19 um, 2.2 / 0.42              0.865, 0.792, 0.959 V  34 fC   33.6 uW     125.61 ns
+L 0.25 um, 1.26 / 0.42 stacked     0.857, 0.783, 0.953 V  14 fC   26.5 uW     122.21 ns
+L 0.19 um, 2.3 / 0.42, drawn       0.867, 0.792, 0.963 V  34 fC   33.6 uW     126.69 ns
+=================================  =====================  ======  ==========  =========
+
+Narrower devices at L 0.15 um halve the charge but also the node load
+(3.7 fC of input charge against 6.5 fC), and the lvt pfet keeps the trip
+point only at a width that saves little. From L 0.15 um to 0.19 um the
+nfet's current at the trip point falls by about half at the least width,
+while pfet_01v8 keeps most of its strength. Longer devices pull the trip
+point down as in 3.2. The stacked nfet draws the least, but adds 14
+transistors and a wider tile, and its lighter load speeds the ring by 3 %.
+
+The read inverters are now pfet W 2.3 um and nfet W 0.42 um, both
+L 0.19 um, with no transistor added. They trip at 0.48, 0.47 and 0.51 of
+the supply at tt, ss and ff (0.769 V at sf and 0.973 V at fs, against
+0.769 V and 1.039 V before), and the extra 0.1 um of pfet width keeps the
+period at code 13 within 0.3 % of the old core's. The last row comes from
+the new extraction (``signoff run signoff/core.toml``, SIGNOFF PASS), on
+which the core draws 33.6 uW against 65.0 uW. The channel should therefore
+come to about 52 uW at tt (83.05 uW less the 31.4 uW saved).
+
+The ring bench at tt on the new extraction (run power_ring_tt) gave code 0
+at 5.037 MHz, code 31 at 12.211 MHz, ratio 2.42, margins 34.4 % and
+46.8 % and a step of 2.79 % at code 13 (7.939 MHz), against 5.082 MHz,
+12.160 MHz, 2.39, 33.8 %, 46.2 % and 2.71 % before (run layout3_ring_tt).
+
+The phases bench at tt without mismatch samples (run power_phases_tt)
+gave steps of 0.900 to 1.104 of T/14 at code 13 (period 125.34 ns),
+against 0.907 to 1.087 before (run layout3_phases_tt). The steps after
+rising and falling nodes now differ by up to 0.19 of T/14, as the lower
+trip point predicts. A hit shifts the ring by 0.30 ns on average against
+0.087 ns (cause not traced yet), and the sweep still resolves 0.52 ns. The mismatch
+samples and the ss and ff corners were not run.
+
+The power row stays on the pending list until the channel bench gives its
+figure. The core at the first cut's sizes drew 24.8 uW, so about 9 uW of
+crowbar current is left, and the stacked nfet would save about 7 uW of
+it.

@@ -12,12 +12,12 @@ array set kinds {
     switch_n   {nfet 0.5  0.15}
     enable_p   {pfet 1    0.15}
     enable_n   {nfet 0.5  0.15}
-    load_p     {pfet 2.2  0.15}
-    load_n     {nfet 0.73 0.15}
+    load_p     {pfet 2.3  0.19}
+    load_n     {nfet 0.42 0.19}
     buf_p      {pfet 0.84 0.15}
     buf_n      {nfet 0.42 0.15}
-    in_p       {pfet 2.2  0.15}
-    in_n       {nfet 0.73 0.15}
+    in_p       {pfet 2.3  0.19}
+    in_n       {nfet 0.42 0.19}
     hold_p     {pfet 0.84 0.15}
     hold_n     {nfet 0.42 0.15}
     pass_p     {pfet 0.42 0.15}

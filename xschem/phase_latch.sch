@@ -10,18 +10,18 @@ C {devices/ipin.sym} -600 -260 0 0 {name=p2 lab=hold}
 C {devices/opin.sym} -600 -220 0 0 {name=p3 lab=q}
 C {devices/iopin.sym} -600 -180 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -600 -140 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPI L=0.19 W=2.3 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=dn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=d}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {3:1 at L 0.15, trips where node reads fall evenly} 60 -45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNI L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L 0.19 cuts crowbar, trips near 0.48 vdd} 60 -45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNI L=0.19 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l5 lab=dn}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l7 lab=d}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
-T {width sets the ring node load, hold-independent} 60 55 0 0 0.15 0.15 {}
+T {minimum width, L as the pfet} 60 55 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=MPH L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 20 380 0 0 {name=l10 lab=holdb}

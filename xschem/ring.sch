@@ -55,13 +55,13 @@ C {devices/lab_pin.sym} 270 230 0 0 {name=l22 lab=ns1}
 C {devices/lab_pin.sym} 230 200 0 0 {name=l23 lab=en}
 C {devices/lab_pin.sym} 270 200 0 0 {name=l24 lab=vss}
 T {series with r7 switch} 310 155 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 450 0 0 {name=MPD1 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 450 0 0 {name=MPD1 L=0.19 W=2.3 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 420 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 270 480 0 0 {name=l28 lab=cb1}
 C {devices/lab_pin.sym} 230 450 0 0 {name=l29 lab=r1}
 C {devices/lab_pin.sym} 270 450 0 0 {name=l30 lab=vdd}
 T {same as latch input} 310 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 550 0 0 {name=MND1 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 550 0 0 {name=MND1 L=0.19 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 520 0 0 {name=l31 lab=cb1}
 C {devices/lab_pin.sym} 270 580 0 0 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 230 550 0 0 {name=l33 lab=r1}
@@ -92,13 +92,13 @@ C {devices/lab_pin.sym} 720 350 0 0 {name=l48 lab=vss}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l49 lab=ibn}
 C {devices/lab_pin.sym} 720 320 0 0 {name=l50 lab=vss}
 T {starve, 4 bias units} 760 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 950 450 0 0 {name=MPD2 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 950 450 0 0 {name=MPD2 L=0.19 W=2.3 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 420 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 970 480 0 0 {name=l54 lab=dm2}
 C {devices/lab_pin.sym} 930 450 0 0 {name=l55 lab=r2}
 C {devices/lab_pin.sym} 970 450 0 0 {name=l56 lab=vdd}
 T {dummy, same as latch input} 1010 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 950 550 0 0 {name=MND2 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 950 550 0 0 {name=MND2 L=0.19 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 520 0 0 {name=l57 lab=dm2}
 C {devices/lab_pin.sym} 970 580 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 930 550 0 0 {name=l59 lab=r2}
@@ -129,13 +129,13 @@ C {devices/lab_pin.sym} 1420 350 0 0 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 1380 320 0 0 {name=l75 lab=ibn}
 C {devices/lab_pin.sym} 1420 320 0 0 {name=l76 lab=vss}
 T {starve, 4 bias units} 1460 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1650 450 0 0 {name=MPD3 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 450 0 0 {name=MPD3 L=0.19 W=2.3 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1670 420 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1670 480 0 0 {name=l80 lab=dm3}
 C {devices/lab_pin.sym} 1630 450 0 0 {name=l81 lab=r3}
 C {devices/lab_pin.sym} 1670 450 0 0 {name=l82 lab=vdd}
 T {dummy, same as latch input} 1710 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 550 0 0 {name=MND3 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 550 0 0 {name=MND3 L=0.19 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1670 520 0 0 {name=l83 lab=dm3}
 C {devices/lab_pin.sym} 1670 580 0 0 {name=l84 lab=vss}
 C {devices/lab_pin.sym} 1630 550 0 0 {name=l85 lab=r3}
@@ -166,13 +166,13 @@ C {devices/lab_pin.sym} 2120 350 0 0 {name=l100 lab=vss}
 C {devices/lab_pin.sym} 2080 320 0 0 {name=l101 lab=ibn}
 C {devices/lab_pin.sym} 2120 320 0 0 {name=l102 lab=vss}
 T {starve, 4 bias units} 2160 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2350 450 0 0 {name=MPD4 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2350 450 0 0 {name=MPD4 L=0.19 W=2.3 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2370 420 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 2370 480 0 0 {name=l106 lab=dm4}
 C {devices/lab_pin.sym} 2330 450 0 0 {name=l107 lab=r4}
 C {devices/lab_pin.sym} 2370 450 0 0 {name=l108 lab=vdd}
 T {dummy, same as latch input} 2410 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2350 550 0 0 {name=MND4 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 550 0 0 {name=MND4 L=0.19 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2370 520 0 0 {name=l109 lab=dm4}
 C {devices/lab_pin.sym} 2370 580 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 2330 550 0 0 {name=l111 lab=r4}
@@ -203,13 +203,13 @@ C {devices/lab_pin.sym} 2820 350 0 0 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 2780 320 0 0 {name=l127 lab=ibn}
 C {devices/lab_pin.sym} 2820 320 0 0 {name=l128 lab=vss}
 T {starve, 4 bias units} 2860 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3050 450 0 0 {name=MPD5 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3050 450 0 0 {name=MPD5 L=0.19 W=2.3 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3070 420 0 0 {name=l131 lab=vdd}
 C {devices/lab_pin.sym} 3070 480 0 0 {name=l132 lab=dm5}
 C {devices/lab_pin.sym} 3030 450 0 0 {name=l133 lab=r5}
 C {devices/lab_pin.sym} 3070 450 0 0 {name=l134 lab=vdd}
 T {dummy, same as latch input} 3110 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3050 550 0 0 {name=MND5 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3050 550 0 0 {name=MND5 L=0.19 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3070 520 0 0 {name=l135 lab=dm5}
 C {devices/lab_pin.sym} 3070 580 0 0 {name=l136 lab=vss}
 C {devices/lab_pin.sym} 3030 550 0 0 {name=l137 lab=r5}
@@ -240,13 +240,13 @@ C {devices/lab_pin.sym} 3520 350 0 0 {name=l152 lab=vss}
 C {devices/lab_pin.sym} 3480 320 0 0 {name=l153 lab=ibn}
 C {devices/lab_pin.sym} 3520 320 0 0 {name=l154 lab=vss}
 T {starve, 4 bias units} 3560 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3750 450 0 0 {name=MPD6 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3750 450 0 0 {name=MPD6 L=0.19 W=2.3 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3770 420 0 0 {name=l157 lab=vdd}
 C {devices/lab_pin.sym} 3770 480 0 0 {name=l158 lab=dm6}
 C {devices/lab_pin.sym} 3730 450 0 0 {name=l159 lab=r6}
 C {devices/lab_pin.sym} 3770 450 0 0 {name=l160 lab=vdd}
 T {dummy, same as latch input} 3810 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3750 550 0 0 {name=MND6 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3750 550 0 0 {name=MND6 L=0.19 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3770 520 0 0 {name=l161 lab=dm6}
 C {devices/lab_pin.sym} 3770 580 0 0 {name=l162 lab=vss}
 C {devices/lab_pin.sym} 3730 550 0 0 {name=l163 lab=r6}
@@ -277,13 +277,13 @@ C {devices/lab_pin.sym} 4220 350 0 0 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 4180 320 0 0 {name=l179 lab=ibn}
 C {devices/lab_pin.sym} 4220 320 0 0 {name=l180 lab=vss}
 T {starve, 4 bias units} 4260 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4450 450 0 0 {name=MPD7 L=0.15 W=2.2 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4450 450 0 0 {name=MPD7 L=0.19 W=2.3 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4470 420 0 0 {name=l183 lab=vdd}
 C {devices/lab_pin.sym} 4470 480 0 0 {name=l184 lab=dm7}
 C {devices/lab_pin.sym} 4430 450 0 0 {name=l185 lab=r7}
 C {devices/lab_pin.sym} 4470 450 0 0 {name=l186 lab=vdd}
 T {dummy, same as latch input} 4510 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 550 0 0 {name=MND7 L=0.15 W=0.73 nf=1 mult=1 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4450 550 0 0 {name=MND7 L=0.19 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4470 520 0 0 {name=l187 lab=dm7}
 C {devices/lab_pin.sym} 4470 580 0 0 {name=l188 lab=vss}
 C {devices/lab_pin.sym} 4430 550 0 0 {name=l189 lab=r7}
