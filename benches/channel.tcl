@@ -12,11 +12,11 @@ namespace eval channel {
     variable sine_start_us 5.0
     variable stop_us       107.0
 
-    # Calibrated codes of the CI run of commit 39952cf. The channel starts
-    # at its corner's code while the search runs, and starts again from the
-    # searched code if that differs, so a stale entry costs time and never
-    # changes a result.
-    variable expected_codes {tt 13 ss 8 ff 23}
+    # Calibrated codes of commit 5e74c17 (runs fast3_channel_tt and
+    # final_cal). The channel starts at its corner's code while the search
+    # runs, and starts again from the searched code if that differs, so a
+    # stale entry costs time and never changes a result.
+    variable expected_codes {tt 13 ss 7 ff 24}
 }
 
 proc channel::deck {settings image code} {

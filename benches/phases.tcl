@@ -5,11 +5,14 @@
 
 source [file join [file dirname [info script]] cosim.tcl]
 
+# 450 hits plan 1.6 periods, because a hit's shift of the ring varies
+# with its phase and the probe's mean can fall short of it by a third of
+# the planned advance (failure note 5.9)
 namespace eval phases {
     variable base_units 25
     variable target     8e6
     variable settle     2.5e-6
-    variable hits       330
+    variable hits       450
     variable probe_hits 10
     variable hold_width 40e-9
     variable sample_at  20e-9

@@ -57,19 +57,20 @@ and C, against 25 ns.
 The ring bench gives the frequency at DAC codes 0 and 31, their margins
 beyond the calibration window (7.68 to 8.32 MHz), the code nearest 8 MHz
 and its step, the period's error at the benches' time step, and the
-period's supply and temperature coefficients. Codes 0 and 31 lie at least
-11.1 % below and 10.5 % above the window at every crossing (ss, 1.7 V,
--20 C, low R and C, and ff, 1.9 V, 85 C, high R and C), the ratio of their
-frequencies is 2.20 to 2.42, and the step at the code nearest 8 MHz is at
-most 3.7 % (tt, 1.7 V, -20 C). That table is from the schematic core
-with its wire-load estimates and the 200 nA DAC reference. The drawn core
-runs about 31 % slower, and with the 300 nA reference its extraction
-clears the window by 19.7 % at ss, 1.7 V, -20 C, low R and C (code 0) and
-13.5 % at ff, 1.9 V, 85 C, high R and C (code 31), the two crossings that
-bound the range (failure note 5.6). The other crossings were not run on
-the extraction. The core holds no resistor and its extraction is the same
-at high and low R and C, so those two crossings gave the same figures as
-the locked ss and ff corners.
+period's supply and temperature coefficients. The table below comes from
+the extracted core (read inverters of failure note 5.9, 2 ns largest
+step), with bias and the DAC reference from the schematic; the generator
+names the netlists by the schematic cells it finds. The core holds no
+resistor, so the passive corners change only the bias block.
+
+Codes 0 and 31 lie at least 17.6 % below and 11.0 % above the window at
+every crossing (ss, 1.7 V, -20 C, low R and C, and ff, 1.9 V, 85 C), and
+the ratio of their frequencies is 2.14 to 2.46. The step at the code
+nearest 8 MHz is at most 3.35 % everywhere but at tt, 1.7 V, -20 C, where
+it is 4.06 % against the 4 % of ring_step (code 8). That case is on the
+pending list. The period at the benches' step reads up to 0.83 % long
+against the converged run at the cold and slow crossings (failure note
+5.10).
 
 .. include:: crossed/ring.rst
 
@@ -90,16 +91,19 @@ The crawl bench gives one pulse a crossing at the pulse generators of the
 2.4 Not run at the crossings
 ----------------------------
 
-The cal bench (the search with the logic under d_cosim, about 13 minutes of
-CPU a corner) and the offset bench (30 mismatch samples, taken at typical)
-were not run at the crossings. The ring bench's margins of codes 0 and 31
-stand for the search's range there.
+The cal bench (the search with the logic under d_cosim, about 20 minutes
+of CPU a corner on the extracted core) and the offset bench (30 mismatch
+samples, taken at typical) were not run at the crossings. A crossed cal
+run was started on commit 5e74c17 and stopped before any crossing ended,
+to leave the cores to the CI run. The ring bench's margins of codes 0 and
+31 stand for the search's range there.
 
 3 Cases that failed
 ===================
 
 The review of the first cut found three cases at these crossings, and the
-runs above found no other. The table gives each with what was done.
+ring run on the extracted core found a fourth. The table gives each with
+what was done.
 
 =====================================  ====================================  ========================================
 Case                                   Crossing                              Done
@@ -107,4 +111,5 @@ Case                                   Crossing                              Don
 comp_n hysteresis 0.888 mV             fs, 1.9 V, 85 C                       hysteresis source with room (note 1.8)
 shim time reversal voided the search   ss, 1.7 V, 85 C, high R and C         reversal bound and checks (note 4.6)
 DAC range 2 % beyond the window        ss cold low and ff hot high           wider DAC (note 3.4)
+step of 4.06 % at the code near 8 MHz  tt, 1.7 V, -20 C                      open, on the pending list
 =====================================  ====================================  ========================================

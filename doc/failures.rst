@@ -861,13 +861,23 @@ so it is not used. The time-base benches now take a 2 ns largest step.
 The ring bench at tt then reads the period 0.107 % short of the converged
 run (run fast2_ring_tt), against 0.088 % long at 1 ns. A 3 ns largest step
 took more iterations than 2 ns in the channel deck (runs speed_C and
-speed_E).
+speed_E). On the extraction of 5.9 the error is larger at slow and cold
+corners: 0.53 % at ss and 0.31 % at ff, and up to 0.83 % at the crossings
+(tt, 1.7 V, -20 C), all long (crossed run of commit 5e74c17, table in the
+Wetick crossed corners, section 2.2). The DAC's step near 8 MHz is 2.2 % to
+4.1 %, so a calibrated code stays the one the converged ring would pick
+or its neighbour, and the model of the next issue reads its table with the
+same step control as the channel.
 
 The channel bench also starts the channel beside the search, from the
 code the search found at that corner in the last CI run, and starts it
 again from the searched code if the two differ. A stale entry costs the
 search's time and never changes a result, and the bench prints
-expected_code_used. The chain at tt is then the channel alone.
+expected_code_used. The chain at tt is then the channel alone. With both
+changes the channel bench at tt (run fast3_channel_tt, under a load of
+about ten jobs) took 1,289 s of CPU for the search and 4,050 s for the
+channel, which ran beside it from the expected code, against 1,798 s and
+5,536 s one after the other before.
 =======
 schematic runs of 3.2 did not print the power.
 
@@ -919,13 +929,35 @@ gave steps of 0.900 to 1.104 of T/14 at code 13 (period 125.34 ns),
 against 0.907 to 1.087 before (run layout3_phases_tt). The steps after
 rising and falling nodes now differ by up to 0.19 of T/14, as the lower
 trip point predicts. A hit shifts the ring by 0.30 ns on average against
-0.087 ns (cause not traced yet), and the sweep still resolves 0.52 ns. The mismatch
-samples and the ss and ff corners were not run.
+0.087 ns, and the sweep still resolves 0.52 ns. The cause of the larger
+shift has not been traced.
 
-The power row stays on the pending list until the channel bench gives its
-figure. The core at the first cut's sizes drew 24.8 uW, so about 9 uW of
-crowbar current is left, and the stacked nfet would save about 7 uW of
-it.
+With the benches' 2 ns largest step (5.10), the sweep of 330 hits covered
+only 0.959 of a period at tt and 0.957 in mismatch sample 2 (run
+final_phases), and gave no figure there. The shift of a hit varies with
+the phase it lands in, so the mean that the start run takes from ten hits
+can fall short of the sweep's. The sweep now takes 450 hits, planned to
+cover about 1.6 periods. The next table gives the figures on this
+extraction (steps in T/14).
+
+==============  ====  =========  ========  ========  ===============  =======================
+Run             Code  Period     Shortest  Longest   Mean hit shift   Run folder
+==============  ====  =========  ========  ========  ===============  =======================
+tt              13    125.43 ns  0.898     1.159     0.074 ns         final_phases_tt450
+tt, sample 1    17               0.797     1.137     0.326 ns         final_phases_tt450
+tt, sample 2    18               0.798     1.236     0.414 ns         final_phases_tt450
+tt, sample 3    14               0.808     1.242     0.300 ns         final_phases_tt450
+ss, 330 hits    7     124.04 ns  0.865     1.148     0.534 ns         final_phases
+ff, 330 hits    25    122.71 ns  0.876     1.173     0.005 ns         final_phases
+==============  ====  =========  ========  ========  ===============  =======================
+
+Every phase row is met on this extraction, phase_step_max_mismatch by
+0.008 of T/14 in sample 3. The ss and ff sweeps with 450 hits gave 0.855
+to 1.133 and 0.876 to 1.173 (run final_phases_ssff450). The channel bench
+at tt on this extraction gave 52.24 uW, 14 crossings correct and none
+wrong (run fast3_channel_tt). The core at the first cut's sizes drew
+24.8 uW, so about 9 uW of crowbar current is left, and the stacked nfet
+would save about 7 uW of it.
 
 5.10 CI over its time on the extracted core
 -------------------------------------------
