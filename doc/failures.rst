@@ -774,8 +774,8 @@ about 15 on 8 cores from other runs. The cal, phases and channel benches
 now have time-outs of 60, 60 and 130 minutes, and the sign-off runs start
 before the own tests in CI.
 
-5.8 Hold kicked the starve bias (open under mismatch)
------------------------------------------------------
+5.8 Hold kicked the starve bias
+-------------------------------
 
 On the extracted core the hold sweep of the phases bench found no phase
 steps. Its 330 hits, each meant to land T/280 later in the ring's period
