@@ -77,7 +77,7 @@ crossed-corner document (doc/corners.rst).
 
 The figures of every row, at each corner, are in the results table of the
 README, with the run that made each. The supply current of each block at
-tt, from the block benches of 2026-12-19, is given in the next table.
+tt is given in the next table, with the run that made each figure.
 
 ======================================  ============  ======================
 Block                                   Current       Run
@@ -86,16 +86,19 @@ ladder, from the references             2.0 uA        comp bench, tt
 comparator, comp_p (with 200 nA bias)   1.03 uA       comparator operating point, tt
 comparator, comp_n (with 200 nA bias)   1.16 uA       comparator operating point, tt
 pulse generators, OR tree and encoder   0.72 uA       event bench, tt (idle)
-core at 8.1 MHz (ring, DAC, latches)    6.2 uA        32-code ring sweep, tt
-whole channel                           29.6 uW       channel bench, tt, CI run
+core at code 13 (extracted)             18.7 uA       run power_core_i, tt
+whole channel                           52.24 uW      channel bench, tt, CI run
 ======================================  ============  ======================
 
-The core's figure predates the ring_bias of failure note 3.9, which adds
-1.72 uA at code 12 (bias cell and core, tt, scratch run).
+The first four rows come from the block benches of 2026-12-19 and the
+core's from failure note 5.9. The CI run is that of commit c6c3a50. The
+core's read inverters still draw about 5 uA of crowbar current at tt
+(failure note 5.9).
 
 The idle current of the event path is 2.39 uA at ff, over its 1.5 uA share
-of the power budget, because of leakage at 85 C. The whole channel still
-draws 45.4 uW at ff (channel bench, ff, CI run of commit 0732868).
+of the power budget, because of leakage at 85 C. The whole channel draws
+109.84 uW at ff and 34.87 uW at ss (channel bench, CI run of commit
+c6c3a50).
 
 5 Blocks
 ========
@@ -204,9 +207,11 @@ nfet W 0.42 um at L 0.19 um, a little longer than the ring's switches so
 that their crowbar current stays small (failure note 5.9). They trip near
 0.48 of the supply, where rising and falling nodes are read about evenly,
 and follow that level across process. On the extracted core the hold sweep
-gives steps of 8.06 to 9.89 ns, 0.90 to 1.10 of T/14, at tt (phases bench,
-code 13, period 125.3 ns, run power_phases_tt), so a stamp's quantisation
-error spans about 9.9 ns against 9.0 ns for even phases. A word outside the 14 states is decoded to its
+gives steps of 0.90 to 1.16 of T/14 at tt, 0.86 to 1.13 at ss and 0.88 to
+1.17 at ff, and 0.80 to 1.24 in three mismatch samples at tt (phases
+bench, CI run of commit c6c3a50). At tt (code 13, period 125.4 ns) the
+longest step is 10.4 ns against 9.0 ns for even phases, which bounds a
+stamp's quantisation error. A word outside the 14 states is decoded to its
 nearest state.
 
 5.4 Logic
@@ -229,7 +234,7 @@ restarts the ring on a clk_ref edge and counts for 32 cycles. The search
 keeps the counts of its last passing and last failing trials, which are
 codes c and c + 1, and keeps the code whose count lies nearer 128. The
 search ends 86.75 us after reset release (cal bench, every corner, CI run of
-commit 0732868). At evt the capture takes both
+commit c6c3a50). At evt the capture takes both
 prescaler copies, and the decoded phase selects the copy whose edge lies
 farther from the event. The record is built in the ring_clk domain two or
 three cycles later, and its coarse count is taken one lower when the
@@ -241,6 +246,6 @@ prescaler has wrapped since the event.
 The pending list (signoff/pending) names every row that is not met and
 every part that is not built yet. The record FIFO with its wrap and
 lost-record markers, the real-number model, the reconstruction filter and
-the logic flow are not built yet. On the extracted core the hold edge
-couples into the ring's starve bias, so the phase steps have no figure
-there (failure note 5.8).
+the logic flow are not built yet. At the crossed corner tt, 1.7 V, -20 C
+the DAC step near 8 MHz is 4.06 % against the 4 % the calibration needs
+(Wetick crossed corners, section 2.2).

@@ -189,7 +189,10 @@ failure notes and the crossed-corner tables.
        converged step, four times the model's ring budget.
      - high
      - Every bench that measures the ring uses the channel bench's step
-       control (1 ns largest step, reltol 1e-3, trtol 7, KLU).
+       control (2 ns largest step since failure note 5.10, reltol 1e-3,
+       trtol 7, KLU). At that step the period reads 0.08 % short to 0.83 %
+       long against the converged run over the three corners and the
+       crossings.
      - ring bench: ``ring.period_ns``, ``ring.period_converged_ns`` (0.25 ns,
        reltol 1e-4) and ``ring.period_step_error_pct`` at every corner.
    * - V2
@@ -243,29 +246,31 @@ failure notes and the crossed-corner tables.
      - ring bench rows ``ring_range_ratio``, ``ring_margin_code0``,
        ``ring_margin_code31`` and ``ring_step`` at every corner on the
        extracted core, and the ring bench at the crossed corners
-       (crossed-corner tables). On the extraction, codes 0 and 31 clear the
-       window by at least 19.7 % (ss, 1.7 V, -20 C) and 13.5 % (ff, 1.9 V,
-       85 C), runs layout2_ring_m6 of failure note 5.6.
+       (crossed-corner tables, crossed run of commit 5e74c17). On the
+       extraction, codes 0 and 31 clear the window by at least 17.6 % (ss,
+       1.7 V, -20 C) and 11.0 % (ff, 1.9 V, 85 C). The step near 8 MHz is
+       4.06 % at tt, 1.7 V, -20 C against 4 %, a case on the pending list.
    * - V7
      - The 14 phases alternate 5.8 and 12.2 ns.
      - medium
      - The latch input and dummy inverters are pfet W 2.3 um and nfet
        W 0.42 um at L 0.19 um, so they trip near where the reads fall
        evenly with little crowbar current, and no transistor was added
-       (failure notes 3.2 and 5.9). On the extracted core the hold edge
-       couples into the starve bias and the ring locks to the sweep's hits,
-       so the drawing must keep hold away from ibn and ibp (failure note
-       5.8, open).
+       (failure notes 3.2 and 5.9). The hold column runs away from ibn and
+       ibp, which carry 169 fF of decoupling each, so the ring no longer
+       locks to the sweep's hits (failure note 5.8).
      - phases bench rows ``phase_step_min``, ``phase_step_max`` and the two
-       mismatch rows: met at every corner on the schematic (runs
-       phases_tt_3, phases_ss_2, phases_ff_3) except 1.33 of T/14 in one
-       mismatch sample; no figure on the extraction, all four on the
-       pending list.
+       mismatch rows on the extracted core at every corner: 0.797 to 1.242
+       of T/14 before CI (runs final_phases_tt450 and final_phases_ssff450,
+       failure note 5.9), and 0.797 to 1.242 in the CI run of commit
+       c6c3a50.
    * - V8
      - A hit slowed the ring by 0.14 ns a period, more than R2 claimed.
      - low
      - R2 is corrected, and the model's time origin takes the first two
-       ring edges.
+       ring edges. On the final extracted core a hit shifts the ring by
+       0.005 to 0.53 ns on average, depending on corner and sample
+       (failure note 5.9).
      - phases bench: ``phases.hit_shift_mean_ns``, ``phases.hit_shift_max_ns``,
        ``phases.first_period_error_ns`` and
        ``phases.second_period_error_ns`` at every corner.
@@ -285,10 +290,11 @@ failure notes and the crossed-corner tables.
    * - V11
      - The whole-channel run took 68 minutes a corner.
      - medium
-     - Open. The three corners run side by side. On the extracted core
-       the search and channel at tt took 122 minutes of CPU time, and
-       .ci/run took 130 minutes on 8 cores, over the 100-minute
-       target (failure note 5.7).
+     - The time-base benches take a 2 ns largest step, and the channel
+       starts beside the search from the expected code and again only if
+       the search finds another (failure note 5.10). .ci/run on a fresh
+       clone of commit c6c3a50 took 76 minutes on 8 cores. The search and
+       channel at tt took 1,735 s and 3,941 s of CPU side by side.
      - channel bench: ``channel.cpu_s``, ``channel.steps``,
-       ``channel.search_cpu_s`` and ``channel.search_steps``; CI's time in
-       the README.
+       ``channel.search_cpu_s``, ``channel.search_steps`` and
+       ``channel.expected_code_used``; CI's time in the README.

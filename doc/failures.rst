@@ -877,7 +877,9 @@ expected_code_used. The chain at tt is then the channel alone. With both
 changes the channel bench at tt (run fast3_channel_tt, under a load of
 about ten jobs) took 1,289 s of CPU for the search and 4,050 s for the
 channel, which ran beside it from the expected code, against 1,798 s and
-5,536 s one after the other before.
+5,536 s one after the other before. .ci/run on a fresh clone of commit
+c6c3a50 then took 76 minutes on 8 cores, and the expected code held at
+every corner.
 =======
 schematic runs of 3.2 did not print the power.
 

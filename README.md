@@ -39,23 +39,23 @@ extraction (capacitance only). The comparators, pulse generators, OR tree,
 encoder, ladder and bias are schematic netlists in every bench, the
 channel's included. The last column says which. All figures come from one
 whole `signoff run signoff/wetick.toml`, made by .ci/run on a fresh clone
-of commit 39952cf on 2026-12-20; its report is
+of commit c6c3a50 on 2026-12-21; its report is
 build/signoff/wetick/report.json of that run.
 
 | Row | Limit | tt | ss | ff | Bench | Core |
 |---|---|---|---|---|---|---|
 | channel crossings correct | at least 14 | 14 | 14 | 14 | channel | extracted |
 | channel crossings wrong | at most 0 | 0 | 0 | 0 | channel | extracted |
-| calibrated code | | 13 | 8 | 23 | cal | extracted |
-| calibrated frequency | 7.68 to 8.32 MHz | 7.998 | 8.065 | 7.972 | cal | extracted |
+| calibrated code | | 13 | 7 | 24 | cal | extracted |
+| calibrated frequency | 7.68 to 8.32 MHz | 7.992 | 8.055 | 7.975 | cal | extracted |
 | search done after reset release | at most 100 us | 86.75 | 86.75 | 86.75 | cal | extracted |
 | ring cycles at code 0, 5 to 10 us after the supply ramp | at least 10 | 25 | 31 | 19 | ring | extracted |
-| ring cycles at code 31 | at least 10 | 60 | 66 | 47 | ring | extracted |
+| ring cycles at code 31 | at least 10 | 61 | 68 | 46 | ring | extracted |
 | comparator delay spread, pfet_01v8 pair | at most 1 us | 0.531 | 0.380 | 0.602 | comp | schematic |
 | comparator delay spread, nfet_01v8_lvt pair | at most 1 us | 0.298 | 0.101 | 0.400 | comp | schematic |
 | offset sigma, pfet_01v8 pair (30 samples) | at most 10 mV | 4.39 | | | offset | schematic |
 | offset sigma, nfet_01v8_lvt pair (30 samples) | at most 10 mV | 3.18 | | | offset | schematic |
-| power, all supplies, ladder and bias input | at most 60 uW at tt | 83.05 (missed) | 38.01 | 213.97 | channel | extracted |
+| power, all supplies, ladder and bias input | at most 60 uW at tt | 52.24 | 34.87 | 109.84 | channel | extracted |
 | model time stamps against transistors | at most 100 ns | not measured | | | model not built | |
 | SNDR, 2 kHz tone, 5 kHz band (stretch) | at least 35 dB | not measured | | | model not built | |
 | logic bench failures | at most 0 | not measured | | | model not built | |
@@ -63,12 +63,14 @@ build/signoff/wetick/report.json of that run.
 | flow slack and route rows | | not measured | | | flow not built | |
 
 The channel bench also prints its run statistics and the worst distance of
-a stamp from the median delay of its comparator type and direction. At tt
-the search took 1,798 s of CPU time for 107,864 time points and the channel
-run 5,536 s for 122,639 time points, and the worst distance was 40.3 ns.
-The event list of a channel run at tt of the first cut is drawn in
-doc/channel_tt.png, which scripts/plot_channel.tcl made from that run's
-events.txt (signoff sim, 2026-12-19).
+a stamp from the median delay of its comparator type and direction (45.8,
+32.8 and 51.5 ns at tt, ss and ff). The channel ran beside the search from
+the expected code, which the search confirmed at every corner. At tt the
+search took 1,735 s of CPU time for 60,804 time points and the channel run
+3,941 s for 68,901 time points. The event list of a channel run at tt of
+the first cut is drawn in doc/channel_tt.png, which
+scripts/plot_channel.tcl made from that run's events.txt (signoff sim,
+2026-12-19).
 
 The project's own rows hold the plan's budgets that the specification
 leaves to the design. Their figures are given in the next table, from the
@@ -85,31 +87,35 @@ same run.
 | pulse width on 38 uV/us ramps | 25 to 60 ns | 36.5 to 42.3 | 48.3 to 50.5 | 30.0 to 37.4 | |
 | comparator rms noise, estimate from .noise | at most 166.6 uV | 121.5 | 125.8 | 115.7 | |
 | pulse width, event bench | 25 to 60 ns | 37.4 to 41.7 | 48.4 to 51.3 | 31.2 to 36.1 | |
-| hit to evt | 5 to 20 ns | 10.4 | 15.6 | 7.1 | |
+| hit to evt | 5 to 20 ns | 10.3 | 15.6 | 7.1 | |
 | level and dir valid before evt | at least 3 ns | 10.3 | 15.5 | 7.1 | |
 | wrong codes at evt, of 14 | at most 0 | 0 | 0 | 0 | |
-| ring code-31/code-0 ratio | at least 2.1 | 2.39 | 2.14 | 2.40 | extracted |
-| code 0 below 7.68 MHz | at least 5 % | 33.9 | 19.7 | 48.7 | extracted |
-| code 31 above 8.32 MHz | at least 5 % | 46.1 | 58.7 | 13.5 | extracted |
-| step at the code nearest 8 MHz | at most 4 % | 2.82 | 3.42 | 2.29 | extracted |
-| DAC carry steps, 3 mismatch samples at tt | 0 to 6 % | 1.86 to 5.33 | | | extracted |
-| phase steps, of T/14 | 0.75 to 1.25 | no figure (missed) | no figure (missed) | no figure (missed) | extracted |
+| ring code-31/code-0 ratio | at least 2.1 | 2.42 | 2.15 | 2.39 | extracted |
+| code 0 below 7.68 MHz | at least 5 % | 34.4 | 17.5 | 49.8 | extracted |
+| code 31 above 8.32 MHz | at least 5 % | 46.4 | 63.4 | 11.0 | extracted |
+| step at the code nearest 8 MHz | at most 4 % | 2.79 | 2.89 | 2.25 | extracted |
+| DAC carry steps, 3 mismatch samples at tt | 0 to 6 % | 1.75 to 5.49 | | | extracted |
+| phase steps, of T/14 | 0.75 to 1.25 | 0.898 to 1.159 | 0.855 to 1.133 | 0.876 to 1.173 | extracted |
+| phase steps, 3 mismatch samples at tt | 0.75 to 1.25 | 0.797 to 1.242 | | | extracted |
 
-The phase sweep found no figure on the extraction because the hold edge
-kicked the ring's starve bias and the ring locked to the hits (failure
-note 5.8). On the schematic the steps were 0.90 to 1.10 of T/14 at every
-corner (runs phases_tt_3, phases_ss_2 and phases_ff_3). The ring bench
-also prints the period at the channel's time step against a converged step
-(0.09 %, 0.05 % and 0.08 % long at tt, ss and ff) and the period's supply
-and temperature coefficients (0.88 % per 10 mV and 0.17 % per degree at
-tt). The crossed corners, outside CI, are in doc/corners.rst.
+The phases bench also prints the mean shift of the ring a hit (0.074,
+0.533 and 0.006 ns at tt, ss and ff, 0.30 to 0.41 ns in the samples). The
+ring bench also prints the period at the channel's time step against a
+converged step (0.08 % short at tt, 0.53 % and 0.31 % long at ss and ff)
+and the period's supply and temperature coefficients (0.93 % per 10 mV and
+0.19 % per degree at tt). The crossed corners, outside CI, are in
+doc/corners.rst; at tt, 1.7 V, -20 C the step near 8 MHz is 4.06 %
+against 4 %, a case on the pending list.
 
 Everything not met or not built yet is on the pending list
 (signoff/pending). The whole `signoff run` is the check of record; it
 prints SIGNOFF OPEN while that list has rows. In the run above it ended in
-SIGNOFF FAIL: 35 of 47 row items met, and every failing item but the power at tt (83.05 uW against 60 uW, failure note 5.9) was on the pending list, which now holds that row too. The planted comp fault was caught, `signoff run signoff/core.toml` gave SIGNOFF PASS, and the own tests gave 12 passed, 0 failed. .ci/run exited with status 2 (from make) after 130 minutes on 8 cores, over the 100-minute target, most of it the three
-channel benches side by side, each a search and then the channel on the
-extracted core.
+SIGNOFF OPEN: 40 of 47 row items met, and every failing item was on the
+pending list (the model, logic bench and flow rows of parts not built
+yet). The planted comp fault was caught, `signoff run
+signoff/core.toml` gave SIGNOFF PASS with its layout fault caught, and the
+own tests gave 12 passed, 0 failed. .ci/run exited with status 0 after
+76 minutes (4,573 s) on 8 cores.
 
 ## 2 Tools
 
