@@ -67,8 +67,10 @@ Codes 0 and 31 lie at least 17.6 % below and 11.0 % above the window at
 every crossing (ss, 1.7 V, -20 C, low R and C, and ff, 1.9 V, 85 C), and
 the ratio of their frequencies is 2.14 to 2.46. The step at the code
 nearest 8 MHz is at most 3.35 % everywhere but at tt, 1.7 V, -20 C, where
-it is 4.06 % against the 4 % of ring_step (code 8). That case is on the
-pending list. The period at the benches' step reads up to 0.83 % long
+it is 4.06 % against the 4 % of ring_step (code 8). At a converged step
+the same pair of codes is 3.58 % apart (failure note 5.10), so the miss
+comes mostly from the benches' 2 ns step. That case is on the pending
+list. The period at the benches' step reads up to 0.83 % long
 against the converged run at the cold and slow crossings (failure note
 5.10).
 

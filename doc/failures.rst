@@ -869,6 +869,21 @@ Wetick crossed corners, section 2.2). The DAC's step near 8 MHz is 2.2 % to
 or its neighbour, and the model of the next issue reads its table with the
 same step control as the channel.
 
+The error also differs between neighbouring codes. At tt, 1.7 V, -20 C
+(run stepcold, 8 cycles from 3.5 us) codes 8 and 9 gave the frequencies of
+the next table, so the step between them reads 4.17 % at 2 ns, 3.04 % at
+1 ns and 3.58 % converged. The ring bench's 4.06 % at that crossing
+(Wetick crossed corners, section 2.2) is therefore mostly the step
+control. It stays on the pending list until the step control is settled.
+
+==========================  ==========  ==========  ======
+Step control                Code 8      Code 9      Step
+==========================  ==========  ==========  ======
+2 ns largest step           7.986 MHz   8.319 MHz   4.17 %
+1 ns largest step           8.090 MHz   8.336 MHz   3.04 %
+0.25 ns, reltol 1e-4        8.059 MHz   8.348 MHz   3.58 %
+==========================  ==========  ==========  ======
+
 The channel bench also starts the channel beside the search, from the
 code the search found at that corner in the last CI run, and starts it
 again from the searched code if the two differ. A stale entry costs the
