@@ -90,15 +90,22 @@ The crawl bench gives one pulse a crossing at the pulse generators of the
 
 .. include:: crossed/crawl.rst
 
-2.4 Not run at the crossings
+2.4 Calibration
+---------------
+
+The cal bench runs the search with the logic under d_cosim on the
+extracted core. It ends 86.75 us after reset release at every corner and
+crossing, and the calibrated frequency lies between 7.938 MHz (ss, 1.7 V,
+85 C, high R and C) and 8.114 MHz (tt, 1.7 V, -20 C), inside the 7.68 to
+8.32 MHz of cal_frequency. The shim's time reversals stay under 74 ps.
+
+.. include:: crossed/cal.rst
+
+2.5 Not run at the crossings
 ----------------------------
 
-The cal bench (the search with the logic under d_cosim, about 20 minutes
-of CPU a corner on the extracted core) and the offset bench (30 mismatch
-samples, taken at typical) were not run at the crossings. A crossed cal
-run was started on commit 5e74c17 and stopped before any crossing ended,
-to leave the cores to the CI run. The ring bench's margins of codes 0 and
-31 stand for the search's range there.
+The offset bench (30 mismatch samples, taken at typical) was not run at
+the crossings.
 
 3 Cases that failed
 ===================
