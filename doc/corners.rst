@@ -98,6 +98,8 @@ extracted core. It ends 86.75 us after reset release at every corner and
 crossing, and the calibrated frequency lies between 7.938 MHz (ss, 1.7 V,
 85 C, high R and C) and 8.114 MHz (tt, 1.7 V, -20 C), inside the 7.68 to
 8.32 MHz of cal_frequency. The shim's time reversals stay under 74 ps.
+The uncommitted change that the table's heading names was the ring table
+of section 2.2, regenerated in the same work tree.
 
 .. include:: crossed/cal.rst
 
