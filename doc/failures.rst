@@ -846,56 +846,6 @@ The latch input inverters and the ring's load inverters went from L 0.5 um
 to L 0.15 um at W 2.2 / 0.73 um for even phases (3.2). Every ring node
 swings in about 10 to 20 ns, so each of these 14 inverters conducts from
 vdd to vss for much of every edge, 16 million edges a second. The
-Step control                Period     Iterations  Against converged run
-==========================  =========  ==========  ======================
-1 ns largest step           122.21 ns  20,411      +0.04 %
-1 ns, device bypass         125.19 ns  20,036      +2.48 %
-2 ns largest step           122.05 ns  13,443      -0.10 %
-2 ns, device bypass         123.65 ns  13,297      +1.22 %
-0.25 ns, reltol 1e-4        122.17 ns  67,997      converged
-==========================  =========  ==========  ======================
-
-Device bypass saved a quarter of the channel's CPU, where the front end
-sits still between crossings, but it moved the ring period by over 1 %,
-so it is not used. The time-base benches now take a 2 ns largest step.
-The ring bench at tt then reads the period 0.107 % short of the converged
-run (run fast2_ring_tt), against 0.088 % long at 1 ns. A 3 ns largest step
-took more iterations than 2 ns in the channel deck (runs speed_C and
-speed_E). On the extraction of 5.9 the error is larger at slow and cold
-corners: 0.53 % at ss and 0.31 % at ff, and up to 0.83 % at the crossings
-(tt, 1.7 V, -20 C), all long (crossed run of commit 5e74c17, table in the
-Wetick crossed corners, section 2.2). The DAC's step near 8 MHz is 2.2 % to
-4.1 %, so a calibrated code stays the one the converged ring would pick
-or its neighbour, and the model of the next issue reads its table with the
-same step control as the channel.
-
-The error also differs between neighbouring codes. At tt, 1.7 V, -20 C
-(run stepcold, 8 cycles from 3.5 us) codes 8 and 9 gave the frequencies of
-the next table, so the step between them reads 4.17 % at 2 ns, 3.04 % at
-1 ns and 3.58 % converged. The ring bench's 4.06 % at that crossing
-(Wetick crossed corners, section 2.2) is therefore mostly the step
-control. It stays on the pending list until the step control is settled.
-
-==========================  ==========  ==========  ======
-Step control                Code 8      Code 9      Step
-==========================  ==========  ==========  ======
-2 ns largest step           7.986 MHz   8.319 MHz   4.17 %
-1 ns largest step           8.090 MHz   8.336 MHz   3.04 %
-0.25 ns, reltol 1e-4        8.059 MHz   8.348 MHz   3.58 %
-==========================  ==========  ==========  ======
-
-The channel bench also starts the channel beside the search, from the
-code the search found at that corner in the last CI run, and starts it
-again from the searched code if the two differ. A stale entry costs the
-search's time and never changes a result, and the bench prints
-expected_code_used. The chain at tt is then the channel alone. With both
-changes the channel bench at tt (run fast3_channel_tt, under a load of
-about ten jobs) took 1,289 s of CPU for the search and 4,050 s for the
-channel, which ran beside it from the expected code, against 1,798 s and
-5,536 s one after the other before. .ci/run on a fresh clone of commit
-c6c3a50 then took 76 minutes on 8 cores, and the expected code held at
-every corner.
-=======
 schematic runs of 3.2 did not print the power.
 
 Candidates were compared in two scratch decks. Run power_trip sweeps each
@@ -990,4 +940,54 @@ about 1.7.
 Scratch decks at code 14 and tt on the extraction of section 5.8 (runs
 stepcheck) gave the ring periods of the next table, over 4.9 us.
 
-==========================  =========  ==========  ===============
+==========================  =========  ==========  ======================
+Step control                Period     Iterations  Against converged run
+==========================  =========  ==========  ======================
+1 ns largest step           122.21 ns  20,411      +0.04 %
+1 ns, device bypass         125.19 ns  20,036      +2.48 %
+2 ns largest step           122.05 ns  13,443      -0.10 %
+2 ns, device bypass         123.65 ns  13,297      +1.22 %
+0.25 ns, reltol 1e-4        122.17 ns  67,997      converged
+==========================  =========  ==========  ======================
+
+Device bypass saved a quarter of the channel's CPU, where the front end
+sits still between crossings, but it moved the ring period by over 1 %,
+so it is not used. The time-base benches now take a 2 ns largest step.
+The ring bench at tt then reads the period 0.107 % short of the converged
+run (run fast2_ring_tt), against 0.088 % long at 1 ns. A 3 ns largest step
+took more iterations than 2 ns in the channel deck (runs speed_C and
+speed_E). On the extraction of 5.9 the error is larger at slow and cold
+corners: 0.53 % at ss and 0.31 % at ff, and up to 0.83 % at the crossings
+(tt, 1.7 V, -20 C), all long (crossed run of commit 5e74c17, table in the
+Wetick crossed corners, section 2.2). The DAC's step near 8 MHz is 2.2 % to
+4.1 %, so a calibrated code stays the one the converged ring would pick
+or its neighbour, and the model of the next issue reads its table with the
+same step control as the channel.
+
+The error also differs between neighbouring codes. At tt, 1.7 V, -20 C
+(run stepcold, 8 cycles from 3.5 us) codes 8 and 9 gave the frequencies of
+the next table, so the step between them reads 4.17 % at 2 ns, 3.04 % at
+1 ns and 3.58 % converged. The ring bench's 4.06 % at that crossing
+(Wetick crossed corners, section 2.2) is therefore mostly the step
+control. It stays on the pending list until the step control is settled.
+
+==========================  ==========  ==========  ======
+Step control                Code 8      Code 9      Step
+==========================  ==========  ==========  ======
+2 ns largest step           7.986 MHz   8.319 MHz   4.17 %
+1 ns largest step           8.090 MHz   8.336 MHz   3.04 %
+0.25 ns, reltol 1e-4        8.059 MHz   8.348 MHz   3.58 %
+==========================  ==========  ==========  ======
+
+The channel bench also starts the channel beside the search, from the
+code that the search found at that corner in earlier runs (fast3_channel_tt
+and final_cal), and starts it again from the searched code if the two
+differ. A stale entry costs the
+search's time and never changes a result, and the bench prints
+expected_code_used. The chain at tt is then the channel alone. With both
+changes the channel bench at tt (run fast3_channel_tt, under a load of
+about ten jobs) took 1,289 s of CPU for the search and 4,050 s for the
+channel, which ran beside it from the expected code, against 1,798 s and
+5,536 s one after the other before. .ci/run on a fresh clone of commit
+c6c3a50 then took 76 minutes on 8 cores, and the expected code held at
+every corner.
