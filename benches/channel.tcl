@@ -66,8 +66,8 @@ xload_evt    evt    vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 set num_threads=1
 save vin ring_clk en xchannel.l1 xchannel.l2 xchannel.l3 xchannel.l4 xchannel.l5 xchannel.l6 xchannel.l7
 + vvdd#branch vref_lo#branch vref_hi#branch
-* A 2 ns largest step takes a third fewer iterations than 1 ns and moves
-* the period by 0.13 %% (failure note 5.10)
+* A 2 ns largest step takes a third fewer iterations than 1 ns; the period
+* then reads up to 0.83 %% long against a converged run (failure note 5.10)
 tran 1n %gu 0 2n
 rusage totiter accept rejected time
 %smeas tran t_start when v(en)=%g rise=1

@@ -228,9 +228,7 @@ proc cosim::poll {run} {
         dict set run shown $now
     }
     set pid [dict get $run pid]
-    if {[catch {exec pgrep -P $pid -x ngspice} child]} {
-        set child ""
-    }
+    set child [cosim::child $pid]
     set ticks [expr {$child eq "" ? -1 : [cosim::cpu_ticks $child]}]
     if {$ticks >= 0 && $ticks == [dict get $run last]} {
         dict incr run still
@@ -249,12 +247,18 @@ proc cosim::poll {run} {
     return $run
 }
 
+# The ngspice process under a run's shell, or ""
+proc cosim::child {pid} {
+    if {[catch {exec pgrep -P $pid -x ngspice} child]} {
+        return ""
+    }
+    return $child
+}
+
 # Stops a run whose result is no longer wanted
 proc cosim::stop {run} {
     set pid [dict get $run pid]
-    if {[catch {exec pgrep -P $pid -x ngspice} child]} {
-        set child ""
-    }
+    set child [cosim::child $pid]
     catch {exec kill -KILL $pid}
     if {$child ne ""} { catch {exec kill -KILL $child} }
 }

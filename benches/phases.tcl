@@ -6,7 +6,7 @@
 source [file join [file dirname [info script]] cosim.tcl]
 
 # 450 hits plan 1.6 periods, because a hit's shift of the ring varies
-# with its phase and the probe's mean can fall short of it by a third of
+# with its phase and the probe's mean fell short of it by about a fifth of
 # the planned advance (failure note 5.9)
 namespace eval phases {
     variable base_units 25

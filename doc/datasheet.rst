@@ -248,4 +248,4 @@ every part that is not built yet. The record FIFO with its wrap and
 lost-record markers, the real-number model, the reconstruction filter and
 the logic flow are not built yet. At the crossed corner tt, 1.7 V, -20 C
 the DAC step near 8 MHz is 4.06 % against the 4 % the calibration needs
-(Wetick crossed corners, section 2.2).
+(crossed ring run of commit 5e74c17, Wetick crossed corners, section 2.2).

@@ -192,7 +192,8 @@ failure notes and the crossed-corner tables.
        control (2 ns largest step since failure note 5.10, reltol 1e-3,
        trtol 7, KLU). At that step the period reads 0.08 % short to 0.83 %
        long against the converged run over the three corners and the
-       crossings.
+       crossings (CI run of commit c6c3a50 and crossed ring run of commit
+       5e74c17).
      - ring bench: ``ring.period_ns``, ``ring.period_converged_ns`` (0.25 ns,
        reltol 1e-4) and ``ring.period_step_error_pct`` at every corner.
    * - V2
