@@ -101,6 +101,7 @@ proc channel::main {} {
     set channel_log [file join $folder channel.log]
     set corner [dict get $settings corner]
     set guess ""
+    set early ""
     if {[dict exists $expected_codes $corner]} {
         set guess [dict get $expected_codes $corner]
         cosim::write $deck [channel::deck $settings [cosim::image_name $image $folder] $guess]
@@ -108,15 +109,8 @@ proc channel::main {} {
     }
     cd search
     try {
-        set search_run [cosim::start $search_deck $search_log $search_log.status.1]
-        while {1} {
-            set search_run [cosim::poll $search_run]
-            if {$guess ne "" && [dict get $early result] eq "running"} {
-                set early [cosim::poll $early]
-            }
-            if {[dict get $search_run result] ne "running"} break
-            after $cosim::poll_ms
-        }
+        lassign [cosim::wait [cosim::start $search_deck $search_log $search_log.status.1] $early] \
+            search_run early
         set search_text [cosim::run [file join $folder search] $search_deck [dict get $search_run result]]
         set search [cosim::read_log [file join $folder search]]
         if {![dict exists $search cal_done]} {
@@ -135,10 +129,7 @@ proc channel::main {} {
 
     # Whole channel from that code
     if {$guess eq $code} {
-        while {[dict get $early result] eq "running"} {
-            after $cosim::poll_ms
-            set early [cosim::poll $early]
-        }
+        set early [lindex [cosim::wait $early] 0]
         set text [cosim::run $folder $deck [dict get $early result]]
     } else {
         if {$guess ne ""} {

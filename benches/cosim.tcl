@@ -263,16 +263,25 @@ proc cosim::stop {run} {
     if {$child ne ""} { catch {exec kill -KILL $child} }
 }
 
-proc cosim::run_once {deck path status_path} {
+# Polls a run until it ends, and a second run beside it (or "") while that
+# one still runs; returns both runs' states
+proc cosim::wait {run {beside ""}} {
     variable poll_ms
-    set run [cosim::start $deck $path $status_path]
     while {1} {
         set run [cosim::poll $run]
+        if {$beside ne "" && [dict get $beside result] eq "running"} {
+            set beside [cosim::poll $beside]
+        }
         if {[dict get $run result] ne "running"} {
-            return [dict get $run result]
+            return [list $run $beside]
         }
         after $poll_ms
     }
+}
+
+proc cosim::run_once {deck path status_path} {
+    set run [lindex [cosim::wait [cosim::start $deck $path $status_path]] 0]
+    return [dict get $run result]
 }
 
 # Runs a deck to its end and returns its log. A run already made by

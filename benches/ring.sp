@@ -57,7 +57,13 @@ xlqc ring_clk vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 .control
 set num_threads=1
 set target = 8e6
-set settle = 3.5u
+* Short runs measure 16 cycles from settle. The DAC's reference node
+* charges for a few us after the ramp (first cycle near 2.4 us at tt), and at
+* cold crossings the period still shrank by 4 % between 3.5 and 4.5 us; the
+* 2 ns step control also moves single periods by up to 1 % either way, so a
+* window of 8 cycles misread the step near 8 MHz (failure note 5.11).
+set settle = 5u
+set stop = 7.6u
 
 * start-up at codes 0 and 31: full-swing cycles 5 to 10 us after the ramp,
 * the lesser of the rises through 90 % of vdd and the falls through 10 %
@@ -109,9 +115,7 @@ echo "margin_code31_pct = $&margin31"
 
 * Code nearest 8 MHz: from a first guess on a straight line between the
 * ends, step one code at a time until two adjacent codes bracket 8 MHz.
-* Each run is short: 8 cycles from settle, which waits for the DAC's
-* reference node to charge after the ramp (its first cycle comes near
-* 2.4 us at tt).
+* Each run is short: 16 cycles from settle.
 let guess = floor(31 * ($target - $freq_0) / ($freq_31 - $freq_0) + 0.5)
 if guess < 1
   let guess = 1
@@ -130,11 +134,11 @@ while $runs < 8
     alter ed$&bit gain = $&level
     let bit = bit + 1
   end
-  tran 1n 4.9u 0 2n
+  tran 1n $stop 0 2n
   let half = v(vdd)[length(time) - 1] / 2
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
-  meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
-  let freq = 8 / (t_last - t_first)
+  meas tran t_last when v(ring_clk)=$&half rise=17 td=$settle
+  let freq = 16 / (t_last - t_first)
   let runs = $runs + 1
   set runs = "$&runs"
   let above = freq >= $target
@@ -199,11 +203,11 @@ end
 * supply coefficient: 25 mV either side
 foreach trim 0.025 -0.025
   alter vtrim dc = $trim
-  tran 1n 4.9u 0 2n
+  tran 1n $stop 0 2n
   let half = v(vdd)[length(time) - 1] / 2
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
-  meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
-  let period = (t_last - t_first) / 8
+  meas tran t_last when v(ring_clk)=$&half rise=17 td=$settle
+  let period = (t_last - t_first) / 16
   if $trim > 0
     set period_up = "$&period"
   else
@@ -217,7 +221,7 @@ foreach shift 5 -5
   let moved = $temp_base + $shift
   set moved = "$&moved"
   option temp = $moved
-  tran 1n 4.9u 0 2n
+  tran 1n $stop 0 2n
   let now = v(tsense)[0]
   if abs(now - $moved) > 0.01
     echo "ring: the temperature did not move"
@@ -225,8 +229,8 @@ foreach shift 5 -5
   end
   let half = v(vdd)[length(time) - 1] / 2
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
-  meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
-  let period = (t_last - t_first) / 8
+  meas tran t_last when v(ring_clk)=$&half rise=17 td=$settle
+  let period = (t_last - t_first) / 16
   if $shift > 0
     set period_hot = "$&period"
   else
@@ -237,11 +241,15 @@ option temp = $temp_base
 
 * converged step: 0.25 ns and reltol 1e-4
 option reltol = 1e-4
-tran 0.25n 4.9u
+tran 0.25n $stop
 let half = v(vdd)[length(time) - 1] / 2
 meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
-meas tran t_last when v(ring_clk)=$&half rise=9 td=$settle
-let period_fine = (t_last - t_first) / 8
+meas tran t_mid when v(ring_clk)=$&half rise=9 td=$settle
+meas tran t_last when v(ring_clk)=$&half rise=17 td=$settle
+let period_fine = (t_last - t_first) / 16
+* settling left in the window: the first 8 cycles' period over the last 8's,
+* positive while the ring still speeds up
+let drift = ((t_mid - t_first) / (t_last - t_mid) - 1) * 100
 
 * figures
 let period = 1 / $f_near
@@ -259,6 +267,7 @@ echo "period_converged_ns = $&period_fine_ns"
 echo "period_step_error_pct = $&error"
 echo "supply_coeff_pct_10mv = $&supply_coeff"
 echo "temp_coeff_pct_c = $&temp_coeff"
+echo "settle_drift_pct = $&drift"
 .endc
 
 .end

@@ -45,24 +45,33 @@ proc crossed::corner_log {folder bench corner} {
     error "no log of $bench at $corner under $folder"
 }
 
-# Netlist kinds that the judged rows ran on, from the last column of
-# values.csv (schematic, or the drawn cells' extraction)
-proc crossed::netlists {path} {
-    if {![file exists $path]} {
+# The netlists a run simulated, from its netlists folder: each cell with
+# "schematic" or "extracted" (a netlist whose header says Magic extracted
+# it). values.csv's netlist column is not read: it says schematic for rows
+# whose deck holds the extracted core beside schematic cells.
+proc crossed::netlists {folder} {
+    set paths [lsort [glob -nocomplain -directory [file join $folder netlists] *.spice]]
+    if {[llength $paths] == 0} {
         return "unrecorded"
     }
-    set handle [open $path]
-    set lines [lrange [split [string trim [read $handle]] \n] 1 end]
-    close $handle
     set kinds {}
-    foreach line $lines {
-        set kind [lindex [split $line ,] end]
-        if {$kind ni $kinds} { lappend kinds $kind }
+    foreach path $paths {
+        set name [file tail $path]
+        if {[regsub {\.schematic\.spice$} $name "" cell]} {
+            lappend kinds "$cell schematic"
+            continue
+        }
+        set cell [file rootname $name]
+        set handle [open $path]
+        set head [read $handle 2000]
+        close $handle
+        if {[regexp -nocase {extracted} $head]} {
+            lappend kinds "$cell extracted"
+        } else {
+            lappend kinds "$cell unknown"
+        }
     }
-    if {[llength $kinds] == 0} {
-        return "unrecorded"
-    }
-    return [join $kinds " and "]
+    return [join $kinds ", "]
 }
 
 # ----------------------------------------------------------------------------
@@ -144,7 +153,7 @@ proc crossed::write {bench wanted} {
     foreach corner $corners {
         lappend columns $corner [crossed::figures [crossed::corner_log $folder $bench $corner]]
     }
-    set netlist [crossed::netlists [file join $folder spec values.csv]]
+    set netlist [crossed::netlists $folder]
 
     set path [file join doc crossed $bench.rst]
     file mkdir [file dirname $path]

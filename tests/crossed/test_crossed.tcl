@@ -44,12 +44,19 @@ set chosen [crossed::table ring {tt {a 1.5 b 2} ff {b 3}} {b}]
 result table_chosen [expr {[string first "``a``" $chosen] < 0 && [string first "     - 3" $chosen] > 0}] "table\n$chosen"
 expect_error table_empty {crossed::table ring {tt {a 1} ss {}}} "*no figure at ss*"
 
-# Netlist kinds
-set handle [open [file join $scratch values.csv] w]
-puts $handle "row,where,value,unit,netlist\nring_start_code0,tt,31.0,cycles,schematic\ncal_time,tt,86.7,us,extracted"
+# Netlist kinds, from a run's netlists folder
+file mkdir [file join $scratch netlists]
+set handle [open [file join $scratch netlists bias.schematic.spice] w]
+puts $handle "* bias\n.subckt bias a b\n.ends"
 close $handle
-result netlists_known [expr {[crossed::netlists [file join $scratch values.csv]] eq "schematic and extracted"}] \
-    [crossed::netlists [file join $scratch values.csv]]
-result netlists_missing [expr {[crossed::netlists [file join $scratch none.csv]] eq "unrecorded"}] "missing file"
+set handle [open [file join $scratch netlists wetick_core.spice] w]
+puts $handle "* wetick_core, extracted by Magic\n.subckt wetick_core a\n.ends"
+close $handle
+set handle [open [file join $scratch netlists other.spice] w]
+puts $handle "* other\n.subckt other a\n.ends"
+close $handle
+set kinds [crossed::netlists $scratch]
+result netlists_known [expr {$kinds eq "bias schematic, other unknown, wetick_core extracted"}] $kinds
+result netlists_missing [expr {[crossed::netlists [file join $scratch none]] eq "unrecorded"}] "missing folder"
 
 finish crossed

@@ -90,6 +90,15 @@ result ring_period [near [figure $log period_ns] 125.0 0.1] "period_ns [figure $
 result ring_step_error [near [figure $log period_step_error_pct] 0.0 0.02] "period_step_error_pct [figure $log period_step_error_pct]"
 result ring_supply [near [figure $log supply_coeff_pct_10mv] 0.5 0.02] "supply_coeff_pct_10mv [figure $log supply_coeff_pct_10mv]"
 result ring_temp [near [figure $log temp_coeff_pct_c] 0.2 0.01] "temp_coeff_pct_c [figure $log temp_coeff_pct_c]"
+result ring_settled [near [figure $log settle_drift_pct] 0.0 0.02] "settle_drift_pct [figure $log settle_drift_pct]"
+
+# A clock whose frequency rises 1 % a microsecond, f0 (1 + k t) with
+# k = 1e4 /s: the measure window's two halves of 8 cycles (about 1 us each,
+# centred near 5.56 and 6.56 us) differ in period by
+# (1 + k 6.56u) / (1 + k 5.56u) - 1 = 0.95 %, the first half longer
+set chirped [string map {{sin(2 * pi * v(freq) * time)} {sin(2 * pi * v(freq) * (time + 5e3 * time * time))}} $ring_circuit]
+set log [run_deck ring_chirped $chirped [control_of ring.sp]]
+result ring_drift [near [figure $log settle_drift_pct] 0.95 0.05] "settle_drift_pct [figure $log settle_drift_pct]"
 
 # A stopped clock gives no figures
 set stopped [string map {{v = 0.9 + 0.9 * sin(2 * pi * v(freq) * time)} {v = 0}} $ring_circuit]
