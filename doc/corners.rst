@@ -56,23 +56,24 @@ and C, against 25 ns.
 
 The ring bench gives the frequency at DAC codes 0 and 31, their margins
 beyond the calibration window (7.68 to 8.32 MHz), the code nearest 8 MHz
-and its step, the period's error at the benches' time step, and the
-period's supply and temperature coefficients. The table below comes from
-the extracted core (read inverters of failure note 5.9, 2 ns largest
-step), with bias and the DAC reference from the schematic; the generator
-names the netlists by the schematic cells it finds. The core holds no
-resistor, so the passive corners change only the bias block.
+and its step, the period's error at the benches' time step, the period's
+supply and temperature coefficients, and the settling left in the window
+where those are read (16 cycles from 5 us, failure note 5.11). The table
+below comes from the extracted core (read inverters of failure note 5.9,
+2 ns largest step), with bias and the DAC reference from the schematic,
+crossed ring run of commit 7fdffbf. The core holds no resistor, so the
+passive corners change only the bias block.
 
-Codes 0 and 31 lie at least 17.6 % below and 11.0 % above the window at
-every crossing (ss, 1.7 V, -20 C, low R and C, and ff, 1.9 V, 85 C), and
-the ratio of their frequencies is 2.14 to 2.46. The step at the code
-nearest 8 MHz is at most 3.35 % everywhere but at tt, 1.7 V, -20 C, where
-it is 4.06 % against the 4 % of ring_step (code 8). At a converged step
-the same pair of codes is 3.58 % apart (failure note 5.10), so the miss
-comes mostly from the benches' 2 ns step. That case is on the pending
-list. The period at the benches' step reads up to 0.83 % long
-against the converged run at the cold and slow crossings (failure note
-5.10).
+Every ring row is met at every crossing. Codes 0 and 31 lie at least
+17.5 % below and 11.0 % above the window (ss, and ff at 1.8 V and at
+1.9 V, 85 C, high R and C), and the ratio of their frequencies is 2.14 to
+2.46. The step at the code nearest 8 MHz is 2.22 % to 3.38 %, the largest
+at sf, 1.7 V, -20 C; at tt, 1.7 V, -20 C it is 3.20 %. The earlier run of
+commit 5e74c17 read 4.06 % there over 8 cycles from 3.5 us, before the
+ring had settled (failure note 5.11). The settling left in the window is
+at most 0.008 %. The period at the benches' step reads 0.11 % short to
+0.71 % long against the converged run, long at the cold and slow
+crossings (failure note 5.10).
 
 .. include:: crossed/ring.rst
 
@@ -113,7 +114,8 @@ the crossings.
 ===================
 
 The review of the first cut found three cases at these crossings, and the
-ring run on the extracted core found a fourth. The table gives each with
+ring run on the extracted core of commit 5e74c17 found a fourth, a misread
+of the bench. The table gives each with
 what was done.
 
 =====================================  ====================================  ========================================
@@ -122,5 +124,5 @@ Case                                   Crossing                              Don
 comp_n hysteresis 0.888 mV             fs, 1.9 V, 85 C                       hysteresis source with room (note 1.8)
 shim time reversal voided the search   ss, 1.7 V, 85 C, high R and C         reversal bound and checks (note 4.6)
 DAC range 2 % beyond the window        ss cold low and ff hot high           wider DAC (note 3.4)
-step of 4.06 % at the code near 8 MHz  tt, 1.7 V, -20 C                      open, on the pending list
+step of 4.06 % at the code near 8 MHz  tt, 1.7 V, -20 C                      16 settled cycles: 3.20 % (note 5.11)
 =====================================  ====================================  ========================================

@@ -69,8 +69,8 @@ ff      ff       1.9 V   85 C   low
 ======  =======  ======  =====  =============
 
 Each block's shortest bench was also run at ten crossings of process,
-supply, temperature and passives, outside CI. Those results are in the
-crossed-corner document (doc/corners.rst).
+supply, temperature and passives, outside CI. Those results are in
+Wetick crossed corners, section 2.
 
 4 Characteristics
 =================
@@ -160,25 +160,24 @@ ibp diode (MP3)                    ring_bias   pfet_01v8   4         1 / 1
 =================================  ==========  ==========  ========  ==========
 
 The DAC range of the extracted core at the three corners is given in the
-next table (ring bench, runs layout2_ring_m6 of failure note 5.6). The
-code-31/code-0 ratio of 2.1 to 2.4 leaves codes 0 and 31 at least 19.7 %
-and 13.5 % beyond the calibration window, also at the crossed corners
-that bound the range (ss, 1.7 V, -20 C, low R and C, and ff, 1.9 V, 85 C,
-high R and C).
+next table (crossed ring run of commit 7fdffbf, which also runs the
+three corners). The code-31/code-0 ratio of 2.14 to 2.46 leaves codes 0 and 31
+at least 17.5 % and 11.0 % beyond the calibration window at the three
+corners and at every crossed corner, and the step at the code nearest
+8 MHz is 2.22 % to 3.38 % (Wetick crossed corners, section 2.2).
 
 ======  ===========  ============  =======
 Corner  Code 0       Code 31       Ratio
 ======  ===========  ============  =======
-tt      5.08 MHz     12.15 MHz     2.39
-ss      6.17 MHz     13.21 MHz     2.14
-ff      3.94 MHz     9.44 MHz      2.40
+tt      5.04 MHz     12.18 MHz     2.42
+ss      6.33 MHz     13.60 MHz     2.15
+ff      3.86 MHz     9.24 MHz      2.40
 ======  ===========  ============  =======
 
 After calibration the period still follows supply and temperature. At the
-code nearest 8 MHz it rises by 0.88 % per 10 mV of supply and by 0.17 %
-per degree at tt on the extracted core (ring bench, run layout2_ring_m6_tt),
-and the table in doc/crossed/ring.rst gives both at every crossed corner on
-the schematic.
+code nearest 8 MHz it rises by 1.00 % per 10 mV of supply and by 0.18 %
+per degree at tt on the extracted core (same run); the crossed-corner
+table gives both at every corner.
 
 The 14 latch words of one ring period, in the order the ring passes them,
 are given in the next table. The logic decodes them to the phase.
@@ -246,6 +245,4 @@ prescaler has wrapped since the event.
 The pending list (signoff/pending) names every row that is not met and
 every part that is not built yet. The record FIFO with its wrap and
 lost-record markers, the real-number model, the reconstruction filter and
-the logic flow are not built yet. At the crossed corner tt, 1.7 V, -20 C
-the DAC step near 8 MHz is 4.06 % against the 4 % the calibration needs
-(crossed ring run of commit 5e74c17, Wetick crossed corners, section 2.2).
+the logic flow are not built yet.

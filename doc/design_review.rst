@@ -190,12 +190,13 @@ failure notes and the crossed-corner tables.
      - high
      - Every bench that measures the ring uses the channel bench's step
        control (2 ns largest step since failure note 5.10, reltol 1e-3,
-       trtol 7, KLU). At that step the period reads 0.08 % short to 0.83 %
+       trtol 7, KLU). At that step the period reads 0.11 % short to 0.71 %
        long against the converged run over the three corners and the
-       crossings (CI run of commit c6c3a50 and crossed ring run of commit
-       5e74c17).
+       crossings (crossed ring run of commit 7fdffbf).
      - ring bench: ``ring.period_ns``, ``ring.period_converged_ns`` (0.25 ns,
-       reltol 1e-4) and ``ring.period_step_error_pct`` at every corner.
+       reltol 1e-4) and ``ring.period_step_error_pct`` at every corner,
+       over 16 cycles from 5 us; own row ``ring_settled`` holds the
+       settling left in that window (failure note 5.11).
    * - V2
      - ``make channel`` exited 2 on a row with no figure and printed no event
        list or progress.
@@ -247,10 +248,10 @@ failure notes and the crossed-corner tables.
      - ring bench rows ``ring_range_ratio``, ``ring_margin_code0``,
        ``ring_margin_code31`` and ``ring_step`` at every corner on the
        extracted core, and the ring bench at the crossed corners
-       (crossed-corner tables, crossed run of commit 5e74c17). On the
-       extraction, codes 0 and 31 clear the window by at least 17.6 % (ss,
-       1.7 V, -20 C) and 11.0 % (ff, 1.9 V, 85 C). The step near 8 MHz is
-       4.06 % at tt, 1.7 V, -20 C against 4 %, a case on the pending list.
+       (Wetick crossed corners, section 2.2, crossed ring run of commit
+       7fdffbf). On the extraction, codes 0 and 31 clear the window by at
+       least 17.5 % (ss) and 11.0 % (ff), and the step near 8 MHz is 2.22 %
+       to 3.38 % at every crossing.
    * - V7
      - The 14 phases alternate 5.8 and 12.2 ns.
      - medium

@@ -968,8 +968,9 @@ The error also differs between neighbouring codes. At tt, 1.7 V, -20 C
 (run stepcold, 8 cycles from 3.5 us) codes 8 and 9 gave the frequencies of
 the next table, so the step between them reads 4.17 % at 2 ns, 3.04 % at
 1 ns and 3.58 % converged. The ring bench's 4.06 % at that crossing
-(Wetick crossed corners, section 2.2) is therefore mostly the step
-control. It stays on the pending list until the step control is settled.
+(Wetick crossed corners, section 2.2) was therefore put down to the step
+control and kept on the pending list. Note 5.11 found that the bench's
+window, not the step control, made most of it.
 
 ==========================  ==========  ==========  ======
 Step control                Code 8      Code 9      Step
@@ -991,3 +992,41 @@ channel, which ran beside it from the expected code, against 1,798 s and
 5,536 s one after the other before. .ci/run on a fresh clone of commit
 c6c3a50 then took 76 minutes on 8 cores, and the expected code held at
 every corner.
+
+5.11 Step read before the ring had settled
+------------------------------------------
+
+The ring bench read the step near 8 MHz over 8 cycles from 3.5 us. At tt,
+1.7 V, -20 C that gave 4.06 % against the 4 % of ring_step (crossed ring
+run of commit 5e74c17), and note 5.10 put the excess down to the 2 ns
+step control. Scratch decks on the extracted core at that crossing, codes
+8 and 9 over 36 cycles from 3.5 us (run stepctl), showed two other causes.
+The ring had not settled: at the converged step the period at code 8 fell
+from 127.6 ns in the first cycle after 3.5 us to 122.7 ns eight cycles
+later, and stayed at 122.5 ns from about 5 us, because the DAC's reference
+node still charges after the supply ramp, more slowly when cold. And at
+the 2 ns step single periods scatter by about 1 % either way (117.7 to
+121.0 ns at code 9 after settling), so the two edges of an 8-cycle window
+move its mean by a few tenths of a percent.
+
+Over cycles 12 to 36 the four step controls of the next table give the
+same step, 3.18 % to 3.24 %; the 2 ns step reads both periods about
+0.45 % long. Iterations are for both codes together.
+
+==========================  ==========  ==========  ======  ==========
+Step control                Code 8      Code 9      Step    Iterations
+==========================  ==========  ==========  ======  ==========
+2 ns largest step           123.12 ns   119.25 ns   3.24 %  56,200
+1 ns largest step           122.67 ns   118.87 ns   3.20 %  82,324
+Gear, 1 ns largest step     122.74 ns   118.96 ns   3.18 %  124,070
+0.25 ns, reltol 1e-4        122.52 ns   118.75 ns   3.18 %  260,678
+==========================  ==========  ==========  ======  ==========
+
+Tighter control at 2 ns over the old window was also run (run stepctl):
+trtol 3, trtol 1, Gear and reltol 1e-4 cost 1.7, 2.6, 1.8 and 2.9 times
+the iterations of the 2 ns step and did not change the settling, so the
+step control stays as note 5.10 left it. The ring bench now waits until
+5 us and reads 16 cycles for the step, the coefficients and the period
+against the converged run, and the converged run prints the settling left
+in that window (the period of its first 8 cycles over its last 8, minus
+one) for the own row ring_settled, at most 0.2 % either way.

@@ -104,8 +104,8 @@ ring bench also prints the period at the channel's time step against a
 converged step (0.08 % short at tt, 0.53 % and 0.31 % long at ss and ff)
 and the period's supply and temperature coefficients (0.93 % per 10 mV and
 0.19 % per degree at tt). The crossed corners, outside CI, are in
-doc/corners.rst; at tt, 1.7 V, -20 C the step near 8 MHz is 4.06 %
-against 4 %, a case on the pending list.
+Wetick crossed corners, section 2; every ring row is met at every
+crossing there (crossed ring run of commit 7fdffbf).
 
 Everything not met or not built yet is on the pending list
 (signoff/pending). The whole `signoff run` is the check of record; it
