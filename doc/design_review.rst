@@ -264,8 +264,8 @@ failure notes and the crossed-corner tables.
      - phases bench rows ``phase_step_min``, ``phase_step_max`` and the two
        mismatch rows on the extracted core at every corner: 0.797 to 1.242
        of T/14 before CI (runs final_phases_tt450 and final_phases_ssff450,
-       failure note 5.9), and 0.797 to 1.242 in the CI run of commit
-       c6c3a50.
+       failure note 5.9), and 0.797 to 1.242 in the CI runs of commits
+       c6c3a50 and d30da66.
    * - V8
      - A hit slowed the ring by 0.14 ns a period, more than R2 claimed.
      - low
@@ -295,8 +295,8 @@ failure notes and the crossed-corner tables.
      - The time-base benches take a 2 ns largest step, and the channel
        starts beside the search from the expected code and again only if
        the search finds another (failure note 5.10). .ci/run on a fresh
-       clone of commit c6c3a50 took 76 minutes on 8 cores. The search and
-       channel at tt took 1,735 s and 3,941 s of CPU side by side.
+       clone of commit d30da66 took 76 minutes on 8 cores. The search and
+       channel at tt took 1,572 s and 4,152 s of CPU side by side.
      - channel bench: ``channel.cpu_s``, ``channel.steps``,
        ``channel.search_cpu_s``, ``channel.search_steps`` and
        ``channel.expected_code_used``; CI's time in the README.

@@ -39,7 +39,7 @@ extraction (capacitance only). The comparators, pulse generators, OR tree,
 encoder, ladder and bias are schematic netlists in every bench, the
 channel's included. The last column says which. All figures come from one
 whole `signoff run signoff/wetick.toml`, made by .ci/run on a fresh clone
-of commit c6c3a50 on 2026-12-21; its report is
+of commit d30da66 on 2026-12-21; its report is
 build/signoff/wetick/report.json of that run.
 
 | Row | Limit | tt | ss | ff | Bench | Core |
@@ -66,8 +66,8 @@ The channel bench also prints its run statistics and the worst distance of
 a stamp from the median delay of its comparator type and direction (45.8,
 32.8 and 51.5 ns at tt, ss and ff). The channel ran beside the search from
 the expected code, which the search confirmed at every corner. At tt the
-search took 1,735 s of CPU time for 60,804 time points and the channel run
-3,941 s for 68,901 time points. The event list of a channel run at tt of
+search took 1,572 s of CPU time for 60,804 time points and the channel run
+4,152 s for 68,901 time points. The event list of a channel run at tt of
 the first cut is drawn in doc/channel_tt.png, which
 scripts/plot_channel.tcl made from that run's events.txt (signoff sim,
 2026-12-19).
@@ -93,7 +93,8 @@ same run.
 | ring code-31/code-0 ratio | at least 2.1 | 2.42 | 2.15 | 2.39 | extracted |
 | code 0 below 7.68 MHz | at least 5 % | 34.4 | 17.5 | 49.8 | extracted |
 | code 31 above 8.32 MHz | at least 5 % | 46.4 | 63.4 | 11.0 | extracted |
-| step at the code nearest 8 MHz | at most 4 % | 2.79 | 2.89 | 2.25 | extracted |
+| step at the code nearest 8 MHz | at most 4 % | 2.85 | 3.06 | 2.35 | extracted |
+| settling left in the ring bench's 16-cycle window | -0.2 to 0.2 % | 0.002 | 0.003 | 0.002 | extracted |
 | DAC carry steps, 3 mismatch samples at tt | 0 to 6 % | 1.75 to 5.49 | | | extracted |
 | phase steps, of T/14 | 0.75 to 1.25 | 0.898 to 1.159 | 0.855 to 1.133 | 0.876 to 1.173 | extracted |
 | phase steps, 3 mismatch samples at tt | 0.75 to 1.25 | 0.797 to 1.242 | | | extracted |
@@ -101,21 +102,21 @@ same run.
 The phases bench also prints the mean shift of the ring a hit (0.074,
 0.533 and 0.006 ns at tt, ss and ff, 0.30 to 0.41 ns in the samples). The
 ring bench also prints the period at the channel's time step against a
-converged step (0.08 % short at tt, 0.53 % and 0.31 % long at ss and ff)
-and the period's supply and temperature coefficients (0.93 % per 10 mV and
-0.19 % per degree at tt). The crossed corners, outside CI, are in
+converged step (0.11 % short at tt, 0.60 % and 0.21 % long at ss and ff)
+and the period's supply and temperature coefficients (1.00 % per 10 mV and
+0.18 % per degree at tt). The crossed corners, outside CI, are in
 Wetick crossed corners, section 2; every ring row is met at every
 crossing there (crossed ring run of commit 7fdffbf).
 
 Everything not met or not built yet is on the pending list
 (signoff/pending). The whole `signoff run` is the check of record; it
 prints SIGNOFF OPEN while that list has rows. In the run above it ended in
-SIGNOFF OPEN: 40 of 47 row items met, and every failing item was on the
+SIGNOFF OPEN: 41 of 48 row items met, and every failing item was on the
 pending list (the model, logic bench and flow rows of parts not built
 yet). The planted comp fault was caught, `signoff run
 signoff/core.toml` gave SIGNOFF PASS with its layout fault caught, and the
 own tests gave 12 passed, 0 failed. .ci/run exited with status 0 after
-76 minutes (4,573 s) on 8 cores.
+76 minutes (4,587 s) on 8 cores.
 
 ## 2 Tools
 
