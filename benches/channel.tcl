@@ -66,8 +66,9 @@ xload_evt    evt    vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
 set num_threads=1
 save vin ring_clk en xchannel.l1 xchannel.l2 xchannel.l3 xchannel.l4 xchannel.l5 xchannel.l6 xchannel.l7
 + vvdd#branch vref_lo#branch vref_hi#branch
-* A 2 ns largest step takes a third fewer iterations than 1 ns; the period
-* then reads up to 0.83 %% long against a converged run (failure note 5.10)
+* A 2 ns largest step takes a third fewer iterations than 1 ns; the ring
+* bench then reads the period up to 0.71 %% long against a converged run at
+* the crossed corners (failure notes 5.10 and 5.11)
 tran 1n %gu 0 2n
 rusage totiter accept rejected time
 %smeas tran t_start when v(en)=%g rise=1
@@ -119,7 +120,7 @@ proc channel::main {} {
         cosim::check_outputs $search [cosim::measure $search_text t_done] \
             [cosim::measure $search_text en_starts]
     } on error {message options} {
-        if {$guess ne ""} { cosim::stop $early }
+        if {$early ne ""} { cosim::stop $early }
         return -options $options $message
     }
     cd $folder
@@ -132,7 +133,7 @@ proc channel::main {} {
         set early [lindex [cosim::wait $early] 0]
         set text [cosim::run $folder $deck [dict get $early result]]
     } else {
-        if {$guess ne ""} {
+        if {$early ne ""} {
             puts stderr "channel: the search found code $code, not $guess; the channel starts again"
             cosim::stop $early
             after 500

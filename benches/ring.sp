@@ -59,11 +59,18 @@ set num_threads=1
 set target = 8e6
 * Short runs measure 16 cycles from settle. The DAC's reference node
 * charges for a few us after the ramp (first cycle near 2.4 us at tt), and at
-* cold crossings the period still shrank by 4 % between 3.5 and 4.5 us; the
+* cold crossings the period still shrank by nearly 4 % between 3.5 and 4.5 us; the
 * 2 ns step control also moves single periods by up to 1 % either way, so a
 * window of 8 cycles misread the step near 8 MHz (failure note 5.11).
+* stop leaves room for 17 rises after settle at 7.5 MHz, below the lower
+* code of any pair that brackets 8 MHz.
 set settle = 5u
 set stop = 7.6u
+set cycles = 16
+let rise_last = $cycles + 1
+set rise_last = "$&rise_last"
+let rise_mid = $cycles / 2 + 1
+set rise_mid = "$&rise_mid"
 
 * start-up at codes 0 and 31: full-swing cycles 5 to 10 us after the ramp,
 * the lesser of the rises through 90 % of vdd and the falls through 10 %
@@ -115,7 +122,7 @@ echo "margin_code31_pct = $&margin31"
 
 * Code nearest 8 MHz: from a first guess on a straight line between the
 * ends, step one code at a time until two adjacent codes bracket 8 MHz.
-* Each run is short: 16 cycles from settle.
+* Each run is short: the window of cycles from settle.
 let guess = floor(31 * ($target - $freq_0) / ($freq_31 - $freq_0) + 0.5)
 if guess < 1
   let guess = 1
@@ -137,8 +144,8 @@ while $runs < 8
   tran 1n $stop 0 2n
   let half = v(vdd)[length(time) - 1] / 2
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
-  meas tran t_last when v(ring_clk)=$&half rise=17 td=$settle
-  let freq = 16 / (t_last - t_first)
+  meas tran t_last when v(ring_clk)=$&half rise=$rise_last td=$settle
+  let freq = $cycles / (t_last - t_first)
   let runs = $runs + 1
   set runs = "$&runs"
   let above = freq >= $target
@@ -206,8 +213,8 @@ foreach trim 0.025 -0.025
   tran 1n $stop 0 2n
   let half = v(vdd)[length(time) - 1] / 2
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
-  meas tran t_last when v(ring_clk)=$&half rise=17 td=$settle
-  let period = (t_last - t_first) / 16
+  meas tran t_last when v(ring_clk)=$&half rise=$rise_last td=$settle
+  let period = (t_last - t_first) / $cycles
   if $trim > 0
     set period_up = "$&period"
   else
@@ -229,8 +236,8 @@ foreach shift 5 -5
   end
   let half = v(vdd)[length(time) - 1] / 2
   meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
-  meas tran t_last when v(ring_clk)=$&half rise=17 td=$settle
-  let period = (t_last - t_first) / 16
+  meas tran t_last when v(ring_clk)=$&half rise=$rise_last td=$settle
+  let period = (t_last - t_first) / $cycles
   if $shift > 0
     set period_hot = "$&period"
   else
@@ -244,11 +251,11 @@ option reltol = 1e-4
 tran 0.25n $stop
 let half = v(vdd)[length(time) - 1] / 2
 meas tran t_first when v(ring_clk)=$&half rise=1 td=$settle
-meas tran t_mid when v(ring_clk)=$&half rise=9 td=$settle
-meas tran t_last when v(ring_clk)=$&half rise=17 td=$settle
-let period_fine = (t_last - t_first) / 16
-* settling left in the window: the first 8 cycles' period over the last 8's,
-* positive while the ring still speeds up
+meas tran t_mid when v(ring_clk)=$&half rise=$rise_mid td=$settle
+meas tran t_last when v(ring_clk)=$&half rise=$rise_last td=$settle
+let period_fine = (t_last - t_first) / $cycles
+* settling left in the window: the period of its first half over its
+* second half's, positive while the ring still speeds up
 let drift = ((t_mid - t_first) / (t_last - t_mid) - 1) * 100
 
 * figures

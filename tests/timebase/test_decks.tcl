@@ -103,7 +103,8 @@ result ring_drift [near [figure $log settle_drift_pct] 0.95 0.05] "settle_drift_
 # A stopped clock gives no figures
 set stopped [string map {{v = 0.9 + 0.9 * sin(2 * pi * v(freq) * time)} {v = 0}} $ring_circuit]
 set log [run_deck ring_stopped $stopped [control_of ring.sp]]
-result ring_stopped [expr {[figure $log freq_code0_mhz] eq "" && [figure $log code_8mhz] eq ""}] "figures from a stopped clock"
+result ring_stopped [expr {[figure $log freq_code0_mhz] eq "" && [figure $log code_8mhz] eq ""
+    && [figure $log settle_drift_pct] eq ""}] "figures from a stopped clock"
 
 # ----------------------------------------------------------------------------
 # DAC deck
