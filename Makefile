@@ -17,7 +17,7 @@ LAYOUT     := $(BUILD)/layout/wetick_core.mag
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup netlists core-netlist layout layout-image logic channel bench crossed crossed-table mismatch
-.PHONY: views test own-tests signoff pending clean
+.PHONY: views test own-tests signoff pending clean recon
 
 all: netlists core-netlist layout logic
 
@@ -83,6 +83,11 @@ mismatch: setup views
 	-signoff sim $(CONFIG) dac --corner tt --samples $(SAMPLES) -j 2 --out $(BUILD)/runs/dac_mismatch
 	-signoff sim $(CONFIG) phases --corner tt --samples $(SAMPLES) -j 2 --out $(BUILD)/runs/phases_mismatch
 	@grep -h . $(BUILD)/runs/dac_mismatch/spec/table.md $(BUILD)/runs/phases_mismatch/spec/table.md
+
+# Uniform reconstruction and SNDR of one event list (make recon EVENTS=path)
+recon:
+	@test -n "$(EVENTS)" || { echo "make recon: give the event list as EVENTS=path" >&2; exit 2; }
+	$(TCLSH) recon/recon.tcl $(EVENTS)
 
 # Tests: the project's own, then the whole sign-off run
 test: setup views logic
