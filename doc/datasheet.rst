@@ -239,10 +239,57 @@ farther from the event. The record is built in the ring_clk domain two or
 three cycles later, and its coarse count is taken one lower when the
 prescaler has wrapped since the event.
 
+5.5 Reconstruction
+------------------
+
+The reconstruction is Tcl (recon/). It reads an event list, unwraps each
+record's stamp at the wrap records and takes stamp x T/14 as its time, with
+T = window_cycles / fref_hz / count from the list's header. Between
+crossings it holds the middle of the band that the input entered, 0.375 V +
+0.15 V per band above the lowest. The level voltages are parameters of the
+reconstruction. A list stops with an error that names the file, the line
+and the cause when records are out of time order, when the trailer is
+missing or disagrees with the records, when a lost-records marker is
+present, or when a crossing is not next to the current band.
+
+Each output sample is the held waveform through the 5 kHz ideal low-pass
+under a 6 ms 3-term Blackman-Harris window. The window is a sum of
+cosines, so the kernel's integral over every hold interval is an exact sum
+of five sine integrals. Si is the project's own: a Maclaurin series to 4,
+Chebyshev pieces to 24 and an asymptotic series beyond, within 2e-11 of
+the continued fraction. The kernel is flat within 0.001 dB to 4.5 kHz,
+6 dB down at 5 kHz and more than 90 dB down from 5.5 kHz. The output (40 kHz by default) starts 3 ms
+after the time origin and ends 3 ms before the end stamp.
+
+The SNDR is measured on every output sample. A sine with offset is fitted
+at the largest in-band DFT bin, and its frequency is refined by
+Gauss-Newton steps. The residual's power in the band is the sum of its DFT
+bins up to 5 kHz under a 4-term Blackman-Harris window.
+``make recon EVENTS=path`` prints the SNDR and the fitted tone of a list.
+
+The own tests reconstruct two generated lists of a full-scale tone 22 mHz
+below 2 kHz, over 24 ms with two wraps, stamped in steps of T/14 with T =
+125 ns. The tone is detuned because at exactly 2 kHz the stamp errors
+repeat every half period and leave nothing in the band. The bound is the
+in-band SNDR of the held waveform itself, from exact Fourier integrals over
+36 tone periods. The figures are given in the next table.
+
+======================================  ========  ========  ===========  =========
+List                                    SNDR      Bound     Tone         Amplitude
+======================================  ========  ========  ===========  =========
+ideal levels                            94.84 dB  94.39 dB  1999.978 Hz  0.5721 V
+level offsets of 4.4 mV sigma, seeded   58.51 dB  58.51 dB  1999.978 Hz  0.5727 V
+======================================  ========  ========  ===========  =========
+
+The held waveform of a 0.6 V tone that spans all eight bands has a
+fundamental of 0.572 V, so the reconstructed amplitude is 4.6 % below the
+input's. That test case is kept as a listed miss (tests/known_misses.txt).
+
 6 Status
 ========
 
 The pending list (signoff/pending) names every row that is not met and
 every part that is not built yet. The record FIFO with its wrap and
-lost-record markers, the real-number model, the reconstruction filter and
-the logic flow are not built yet.
+lost-record markers, the real-number model and the logic flow are not
+built yet. The reconstruction is built and tested on generated lists, and
+the SNDR row waits for the model.

@@ -140,6 +140,9 @@ from its schematic into build/.
 | `make channel` | runs the whole channel at typical: the code search on the core with the logic under d_cosim, then the channel from that code on one period of a 10 kHz, 1.2 Vpp sine. It prints the simulated time every 5 us while it runs, then the event list, the crossing counts and the power, and exits by the two crossing rows alone |
 | `make test` | starts `signoff run` whole on each configuration in signoff/ (the channel's and the drawn core's), runs the project's own tests beside them, prints each run's report and signoff/pending |
 
+`make recon EVENTS=path` rebuilds the uniform output of an event list and
+prints its SNDR in the 5 kHz band with the fitted tone.
+
 `make bench BENCH=comp CORNER=ss` runs one bench at one corner while
 designing. `make crossed BENCH=ring JOBS=4` runs one bench at the three
 corners and at the ten crossed corners of benches/crossed.toml (process
@@ -159,6 +162,7 @@ The tree is laid out by views.
 | layout/ | core.tcl, the Magic script that draws the core (`make layout`) |
 | benches/ | ngspice decks, the Tcl of the command benches, and the crossed-corner configuration |
 | rtl/ | the calibration, timer and capture logic |
+| recon/ | the reconstruction filter, its event list reader and the SNDR measurement |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | own tests, cases/ (inputs written here), faults/ (planted bugs) |
 | doc/ | datasheet, design review, failure notes, crossed-corner tables |
