@@ -78,6 +78,7 @@ foreach {name script} {
     cycles  tests/core/test_cycles.tcl
     decks   tests/timebase/test_decks.tcl
     recon   tests/recon/test_recon.tcl
+    params  tests/params/test_params.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]
