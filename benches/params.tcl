@@ -8,8 +8,13 @@ source [file join [file dirname [info script]] phases.tcl]
 source [file join [file dirname [info script]] events.tcl]
 
 namespace eval params {
-    # Ramps through every level, in mV/us
+    # Ramps through every level, in mV/us. The channel's input crosses its
+    # levels at 25 to 38 mV/us, and the delay law is fitted from 25 mV/us
+    # up: the nfet_01v8_lvt comparators' rising delay bends away from
+    # d0 + k / S below it (21 ns off at 25 mV/us in a fit that took in the
+    # 5 mV/us ramp, tt).
     variable slopes      {5 25 50}
+    variable fit_from    25
 
     # Ramp ends at the middles of the outer bands, after a settle
     variable ramp_lo     0.375
@@ -343,10 +348,17 @@ proc params::event_read {text} {
 }
 
 # Delay law d0 + k / S per level and direction from the ramps: a dict of
-# slope to event_read result. Returns level -> dir -> {d0_ns k} with k in
-# ns mV/us, and the worst residual of the fit in ns.
-proc params::fit {ramps} {
-    if {[dict size $ramps] < 2} {
+# slope to event_read result. The law is fitted over the ramps at or above
+# fit_from mV/us and checked against every ramp. Returns level -> dir ->
+# {d0_ns k} with k in ns mV/us, and the worst residual in ns.
+proc params::fit {ramps {fit_from 0}} {
+    foreach slope [dict keys $ramps] {
+        if {!([string is double -strict $slope] && $slope > 0)} {
+            error "slope $slope is not positive"
+        }
+    }
+    set fitted [dict filter $ramps script {slope ramp} {expr {$slope >= $fit_from}}]
+    if {[dict size $fitted] < 2} {
         error "the delay law needs ramps at two slopes at least"
     }
     set result [dict create]
@@ -354,15 +366,15 @@ proc params::fit {ramps} {
     foreach level {1 2 3 4 5 6 7} {
         foreach dir {1 0} {
             set points {}
+            set checks {}
             dict for {slope ramp} $ramps {
-                if {$slope <= 0} {
-                    error "slope $slope is not positive"
-                }
-                lappend points [list [expr {1.0 / $slope}] [dict get $ramp delay $level $dir]]
+                set point [list [expr {1.0 / $slope}] [dict get $ramp delay $level $dir]]
+                lappend checks $point
+                if {$slope >= $fit_from} { lappend points $point }
             }
             lassign [params::line $points] d0 k
             dict set result $level $dir [list $d0 $k]
-            foreach point $points {
+            foreach point $checks {
                 lassign $point x y
                 set residual [expr {max($residual, abs($d0 + $k * $x - $y))}]
             }
@@ -382,11 +394,13 @@ proc params::text {corner rings ramps phase_code} {
     if {[dict size $rings] == 0} {
         error "no ring run"
     }
-    lassign [params::fit $ramps] law residual
+    variable fit_from
+    lassign [params::fit $ramps $fit_from] law residual
     set first [lindex [dict values $ramps] 0]
     set lines [list "wetick_model_params 1" "corner $corner"]
-    lappend lines [format "# delay law fitted over %s mV/us, worst residual %.1f ns" \
-        [join [lsort -real [dict keys $ramps]] ", "] $residual]
+    lappend lines [format "# delay law fitted at %s mV/us, worst residual %.1f ns at %s mV/us" \
+        [join [lsort -real [lmap slope [dict keys $ramps] {expr {$slope >= $fit_from ? $slope : [continue]}}]] ", "] \
+        $residual [join [lsort -real [dict keys $ramps]] ", "]]
     foreach level {1 2 3 4 5 6 7} {
         lappend lines [format "tap %d %.5f" $level [dict get $first tap $level]]
     }

@@ -43,6 +43,18 @@ result fit_rising [expr {[near $d0_rise 400 1e-6] && [near $k_rise 2000 1e-6]}] 
 result fit_falling [expr {[near $d0_fall 300 1e-6] && [near $k_fall 3000 1e-6]}] "$d0_fall $k_fall"
 result fit_residual [near $residual 0 1e-6] "residual $residual"
 expect_error fit_one_slope {params::fit [dict create 25 [ramp_for 25]]} "*two slopes*"
+expect_error fit_one_fitted {params::fit $ramps 30} "*two slopes*"
+
+# Fitted from 25 mV/us up, a ramp at 5 mV/us 30 ns off the law shows as
+# the residual and moves nothing
+set bent [dict create 5 [dict map {key value} [ramp_for 5] {
+    if {$key eq "delay"} { dict set value 4 1 [expr {[dict get $value 4 1] + 30.0}] }
+    set value
+}] 25 [ramp_for 25] 50 [ramp_for 50]]
+lassign [params::fit $bent 25] law residual
+lassign [dict get $law 4 1] d0_bent k_bent
+result fit_from_law [expr {[near $d0_bent 400 1e-6] && [near $k_bent 2000 1e-6]}] "$d0_bent $k_bent"
+result fit_from_residual [near $residual 30 1e-6] "residual $residual"
 expect_error fit_negative {params::fit [dict create -5 [ramp_for 5] 25 [ramp_for 25]]} "*not positive*"
 
 # ----------------------------------------------------------------------------
