@@ -23,8 +23,8 @@ module wetick_cosim (
     logic        cal_done;
     logic [8:0]  count_pass;
     logic [8:0]  count_fail;
-    logic [23:0] record;
-    logic        record_valid;
+    logic [23:0] rec;
+    logic        rec_valid;
     integer      log_file;
 
     // d_cosim passes one input and one output vector, most significant first
@@ -41,13 +41,14 @@ module wetick_cosim (
         .evt          (evt),
         .level        (level),
         .dir          (dir),
+        .rec_ack      (1'b1),
         .ring_en      (ring_en),
         .code         (code),
         .cal_done     (cal_done),
         .count_pass   (count_pass),
         .count_fail   (count_fail),
-        .record       (record),
-        .record_valid (record_valid)
+        .rec          (rec),
+        .rec_valid    (rec_valid)
     );
 
     // Record log
@@ -71,9 +72,11 @@ module wetick_cosim (
         $fflush(log_file);
     end
 
-    always @(posedge ring_clk)
-        if (record_valid) begin
-            $fwrite(log_file, "record %0.3f %06h\n", $realtime, record);
+    // rec_ack is held high, so every record shown is taken at the next
+    // clk_ref rise
+    always @(posedge clk_ref)
+        if (rec_valid) begin
+            $fwrite(log_file, "record %0.3f %06h\n", $realtime, rec);
             $fflush(log_file);
         end
 

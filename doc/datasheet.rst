@@ -44,7 +44,8 @@ clk_ref                        in     2 MHz CMOS      calibration reference
 rst_n                          in     CMOS            asynchronous reset, released on clk_ref
 cal_load, cal_code_in[4:0]     in     CMOS            load a stored code in place of the search
 cal_done, cal_code[4:0]        out    CMOS            search status and result
-record[23:0], record_valid     out    CMOS            event record in the ring_clk domain
+rec[23:0], rec_valid           out    CMOS            oldest record, clk_ref domain
+rec_ack                        in     CMOS            reader takes the shown record
 vdd, vss                       --     1.7 to 1.9 V    supply
 =============================  =====  ==============  ==========================================
 
@@ -52,8 +53,14 @@ A record holds coarse[13:0], pre[1:0], phase[3:0], level[2:0] and dir, from
 the most significant bit down. Level 1 to 7 is a crossing, and dir is 1 for
 a rising one. The time stamp is coarse x 56 + pre x 14 + phase, in units of
 1/14 of a ring period, and the first ring_clk edge after the ring starts is
-stamp 14. The handshake into the clk_ref domain (rec, rec_valid, rec_ack)
-and the record FIFO are not built yet.
+stamp 14. Level 0 with dir 0 is a wrap record, which marks stamp 0 of the
+next epoch of 2^14 x 56 stamps, and level 0 with dir 1 is a lost-records
+marker, written after one or more records were dropped on a full FIFO.
+
+rec and rec_valid change only on a rising clk_ref edge. At a rising edge
+where rec_valid and rec_ack are both 1, the shown record is taken, and from
+that edge on rec shows the next record or rec_valid is 0. A reader that
+holds rec_ack at 1 takes one record a clk_ref cycle.
 
 3 Operating conditions
 ======================
@@ -216,17 +223,20 @@ nearest state.
 5.4 Logic
 ---------
 
-The logic is synthesisable SystemVerilog in four modules, given in the next
+The logic is synthesisable SystemVerilog in the modules given in the next
 table.
 
-===============  =========  ====================================================
-Module           Clock      Function
-===============  =========  ====================================================
-wetick_cal       clk_ref    reset release, code search or stored code, ring start
-wetick_timer     ring_clk   2-bit prescaler on both edges, 14-bit coarse count
-wetick_capture   evt        level, dir, latch word and prescaler copies at evt
-wetick_phase     --         latch word to phase 0 to 13
-===============  =========  ====================================================
+==================  ===============  =================================================
+Module              Clock            Function
+==================  ===============  =================================================
+wetick_cal          clk_ref, gated   reset release, code search or stored code, ring start
+wetick_timer        ring_clk         2-bit prescaler on both edges, 14-bit coarse count
+wetick_capture      evt, ring_clk    level, dir, latch word and prescaler copies at evt
+wetick_phase        --               latch word to phase 0 to 13
+wetick_fifo         ring_clk, gated  record register, wrap and marker records, four words
+                    clk_ref          read pointer and shown record (rec, rec_valid)
+wetick_clock_cells  --               behavioural clock gate and clock inverter
+==================  ===============  =================================================
 
 Each search step stops the ring for two reference cycles, changes the code,
 restarts the ring on a clk_ref edge and counts for 32 cycles. The search
@@ -239,10 +249,30 @@ farther from the event. The record is built in the ring_clk domain two or
 three cycles later, and its coarse count is taken one lower when the
 prescaler has wrapped since the event.
 
+Records are written into four words in the ring_clk domain and read in the
+clk_ref domain, with Gray pointers and two-flop synchronisers. The read
+pointer is synchronised on the coarse clock, so a freed word is seen about
+1 us after the read. A wrap record is due four ring_clk edges after the
+coarse count wraps, which is the synchroniser delay of an event, so every
+event whose hit came before the wrap is written ahead of it. An event due in
+the same cycle goes first when it carries coarse 16383, and after the wrap
+record otherwise. A record that finds the FIFO full is dropped, and a
+lost-records marker is written as soon as a word is free. The evt toggle is
+held until cal_done, so no record is written before the search ends, and a
+search starts only from reset, which clears both pointers.
+
+The record register, each FIFO word, the write control and the shown record
+are clocked through latch-based clock gates that open only for a load, and
+the search's clock stops at cal_done. In the flow these gates are the kit's
+sky130_fd_sc_hd__dlclkp_1 cells. Logic test ``logic_fifo`` covers the
+order of records, events in each of the last four ring cycles before a wrap
+and in the first after it, fourteen wraps (two with the input at rest), a
+full FIFO with its marker, events during the search, clearing at a search
+start and the handshake under a random rec_ack.
+
 6 Status
 ========
 
 The pending list (signoff/pending) names every row that is not met and
-every part that is not built yet. The record FIFO with its wrap and
-lost-record markers, the real-number model, the reconstruction filter and
-the logic flow are not built yet.
+every part that is not built yet. The real-number model, the
+reconstruction filter and the logic flow are not built yet.

@@ -51,8 +51,8 @@ and the bench or test that covers it.
      - Records are built in the ring_clk domain, and the timer writes a wrap
        record at every wrap.
      - Records are built in the ring_clk domain (logic test
-       ``logic_capture``). The FIFO and the wrap record are not built yet and
-       are on the pending list.
+       ``logic_capture``), and logic test ``logic_fifo`` runs through
+       fourteen wraps, two of them with the input at rest.
    * - R4
      - Two 16-bit counters at 8 MHz and an under-booked ring take the
        reserve, and a bench with logic that draws nothing hides it.
@@ -82,7 +82,9 @@ and the bench or test that covers it.
      - medium
      - A lost-records marker and a trailer with the record count, end time
        and marker count, checked by the reconstruction.
-     - Not built yet (FIFO and reconstruction), on the pending list.
+     - Logic test ``logic_fifo``: a full FIFO keeps four records and writes
+       one marker after the two it dropped. The reconstruction is not built
+       yet and is on the pending list.
    * - R8
      - Search and sine in one whole-channel run take 20 to 45 minutes a
        corner.
@@ -153,7 +155,9 @@ what was done.
      - The FIFO and record registers are clocked through gates that open only
        for a write, and the logic's power is budgeted by flop count and
        clock rate.
-     - Not built yet. The FIFO is on the pending list with this rule.
+     - The clock gates are in the RTL, and the search's clock stops at
+       cal_done. The flow's power report is not built yet and is on the
+       pending list.
    * - S4
      - An event just before a coarse wrap can be written after the wrap
        record, so the reader places it one wrap (8.19 ms) late.
@@ -161,9 +165,12 @@ what was done.
      - A wrap record waits until every event captured before the wrap is
        written, and an event and a wrap due together are written event
        first.
-     - Not built yet. The FIFO and wrap record are on the pending list with
-       this rule and its test (events in each of the last four ring cycles
-       before a wrap).
+     - Logic test ``logic_fifo``: hits in each of the last four ring cycles
+       before a wrap and in the first after it, evt 5 to 20 ns after the
+       hit, so that it falls on the other side of the wrap edge. The wrap
+       record waits four edges, and an event due with it goes first only
+       when it carries coarse 16383, because an event hit just after the
+       wrap edge can share that cycle.
 
 3 Review of the first cut
 =========================

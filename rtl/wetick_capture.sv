@@ -7,6 +7,7 @@
 module wetick_capture (
     input  logic        ring_clk,
     input  logic        rst_n,
+    input  logic        enable,
     input  logic        evt,
     input  logic [2:0]  level,
     input  logic        dir,
@@ -14,8 +15,9 @@ module wetick_capture (
     input  logic [1:0]  pre,
     input  logic [1:0]  pre_fall,
     input  logic [13:0] coarse,
-    output logic [23:0] record,
-    output logic        record_valid
+    output logic        event_due,
+    output logic [23:0] event_word,
+    output logic        event_last_coarse
 );
 
     logic [2:0]  level_held;
@@ -30,6 +32,8 @@ module wetick_capture (
     logic [13:0] coarse_event;
 
     // Taken at evt
+    // The toggle stays still until enable (cal_done), so an event during the
+    // search leaves nothing in the synchroniser for the time base to find.
     always_ff @(posedge evt or negedge rst_n) begin
         if (!rst_n) begin
             level_held    <= 3'd0;
@@ -44,7 +48,7 @@ module wetick_capture (
             word_held     <= latch_word;
             pre_held      <= pre;
             pre_fall_held <= pre_fall;
-            toggle        <= ~toggle;
+            if (enable) toggle <= ~toggle;
         end
     end
 
@@ -65,21 +69,18 @@ module wetick_capture (
 
     // Coarse count of the event
     // The record is built two or three ring cycles after the event, and the
-    // counter may have wrapped past the event's prescaler value since.
+    // counter may have stepped past the event's prescaler value since. At a
+    // wrap the borrow gives 16383, the last count of the old epoch.
     assign coarse_event = (pre < pre_event) ? coarse - 14'd1 : coarse;
 
-    // Record build in the ring_clk domain
+    // Toggle synchroniser into the ring_clk domain
     always_ff @(posedge ring_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            toggle_sync  <= 3'd0;
-            record       <= 24'd0;
-            record_valid <= 1'b0;
-        end else begin
-            toggle_sync  <= {toggle_sync[1:0], toggle};
-            record_valid <= toggle_sync[2] ^ toggle_sync[1];
-            if (toggle_sync[2] ^ toggle_sync[1])
-                record <= {coarse_event, pre_event, phase, level_held, dir_held};
-        end
+        if (!rst_n) toggle_sync <= 3'd0;
+        else        toggle_sync <= {toggle_sync[1:0], toggle};
     end
+
+    assign event_due         = toggle_sync[2] ^ toggle_sync[1];
+    assign event_word        = {coarse_event, pre_event, phase, level_held, dir_held};
+    assign event_last_coarse = &coarse_event;
 
 endmodule

@@ -9,6 +9,7 @@ module wetick_timer (
     input  logic        clear,
     output logic [1:0]  pre,
     output logic [1:0]  pre_fall,
+    output logic        coarse_clock,
     output logic [13:0] coarse
 );
 
@@ -24,10 +25,16 @@ module wetick_timer (
         else       pre_fall <= pre;
     end
 
-    // Coarse count at ring_clk / 4
-    // pre[1] falls as the prescaler wraps from 3 to 0, so it clocks the
-    // counter and only two flops toggle at the ring frequency.
-    always_ff @(negedge pre[1] or posedge clear) begin
+    // Coarse clock at ring_clk / 4
+    // pre[1] falls as the prescaler wraps from 3 to 0, so its inverse rises
+    // there and only two flops toggle at the ring frequency. The inverter is
+    // a cell of its own because the generated clock is placed on its output.
+    wetick_clock_inverter divider_output (
+        .clk   (pre[1]),
+        .clk_n (coarse_clock)
+    );
+
+    always_ff @(posedge coarse_clock or posedge clear) begin
         if (clear) coarse <= 14'd0;
         else       coarse <= coarse + 14'd1;
     end

@@ -46,6 +46,7 @@ foreach {name files} {
     logic_phase   {tests/logic/tb_phase.sv}
     logic_capture {tests/logic/tb_capture.sv tests/logic/ring_model.sv}
     logic_reset   {tests/logic/tb_reset.sv}
+    logic_fifo    {tests/logic/tb_fifo.sv}
 } {
     set image [file join $scratch $name.vvp]
     if {[catch {exec iverilog -g2012 -o $image {*}$files {*}$rtl 2>@1} message]} {

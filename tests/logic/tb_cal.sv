@@ -17,8 +17,8 @@ module tb_cal;
     logic       cal_done;
     logic [8:0] count_pass;
     logic [8:0] count_fail;
-    logic [23:0] record;
-    logic       record_valid;
+    logic [23:0] rec;
+    logic       rec_valid;
     real        period_ns;
     real        first_edge_ns;
     real        base_mhz;
@@ -49,13 +49,14 @@ module tb_cal;
         .evt          (1'b0),
         .level        (3'd0),
         .dir          (1'b0),
+        .rec_ack      (1'b1),
         .ring_en      (ring_en),
         .code         (code),
         .cal_done     (cal_done),
         .count_pass   (count_pass),
         .count_fail   (count_fail),
-        .record       (record),
-        .record_valid (record_valid)
+        .rec          (rec),
+        .rec_valid    (rec_valid)
     );
 
     task automatic search(input string name, input real base, input real step,

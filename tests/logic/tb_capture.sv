@@ -23,8 +23,8 @@ module tb_capture;
     logic        cal_done;
     logic [8:0]  count_pass;
     logic [8:0]  count_fail;
-    logic [23:0] record;
-    logic        record_valid;
+    logic [23:0] rec;
+    logic        rec_valid;
     real         first_edge_ns;
     real         event_ns [0:EVENTS-1];
     int          received = 0;
@@ -52,31 +52,32 @@ module tb_capture;
         .evt          (evt),
         .level        (level),
         .dir          (dir),
+        .rec_ack      (1'b1),
         .ring_en      (ring_en),
         .code         (code),
         .cal_done     (cal_done),
         .count_pass   (count_pass),
         .count_fail   (count_fail),
-        .record       (record),
-        .record_valid (record_valid)
+        .rec          (rec),
+        .rec_valid    (rec_valid)
     );
 
-    // Record check
+    // Record check, one record taken at each clk_ref edge
     // The exact stamp is 14 for the first period after the first ring_clk
     // edge plus the whole phases since that edge.
-    always @(posedge ring_clk) begin
-        if (record_valid) begin
+    always @(posedge clk_ref) begin
+        if (rec_valid) begin
             int stamp;
             int expected;
-            stamp    = record[23:10] * 56 + record[9:8] * 14 + record[7:4];
+            stamp    = rec[23:10] * 56 + rec[9:8] * 14 + rec[7:4];
             expected = 14 + $floor(14.0 * (event_ns[received] - first_edge_ns) / PERIOD_NS);
             if (stamp != expected || stamp <= last_stamp
-                    || record[3:1] != (received % 7) + 1 || record[0] != received[0]) begin
+                    || rec[3:1] != (received % 7) + 1 || rec[0] != received[0]) begin
                 $display("FAIL event %0d at %0.2f ns: stamp %0d (pre %0d phase %0d) expected %0d",
-                         received, event_ns[received], stamp, record[9:8], record[7:4], expected);
+                         received, event_ns[received], stamp, rec[9:8], rec[7:4], expected);
                 failures++;
             end
-            pre_seen[record[9:8]]++;
+            pre_seen[rec[9:8]]++;
             last_stamp = stamp;
             received++;
         end
@@ -105,7 +106,7 @@ module tb_capture;
             #10 evt = 1'b1;
             #30 evt = 1'b0;
         end
-        #(6.0 * PERIOD_NS);
+        #5000;
 
         if (received != EVENTS) begin
             $display("FAIL %0d records for %0d events", received, EVENTS);

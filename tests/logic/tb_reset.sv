@@ -14,8 +14,8 @@ module tb_reset;
     logic        cal_done;
     logic [8:0]  count_pass;
     logic [8:0]  count_fail;
-    logic [23:0] record;
-    logic        record_valid;
+    logic [23:0] rec;
+    logic        rec_valid;
     int          unknowns;
 
     always #250 clk_ref = ~clk_ref;
@@ -31,13 +31,14 @@ module tb_reset;
         .evt          (1'b0),
         .level        (3'd0),
         .dir          (1'b0),
+        .rec_ack      (1'b1),
         .ring_en      (ring_en),
         .code         (code),
         .cal_done     (cal_done),
         .count_pass   (count_pass),
         .count_fail   (count_fail),
-        .record       (record),
-        .record_valid (record_valid)
+        .rec          (rec),
+        .rec_valid    (rec_valid)
     );
 
     function automatic int count_unknown(input logic [49:0] bits);
@@ -51,10 +52,10 @@ module tb_reset;
     initial begin
         #1 rst_n = 1'b0;
         #2000;
-        unknowns = count_unknown({ring_en, code, cal_done, count_pass, count_fail, record, record_valid});
+        unknowns = count_unknown({ring_en, code, cal_done, count_pass, count_fail, rec, rec_valid});
         rst_n = 1'b1;
         #3000;
-        unknowns += count_unknown({ring_en, code, cal_done, count_pass, count_fail, record, record_valid});
+        unknowns += count_unknown({ring_en, code, cal_done, count_pass, count_fail, rec, rec_valid});
         $display("reset_unknowns = %0d", unknowns);
         $display("RESULT %0d", unknowns);
         $finish;

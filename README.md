@@ -25,9 +25,9 @@ more than the bias and the ring. At reset the logic searches the ring's
                                                               hit
  core: ring_dac --> ring_bias --> ring (7 stages) --> r1..r7 --> phase_latch x7 --> q1..q7
                                                \--> ring_clk
- logic (SystemVerilog): wetick_cal, wetick_timer, wetick_capture
-   <-- clk_ref, rst_n, cal_load, ring_clk, q1..q7, level, dir, evt
-   --> en, d0..d4 to the core, cal_done, records
+ logic (SystemVerilog): wetick_cal, wetick_timer, wetick_capture, wetick_fifo
+   <-- clk_ref, rst_n, cal_load, ring_clk, q1..q7, level, dir, evt, rec_ack
+   --> en, d0..d4 to the core, cal_done, rec, rec_valid
 ```
 
 ## 1 Results
@@ -158,7 +158,7 @@ The tree is laid out by views.
 | spice/ | core.spice and channel.spice, the levels above the leaves |
 | layout/ | core.tcl, the Magic script that draws the core (`make layout`) |
 | benches/ | ngspice decks, the Tcl of the command benches, and the crossed-corner configuration |
-| rtl/ | the calibration, timer and capture logic |
+| rtl/ | the calibration, timer, capture and record FIFO logic |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | own tests, cases/ (inputs written here), faults/ (planted bugs) |
 | doc/ | datasheet, design review, failure notes, crossed-corner tables |
