@@ -6,6 +6,9 @@
 source [file join [file dirname [info script]] cosim.tcl]
 source [file join [file dirname [info script]] cal.tcl]
 source [file join [file dirname [info script]] events.tcl]
+source [file join [file dirname [info script]] params.tcl]
+source [file join [file dirname [info script]] agreement.tcl]
+source [file join [file dirname [info script]] .. model model.tcl]
 
 namespace eval channel {
     # Sine from its minimum at 5 us, records checked up to 107 us
@@ -17,6 +20,61 @@ namespace eval channel {
     # runs, and starts again from the searched code if that differs, so a
     # stale entry costs time and never changes a result.
     variable expected_codes {tt 13 ss 7 ff 24}
+
+    # The model is compared with the transistors at typical. Its block runs
+    # go beside the search: the ring at the loaded code up to the last
+    # crossing, and a sparse table of codes for the model's own search.
+    variable model_corners {tt}
+    variable model_codes   {0 4 8 12 16 20 24 28 31}
+    variable model_stop    100e-6
+    variable model_limit   2
+}
+
+# Block runs and the model's parameter file at the loaded code
+proc channel::model_params {settings folder code} {
+    variable model_codes
+    variable model_stop
+    variable model_limit
+    set blocks [file join $folder model]
+    file mkdir $blocks
+    set measured [params::measure $settings $blocks $model_codes $code $model_stop $model_limit]
+    set path [file join $blocks model.params]
+    cosim::write $path [dict get $measured text]
+    dict set measured path $path
+    dict set measured code $code
+    return $measured
+}
+
+# The model on the channel's input from the loaded code, and its own
+# search; prints the stamp agreement with the transistor records
+proc channel::model_compare {settings folder measured search records period_ns} {
+    set image [model::compile [file join $folder model image]]
+    set code [dict get $measured code]
+    set input [dict create offset_v 0.9 amplitude_v 0.6 freq_hz 10000.0 \
+        start_ns [expr {$channel::sine_start_us * 1e3}] phase_deg -90]
+    set count [dict get $search count_pass]
+    if {abs([dict get $search count_fail] - 128) < abs($count - 128)} {
+        set count [dict get $search count_fail]
+    }
+    set common [dict create params [dict get $measured path] fref_hz [dict get $settings fref] \
+        input $input]
+    set loaded [model::run $image [file join $folder model loaded] [dict merge $common \
+        [dict create stop_ns [expr {$channel::stop_us * 1e3}] cal_load 1 cal_code $code count $count]]]
+    set searched [model::run $image [file join $folder model search] [dict merge $common \
+        [dict create stop_ns 100000.0 cal_load 0 cal_code 0]]]
+
+    set compared [agreement::compare $records [dict get $loaded records] $period_ns]
+    foreach line [dict get $compared lines] { puts "agreement $line" }
+    puts "model_code = [dict get $searched code]"
+    puts [format "model_period_ns = %.4f" [dict get $loaded period_ns]]
+    puts "model_matched = [dict get $compared matched]"
+    puts "model_unmatched = [dict get $compared unmatched]"
+    if {[dict get $compared unmatched] > 0} {
+        puts stderr "channel: the model's records do not pair with the transistors', so ts_error_ns is not given"
+    } else {
+        puts [format "ts_error_ns = %.1f" [dict get $compared worst_ns]]
+    }
+    puts [format "model_block_cpu_s = %.1f" [dict get $measured cpu_s]]
 }
 
 proc channel::deck {settings image code} {
@@ -110,8 +168,13 @@ proc channel::main {} {
     }
     cd search
     try {
-        lassign [cosim::wait [cosim::start $search_deck $search_log $search_log.status.1] $early] \
-            search_run early
+        set search_run [cosim::start $search_deck $search_log $search_log.status.1]
+        variable model_corners
+        set measured ""
+        if {$corner in $model_corners && $guess ne ""} {
+            set measured [channel::model_params $settings $folder $guess]
+        }
+        lassign [cosim::wait $search_run $early] search_run early
         set search_text [cosim::run [file join $folder search] $search_deck [dict get $search_run result]]
         set search [cosim::read_log [file join $folder search]]
         if {![dict exists $search cal_done]} {
@@ -176,6 +239,14 @@ proc channel::main {} {
     puts [format "search_cpu_s = %.1f" $search_seconds]
     puts "search_steps = $search_steps"
     puts [format "reversal_ps = %.1f" [expr {max([cosim::reversal_ps $search_text], [cosim::reversal_ps $text])}]]
+
+    # Model against the transistors
+    if {$corner in $model_corners} {
+        if {$measured eq "" || [dict get $measured code] != $code} {
+            set measured [channel::model_params $settings $folder $code]
+        }
+        channel::model_compare $settings $folder $measured $search [dict get $log records] $period_ns
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
