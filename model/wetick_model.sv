@@ -78,7 +78,20 @@ module wetick_model (
     // Ring frequency and start delays at a code
     // ------------------------------------------------------------------------
 
-    // Linear in frequency between measured codes; no value outside them
+    // Codes from the lowest to the highest measured one
+    function automatic bit measured(input int c);
+        bit below;
+        bit above;
+        below = 1'b0;
+        above = 1'b0;
+        for (int index = 0; index < 32; index++) begin
+            if (have_freq[index] && index <= c) below = 1'b1;
+            if (have_freq[index] && index >= c) above = 1'b1;
+        end
+        return below && above;
+    endfunction
+
+    // Linear in frequency between measured codes
     function automatic real frequency_mhz(input int c);
         int below;
         int above;
@@ -186,17 +199,24 @@ module wetick_model (
     );
 
     // The code is settled a reference cycle before the logic starts the
-    // ring, so the ring takes its timing from the code as it stands
+    // ring, so the ring takes its timing from the code as it stands. A
+    // code outside the table gives no period, and the ring stops the run
+    // if it is started there.
     always @(code) begin
-        if (!$isunknown(code)) begin
+        if (!$isunknown(code) && measured(code)) begin
             ring_period_ns = period_at(code);
             ring_first_ns  = first_at(code);
             ring_second_ns = second_at(code);
+        end else begin
+            ring_period_ns = 0.0;
+            ring_first_ns  = 0.0;
+            ring_second_ns = 0.0;
         end
     end
 
     wetick_model_ring ring (
         .en           (ring_en),
+        .code         (code),
         .period_ns    (ring_period_ns),
         .first_ns     (ring_first_ns),
         .second_ns    (ring_second_ns),

@@ -5,16 +5,17 @@
 `timescale 1ns / 1fs
 
 module wetick_model_ring (
-    input  logic en,
-    input  real  period_ns,
-    input  real  first_ns,
-    input  real  second_ns,
-    output logic ring_clk,
-    output logic running,
-    output int   edges,
-    output real  start_ns,
-    output real  edge_ns,
-    output real  next_edge_ns
+    input  logic       en,
+    input  logic [4:0] code,
+    input  real        period_ns,
+    input  real        first_ns,
+    input  real        second_ns,
+    output logic       ring_clk,
+    output logic       running,
+    output int         edges,
+    output real        start_ns,
+    output real        edge_ns,
+    output real        next_edge_ns
 );
 
     // A run number marks each start, so a wake-up left over from a stopped
@@ -65,8 +66,7 @@ module wetick_model_ring (
     // Start and stop
     always @(posedge en) begin
         if (period_ns <= 0.0 || first_ns <= 0.0 || second_ns <= first_ns)
-            $fatal(1, "ring started with period %0.3f ns, first edge %0.3f ns, second %0.3f ns",
-                   period_ns, first_ns, second_ns);
+            $fatal(1, "model: ring started at DAC code %0d, outside the measured frequency table", code);
         run          = run + 1;
         running      = 1'b1;
         edges        = 0;

@@ -65,7 +65,7 @@ foreach {name files} {
 }
 
 # ----------------------------------------------------------------------------
-# Event decoder, phase sweep and bench readers
+# Event decoder, phase sweep, bench readers and the model
 # ----------------------------------------------------------------------------
 
 foreach {name script} {
@@ -77,6 +77,7 @@ foreach {name script} {
     phases  tests/timebase/test_phases.tcl
     cycles  tests/core/test_cycles.tcl
     decks   tests/timebase/test_decks.tcl
+    model   tests/model/test_model.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]
