@@ -5,8 +5,9 @@
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Input sine grid. Linear interpolation between grid points misses a
-    # crossing of a 0.6 V, 10 kHz sine by under 1 ps at 5 ns.
+    # Sample spacing of the input sine near a threshold. Linear
+    # interpolation between samples misses a crossing of a 0.6 V, 10 kHz
+    # sine by under 1 ps at 5 ns.
     variable step_ns 5.0
 
     # Reference cycles of a calibration window (wetick_cal's WINDOW)
@@ -118,6 +119,7 @@ proc model::parse {output} {
     set number {[-+]?[0-9]+(?:\.[0-9]*)?}
     set starts {}
     set records {}
+    set hits {}
     set finished 0
     set result [dict create]
     foreach line [split $output \n] {
@@ -142,6 +144,8 @@ proc model::parse {output} {
             dict set result count_pass $pass
             dict set result count_fail $fail
             dict set result code_pass $pass_code
+        } elseif {[regexp "^hit ($number) level (\\d) dir (\\d)\$" $line - time level dir]} {
+            lappend hits [list $time $level $dir]
         } elseif {[regexp {^record ([0-9.]+) ([0-9a-f]{6})$} $line - time word]} {
             lappend records [list $time $word]
         } elseif {[regexp "^end ($number) stamp (-?\\d+)\$" $line - time stamp]} {
@@ -175,6 +179,7 @@ proc model::parse {output} {
     dict set result period_ns [dict get $final period]
     dict set result starts $starts
     dict set result records $records
+    dict set result hits $hits
     return $result
 }
 

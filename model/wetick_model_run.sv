@@ -104,7 +104,7 @@ module wetick_model_run;
     end
 
     // ------------------------------------------------------------------------
-    // Input sine on a time grid, held at its start value before it starts
+    // Input sine, held at its start value before it starts
     // ------------------------------------------------------------------------
 
     function automatic real sine_v(input real t);
@@ -113,13 +113,42 @@ module wetick_model_run;
                    + phase_deg * 3.14159265358979 / 180.0);
     endfunction
 
+    // Time to the next sample
+    // The sine moves at most A 2 pi f, so in half the time it needs to
+    // reach the nearest threshold it reaches none. Samples are step_ns
+    // apart near a threshold, where the comparators interpolate, and up to
+    // 1 us apart in the middle of a band.
+    function automatic real next_step_ns(input real v);
+        real fastest;
+        real nearest;
+        real distance;
+        real step;
+        fastest = (amplitude_v < 0.0 ? -amplitude_v : amplitude_v) * 2.0 * 3.14159265358979
+                  * (freq_hz < 0.0 ? -freq_hz : freq_hz) * 1.0e-9;
+        if (fastest == 0.0) return 1000.0;
+        nearest = 1.0e9;
+        for (int level = 1; level <= 7; level++) begin
+            distance = v - (model.tap_v[level] + 1.0e-3 * model.offset_mv[level]);
+            if (distance < 0.0) distance = -distance;
+            if (distance < nearest) nearest = distance;
+        end
+        step = 0.5 * nearest / fastest;
+        if (step < step_ns) return step_ns;
+        if (step > 1000.0) return 1000.0;
+        return step;
+    endfunction
+
     initial begin
+        real t;
         #0;
+        wait (model.loaded);
         vin = sine_v(start_ns);
-        #(start_ns);
-        for (longint n = 1; start_ns + n * step_ns <= stop_ns; n++) begin
-            #(start_ns + n * step_ns - $realtime);
-            vin = sine_v($realtime);
+        #(start_ns - $realtime);
+        t = start_ns;
+        while (t < stop_ns) begin
+            t = t + next_step_ns(vin);
+            #(t - $realtime);
+            vin = sine_v(t);
         end
     end
 
@@ -132,6 +161,9 @@ module wetick_model_run;
 
     always @(posedge model.ring_clk)
         if (model.ring_edges == 1) $display("first_edge %0.6f", $realtime);
+
+    always @(posedge model.hit)
+        $display("hit %0.3f level %0d dir %0d", $realtime, model.level, model.dir);
 
     always @(posedge cal_done)
         $display("cal_done %0.3f code %0d count_pass %0d count_fail %0d code_pass %0d",

@@ -271,6 +271,17 @@ set levels [lmap record [dict get $run records] {
 }]
 result driver_records [expr {$levels eq {3 5 7 9 11 13 15 14 12 10 8 6 4 2}}] "level*2+dir $levels"
 
+# Level 1 crosses 11502.68 ns after the sine starts at 24.936 mV/us, so
+# its hit comes 492.19 ns later; level 7 falls 50 us after it rises
+set first_hit [lindex [dict get $run hits] 0]
+set last_hit [lindex [dict get $run hits] end]
+result driver_hit_rise [expr {[llength [dict get $run hits]] == 14 && [lrange $first_hit 1 2] eq {1 1}
+    && [close_to [lindex $first_hit 0] [expr {92000 + 11502.68 + 420.0 + 1800.0 / 24.936}] 1.0]}] \
+    "first hit $first_hit"
+result driver_hit_fall [expr {[lrange $last_hit 1 2] eq {1 0}
+    && [close_to [lindex $last_hit 0] [expr {92000 + 100000 - 11502.68 + 445.0 + 1800.0 / 24.936}] 1.0]}] \
+    "last hit $last_hit"
+
 # First record: level 1 crossing 11502.7 ns after the sine starts, at
 # 24.94 mV/us, hit 492.2 ns later, in the phase that holds it
 set handle [open [file join $folder events.list]]
