@@ -162,6 +162,7 @@ module tb_model;
     // Reader and record check
     // ------------------------------------------------------------------------
 
+    bit     restarted = 1'b0;
     int     records = 0;
     int     wraps = 0;
     int     markers = 0;
@@ -237,7 +238,9 @@ module tb_model;
     always @(posedge clk_ref) begin
         if (rec_valid && !cal_done)
             fail($sformatf("record %06h shown before cal_done", rec));
-        if (rec_valid && rec_ack) begin
+        if (rec_valid && rec_ack && restarted) begin
+            fail($sformatf("record %06h after the restart", rec));
+        end else if (rec_valid && rec_ack) begin
             records++;
             if (rec == 24'h000000) begin
                 wraps++;
@@ -339,6 +342,22 @@ module tb_model;
             fail($sformatf("%0d lost-records markers, expected one after the burst", markers));
         if (dropped == 0)
             fail("the burst lost no record");
+
+        // Reset with records waiting, and crossings in the new search:
+        // nothing may reach the reader afterwards
+        @(negedge clk_ref) rec_ack = 1'b0;
+        crossing($realtime + LEAD_NS, next_slope());
+        crossing($realtime + LEAD_NS, next_slope());
+        #(SPACING_NS);
+        restarted = 1'b1;
+        rst_n = 1'b0;
+        #1000.0;
+        rst_n = 1'b1;
+        rec_ack = 1'b1;
+        crossing(20000.0 + $realtime, next_slope());
+        crossing(60000.0 + $realtime, next_slope());
+        wait (cal_done);
+        #(10.0 * SPACING_NS);
 
         $display("crossings %0d, records %0d (wraps %0d, markers %0d), dropped in the burst %0d",
                  crossing_count, records, wraps, markers, dropped);
