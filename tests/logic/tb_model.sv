@@ -153,7 +153,6 @@ module tb_model;
             vin = tap - sign * RAMP_V + sign * slope * ($realtime - start_ns);
         end
         #(end_ns - $realtime);
-        vin  = tap + sign * RAMP_V;
         vin  = tap + sign * PARK_V;
         band = band + (walking_up ? 1 : -1);
     endtask
@@ -177,6 +176,10 @@ module tb_model;
         $display("FAIL %0.3f ns: %s", $realtime, message);
     endtask
 
+    // Time of an unwrapped stamp
+    // The first ring period after a start is short, so stamps count from
+    // the second ring_clk edge (stamp 28), after which every period is
+    // the model's period.
     function automatic real stamp_ns(input longint stamp);
         return edge_ns(2) + (stamp - 28) * model.ring_period_ns / 14.0;
     endfunction
