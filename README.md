@@ -159,8 +159,8 @@ The tree is laid out by views.
 | layout/ | core.tcl, the Magic script that draws the core (`make layout`) |
 | benches/ | ngspice decks, the Tcl of the command benches, and the crossed-corner configuration |
 | rtl/ | the calibration, timer and capture logic |
-| model/ | the real-number model around the logic and its run driver (Wetick real-number model) |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| model/ | the real-number model around the logic and its run driver (Wetick real-number model) |
 | tests/ | own tests, cases/ (inputs written here), faults/ (planted bugs) |
 | doc/ | datasheet, design review, failure notes, crossed-corner tables |
 | scripts/ | netlisting, tool set-up, the test command, make channel, make crossed and the layout picture |
