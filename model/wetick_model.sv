@@ -39,6 +39,14 @@ module wetick_model (
     bit    have_start    [0:31];
     logic  loaded = 1'b0;
 
+    // A testbench triggers resample where vin holds a value and then starts
+    // to move (the start of a sine), because the comparators see only
+    // changes of vin
+    event  resample;
+    logic  sample = 1'b0;
+
+    always @(resample) sample = ~sample;
+
     wetick_model_params reader ();
 
     initial begin
@@ -184,6 +192,7 @@ module wetick_model (
             .rise_k        (rise_k),
             .fall_d0_ns    (fall_d0),
             .fall_k        (fall_k),
+            .sample        (sample),
             .out           (comp[index])
         );
     end

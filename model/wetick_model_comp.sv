@@ -12,6 +12,7 @@ module wetick_model_comp (
     input  real  rise_k,
     input  real  fall_d0_ns,
     input  real  fall_k,
+    input  logic sample,
     output logic out
 );
 
@@ -39,11 +40,15 @@ module wetick_model_comp (
     endfunction
 
     // Crossing found between two samples of vin
-    // The crossing time is interpolated between the samples, and the output
-    // changes at that time plus the delay. The delay already holds the
+    // vin crosses once it lies beyond the threshold, so an input that starts
+    // on the threshold still crosses when it leaves it. The crossing time
+    // is interpolated between the samples, and the output changes at that
+    // time plus the delay. A toggle of sample marks a sample whose value
+    // did not change, such as the end of a hold, so that the next
+    // interpolation starts there. The delay already holds the
     // comparator's offset, so only the threshold_v input moves the trip
     // point.
-    always @(vin or threshold_v) begin
+    always @(vin or threshold_v or sample) begin
         real now;
         real cross_ns;
         real slope;
@@ -56,8 +61,8 @@ module wetick_model_comp (
             out     = decided;
             armed   = 1'b1;
         end else begin
-            if (armed && ((!decided && last_v < threshold_v && vin >= threshold_v)
-                          || (decided && last_v > threshold_v && vin <= threshold_v))) begin
+            if (armed && ((!decided && last_v <= threshold_v && vin > threshold_v)
+                          || (decided && last_v >= threshold_v && vin < threshold_v))) begin
                 if (now > last_ns) begin
                     cross_ns = last_ns + (threshold_v - last_v) / (vin - last_v) * (now - last_ns);
                     slope    = ((vin > last_v) ? vin - last_v : last_v - vin) / (now - last_ns) * 1.0e6;

@@ -211,8 +211,6 @@ module wetick_model_params;
                 have_delay[level][dir] = 1'b1;
                 d0_ns[level][dir]   = number(3);
                 k_slope[level][dir] = number(4);
-                if (d0_ns[level][dir] < 0.0 || k_slope[level][dir] < 0.0)
-                    fail("a delay term is negative");
             end else if (key == "hysteresis") begin
                 expect_words(3);
                 level = whole(1, 1, 7);

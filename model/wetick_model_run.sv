@@ -144,6 +144,7 @@ module wetick_model_run;
         wait (model.loaded);
         vin = sine_v(start_ns);
         #(start_ns - $realtime);
+        -> model.resample;
         t = start_ns;
         while (t < stop_ns) begin
             t = t + next_step_ns(vin);

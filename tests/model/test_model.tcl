@@ -307,6 +307,19 @@ set run [model::run $image [file join $scratch load] [dict merge $loaded {count 
 result driver_load_count [expr {[dict get $run code] == 13 && [dict get $run count] == 128
     && [dict get $run cal_done_ns] < 3000}] "code [dict get $run code] count [dict get $run count]"
 
+# A sine that starts on the level-4 tap crosses it as it leaves, at
+# 37.70 mV/us, and again half a period later
+set on_tap [dict merge $loaded {count 128 stop_ns 60000
+    input {offset_v 0.9 amplitude_v 0.6 freq_hz 1e4 start_ns 3000 phase_deg 0}}]
+set run [model::run $image [file join $scratch on_tap] $on_tap]
+set rise [lsearch -inline -index 1 [dict get $run hits] 4]
+set fall [lsearch -inline -all -index 1 [dict get $run hits] 4]
+result driver_start_on_tap [expr {[llength $fall] == 2 && [lindex $rise 2] == 1
+    && [close_to [lindex $rise 0] [expr {3000 + 555.0 + 1800.0 / 37.699}] 1.0]
+    && [lindex $fall 1 2] == 0
+    && [close_to [lindex $fall 1 0] [expr {53000 + 580.0 + 1800.0 / 37.699}] 1.0]}] \
+    "level 4 hits: $fall"
+
 # Broken inputs and output
 expect_error driver_no_params {model::run $image $folder [dict merge $settings \
     [list params [file join $scratch none.params]]]} "*no parameter file*"
