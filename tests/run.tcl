@@ -46,6 +46,7 @@ foreach {name files} {
     logic_phase   {tests/logic/tb_phase.sv}
     logic_capture {tests/logic/tb_capture.sv tests/logic/ring_model.sv}
     logic_reset   {tests/logic/tb_reset.sv}
+    logic_fifo    {tests/logic/tb_fifo.sv}
 } {
     set image [file join $scratch $name.vvp]
     if {[catch {exec iverilog -g2012 -o $image {*}$files {*}$rtl 2>@1} message]} {
@@ -65,7 +66,7 @@ foreach {name files} {
 }
 
 # ----------------------------------------------------------------------------
-# Event decoder, phase sweep, bench readers and the model
+# Event decoder, phase sweep, bench readers, reconstruction and the model
 # ----------------------------------------------------------------------------
 
 foreach {name script} {
@@ -77,6 +78,8 @@ foreach {name script} {
     phases  tests/timebase/test_phases.tcl
     cycles  tests/core/test_cycles.tcl
     decks   tests/timebase/test_decks.tcl
+    recon   tests/recon/test_recon.tcl
+    params  tests/params/test_params.tcl
     model   tests/model/test_model.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]

@@ -25,9 +25,9 @@ more than the bias and the ring. At reset the logic searches the ring's
                                                               hit
  core: ring_dac --> ring_bias --> ring (7 stages) --> r1..r7 --> phase_latch x7 --> q1..q7
                                                \--> ring_clk
- logic (SystemVerilog): wetick_cal, wetick_timer, wetick_capture
-   <-- clk_ref, rst_n, cal_load, ring_clk, q1..q7, level, dir, evt
-   --> en, d0..d4 to the core, cal_done, records
+ logic (SystemVerilog): wetick_cal, wetick_timer, wetick_capture, wetick_fifo
+   <-- clk_ref, rst_n, cal_load, ring_clk, q1..q7, level, dir, evt, rec_ack
+   --> en, d0..d4 to the core, cal_done, rec, rec_valid
 ```
 
 ## 1 Results
@@ -140,6 +140,9 @@ from its schematic into build/.
 | `make channel` | runs the whole channel at typical: the code search on the core with the logic under d_cosim, then the channel from that code on one period of a 10 kHz, 1.2 Vpp sine. It prints the simulated time every 5 us while it runs, then the event list, the crossing counts and the power, and exits by the two crossing rows alone |
 | `make test` | starts `signoff run` whole on each configuration in signoff/ (the channel's and the drawn core's), runs the project's own tests beside them, prints each run's report and signoff/pending |
 
+`make recon EVENTS=path` rebuilds the uniform output of an event list and
+prints its SNDR in the 5 kHz band with the fitted tone.
+
 `make bench BENCH=comp CORNER=ss` runs one bench at one corner while
 designing. `make crossed BENCH=ring JOBS=4` runs one bench at the three
 corners and at the ten crossed corners of benches/crossed.toml (process
@@ -158,7 +161,8 @@ The tree is laid out by views.
 | spice/ | core.spice and channel.spice, the levels above the leaves |
 | layout/ | core.tcl, the Magic script that draws the core (`make layout`) |
 | benches/ | ngspice decks, the Tcl of the command benches, and the crossed-corner configuration |
-| rtl/ | the calibration, timer and capture logic |
+| rtl/ | the calibration, timer, capture and record FIFO logic |
+| recon/ | the reconstruction filter, its event list reader and the SNDR measurement |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
 | model/ | the real-number model around the logic and its run driver (Wetick real-number model) |
 | tests/ | own tests, cases/ (inputs written here), faults/ (planted bugs) |
