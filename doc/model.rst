@@ -26,9 +26,11 @@ the comparator's offset, and the offset is never added to it. The offset
 moves the threshold only and is used by the long-tone run alone. The
 crossing time and slope are interpolated between two samples of vin, and
 vin crosses once it lies beyond the threshold, so an input that starts on
-a tap crosses it as it leaves. A testbench triggers the model's resample
-event where vin starts to move after a hold, because the comparators see
-only changes of vin. After
+a tap crosses it as it leaves. vin is taken as linear between two of its
+changes, so a testbench triggers the model's resample event where vin
+starts to move after a hold and before a step that follows a hold. A
+crossing whose delay would end before the sample that shows it stops the
+run. After
 a crossing the comparator takes the opposite crossing only once vin has
 passed the threshold by half the hysteresis width, so ripple inside the
 hysteresis makes no event. The hysteresis shapes no delay.

@@ -39,9 +39,9 @@ module wetick_model (
     bit    have_start    [0:31];
     logic  loaded = 1'b0;
 
-    // A testbench triggers resample where vin holds a value and then starts
-    // to move (the start of a sine), because the comparators see only
-    // changes of vin
+    // The comparators take vin as linear between two of its changes. A
+    // testbench triggers resample where vin has held a value and starts to
+    // move (the start of a sine), and before a step that follows a hold.
     event  resample;
     logic  sample = 1'b0;
 

@@ -115,6 +115,14 @@ module tb_model_unit;
         vin = to_v;
     endtask
 
+    // Step after a hold: the comparators take vin as linear between two
+    // samples, so the hold is marked as a sample 1 fs before the step
+    task automatic step(input real to_v);
+        -> model.resample;
+        #1.0e-6;
+        vin = to_v;
+    endtask
+
     initial begin
         // Level 2 rising at 5000 ns, 25 mV/us, and falling at 10000 ns,
         // 10 mV/us
@@ -139,6 +147,13 @@ module tb_model_unit;
         ramp(1.2005, 1.195, 40020.0, 25.0);
         ramp(1.195, 1.205, 40240.0, 25.0);
         ramp(1.205, 1.195, 40640.0, 25.0);
+
+        // Steps down through levels 5 and 4, 20 ns apart, so that the
+        // second hit comes inside the first one's pulse
+        #(45000.0 - $realtime);
+        step(1.0);
+        #20.0;
+        step(0.85);
 
         wait (edges == 803);
         #10;

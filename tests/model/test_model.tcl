@@ -201,6 +201,11 @@ result hysteresis_ripple [expr {[llength $ripple] == 2
     && [close_to [lindex [split [lindex $ripple 0]] 3] 40627.0 1.0]
     && [close_to [lindex [split [lindex $ripple 1]] 3] 41492.0 1.0]}] "level 6 hits: $ripple"
 
+# Two crossings inside one pulse: the run goes on, and the first hit
+# stands at d0 after its step
+result close_crossings [expr {[regexp -line {^done$} $output]
+    && [regexp -line {^hit 5 0 45580\.0} $output]}] "[regexp -all -line -inline {^hit [45] 0 .*$} $output]"
+
 # An offset moves the threshold and adds nothing to the delay: 1 mV at
 # 25 mV/us is 40 ns later rising, and at 10 mV/us 100 ns earlier falling
 set offset_output [simulate $unit [list +params=$typical +code=13 +offset2=1.0]]
