@@ -320,6 +320,8 @@ in-band SNDR of the held waveform itself, from exact Fourier integrals over
 ========
 
 The pending list (signoff/pending) names every row that is not met and
-every part that is not built yet. The real-number model and the logic flow
-are not built yet. The reconstruction is built and tested on generated
+every part that is not built yet. The real-number model and the logic
+bench around it are built (Wetick real-number model), but no bench runs
+the model's parameter runs at each corner yet. The logic flow is not built
+yet. The reconstruction is built and tested on generated
 lists, and the SNDR row waits for the model.

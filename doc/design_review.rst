@@ -42,8 +42,11 @@ and the bench or test that covers it.
        change with hold. The hold sweep of the phases bench prints the
        period shift a hit at every corner. The first cut's review found
        0.14 ns a period on average, more than this row first claimed (V8).
-       The model and ``channel.ts_error_ns`` are not built yet and are on
-       the pending list.
+       The model reads the table, the start delays and d0 + k/S a level and
+       direction (Wetick real-number model, section 2), and its tests hold
+       the ring period to the table within 1e-6 and a hit to d0 + k/S
+       within 1 ns. No bench runs the parameter runs and the model at each
+       corner yet, and ``channel.ts_error_ns`` is on the pending list.
    * - R3
      - With the FIFO written only at evt, a resting input passes coarse wraps
        unrecorded.
@@ -52,7 +55,9 @@ and the bench or test that covers it.
        record at every wrap.
      - Records are built in the ring_clk domain (logic test
        ``logic_capture``), and logic test ``logic_fifo`` runs through
-       fourteen wraps, two of them with the input at rest.
+       fourteen wraps, two of them with the input at rest. The logic bench
+       around the model (``logic.failures``) rests 20 ms over two wraps and
+       checks the next crossing's unwrapped stamp.
    * - R4
      - Two 16-bit counters at 8 MHz and an under-booked ring take the
        reserve, and a bench with logic that draws nothing hides it.
@@ -83,7 +88,9 @@ and the bench or test that covers it.
      - A lost-records marker and a trailer with the record count, end time
        and marker count, checked by the reconstruction.
      - Logic test ``logic_fifo``: a full FIFO keeps four records and writes
-       one marker after the two it dropped. The reconstruction is not built
+       one marker after the two it dropped. The logic bench around the
+       model holds rec_ack low over eight crossings and wants one marker
+       before the next record. The reconstruction is not built
        yet and is on the pending list.
    * - R8
      - Search and sine in one whole-channel run take 20 to 45 minutes a
@@ -170,7 +177,10 @@ what was done.
        hit, so that it falls on the other side of the wrap edge. The wrap
        record waits four edges, and an event due with it goes first only
        when it carries coarse 16383, because an event hit just after the
-       wrap edge can share that cycle.
+       wrap edge can share that cycle. The logic bench around the model
+       repeats the cases with the model's event path, and fails when the
+       wrap record does not wait (planted fault
+       logic_wrap_overtakes_event.patch).
 
 3 Review of the first cut
 =========================
