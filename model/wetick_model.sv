@@ -39,14 +39,6 @@ module wetick_model (
     bit    have_start    [0:31];
     logic  loaded = 1'b0;
 
-    // The comparators take vin as linear between two of its changes. A
-    // testbench triggers resample where vin has held a value and starts to
-    // move (the start of a sine), and before a step that follows a hold.
-    event  resample;
-    logic  sample = 1'b0;
-
-    always @(resample) sample = ~sample;
-
     wetick_model_params reader ();
 
     initial begin
@@ -164,6 +156,14 @@ module wetick_model (
     real        ring_first_ns;
     real        ring_second_ns;
     logic [7:1] latch_word;
+
+    // The comparators take vin as linear between two of its changes. A
+    // testbench triggers resample where vin has held a value and starts to
+    // move (the start of a sine), and before a step that follows a hold.
+    event resample;
+    logic sample = 1'b0;
+
+    always @(resample) sample = ~sample;
 
     // Each comparator's settings are copied into scalars, because Icarus
     // does not pass later changes of a real array element through a port
