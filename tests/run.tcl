@@ -66,7 +66,7 @@ foreach {name files} {
 }
 
 # ----------------------------------------------------------------------------
-# Event decoder, phase sweep, bench readers and reconstruction
+# Event decoder, phase sweep, bench readers, reconstruction and the model
 # ----------------------------------------------------------------------------
 
 foreach {name script} {
@@ -80,6 +80,7 @@ foreach {name script} {
     decks   tests/timebase/test_decks.tcl
     recon   tests/recon/test_recon.tcl
     params  tests/params/test_params.tcl
+    model   tests/model/test_model.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]

@@ -164,6 +164,7 @@ The tree is laid out by views.
 | rtl/ | the calibration, timer, capture and record FIFO logic |
 | recon/ | the reconstruction filter, its event list reader and the SNDR measurement |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| model/ | the real-number model around the logic and its run driver (Wetick real-number model) |
 | tests/ | own tests, cases/ (inputs written here), faults/ (planted bugs) |
 | doc/ | datasheet, design review, failure notes, crossed-corner tables |
 | scripts/ | netlisting, tool set-up, the test command, make channel, make crossed and the layout picture |
