@@ -6,6 +6,7 @@
 source [file join [file dirname [info script]] .. events harness.tcl]
 source [file join $root benches params.tcl]
 source [file join $root benches agreement.tcl]
+source [file join $root benches model.tcl]
 
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
@@ -253,5 +254,38 @@ result compare_missing [expr {[dict get $compared matched] == 2 && [dict get $co
 expect_error compare_garbled {agreement::compare $transistor [list [list 1 12x45z]] 196.0} "*six hex digits*"
 expect_error compare_period {agreement::compare $transistor $transistor 0} "*positive*"
 expect_error compare_empty {agreement::compare {} $transistor 196.0} "*no crossing record*"
+
+# ----------------------------------------------------------------------------
+# Model bench figures
+# ----------------------------------------------------------------------------
+
+# Taps 3 mV high at level 2 and 1 mV low at level 6, then the other way
+# round: the worst is 3 mV in both orders
+set taps [dict create 1 0.45 2 0.603 3 0.75 4 0.9 5 1.05 6 1.199 7 1.35]
+result taps_worst [near [model_bench::tap_error_mv $taps 0.3 1.5] 3.0 1e-9] "taps"
+set taps [dict create 1 0.45 2 0.601 3 0.75 4 0.9 5 1.05 6 1.197 7 1.35]
+result taps_worst_later [near [model_bench::tap_error_mv $taps 0.3 1.5] 3.0 1e-9] "taps"
+expect_error taps_short {model_bench::tap_error_mv [dict create 1 0.45] 0.3 1.5} "*not 7*"
+
+set table "freq 0 5.0\nfreq 8 6.0\nfreq 16 8.0\n"
+result table_measured [near [model_bench::table_mhz $table 8] 6.0 1e-12] "code 8"
+result table_between [near [model_bench::table_mhz $table 12] 7.0 1e-12] "code 12"
+expect_error table_outside {model_bench::table_mhz $table 20} "*outside the table*"
+expect_error table_empty {model_bench::table_mhz "" 3} "*no freq lines*"
+
+# Offsets: the same draw every time, the sigma of each type, within
+# three sigma
+set first [model_bench::offsets 20261221 4.39 3.18]
+set again [model_bench::offsets 20261221 4.39 3.18]
+set other [model_bench::offsets 7 4.39 3.18]
+result offsets_fixed [expr {$first eq $again && $first ne $other && [dict size $first] == 7}] $first
+set scaled [model_bench::offsets 20261221 8.78 3.18]
+result offsets_scale [expr {[near [dict get $scaled 2] [expr {2 * [dict get $first 2]}] 0.002]
+    && [near [dict get $scaled 5] [dict get $first 5] 1e-9]}] "$scaled against $first"
+set inside 1
+dict for {level value} $first {
+    if {abs($value) > 3 * ($level <= 3 ? 4.39 : 3.18)} { set inside 0 }
+}
+result offsets_inside $inside $first
 
 finish params
