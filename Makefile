@@ -16,7 +16,7 @@ CORE_NET   := $(BUILD)/core/wetick_core.spice
 LAYOUT     := $(BUILD)/layout/wetick_core.mag
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists core-netlist layout layout-image logic channel bench crossed crossed-table mismatch
+.PHONY: all setup netlists core-netlist layout layout-image schematic-images logic channel bench crossed crossed-table mismatch
 .PHONY: views test own-tests signoff pending clean recon
 
 all: netlists core-netlist layout logic
@@ -51,6 +51,10 @@ $(LAYOUT): layout/core.tcl
 # Picture of the layout for the datasheet
 layout-image: $(LAYOUT)
 	$(PYTHON_EXE) scripts/core_image.py $(LAYOUT:.mag=.gds) doc/core_layout.png
+
+# Pictures of the comparators and the ring for the datasheet
+schematic-images:
+	$(TCLSH) scripts/schematic_image.tcl comp_p comp_n ring
 
 # Logic: compiles in Icarus and synthesises in Yosys
 logic:
