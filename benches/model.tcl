@@ -108,7 +108,7 @@ proc model_bench::main {} {
     set blocks [file join $folder blocks]
     file mkdir $blocks
     set measured [params::measure $settings $blocks $codes $phase_code \
-        [expr {$params::en_at + $params::settle_after + 12e-6}] $limit]
+        $params::short_stop $limit]
     set path [file join $folder model.params]
     cosim::write $path [dict get $measured text]
     set taps [dict get [lindex [dict values [dict get $measured ramps]] 0] tap]

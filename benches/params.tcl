@@ -24,11 +24,8 @@ namespace eval params {
     variable ramp_lead   0.02
     variable fast_slope  50
 
-    # The logic's output edges with a stored code (cal_load), as the
-    # transistor benches give them: code on the clk_ref edge at 2250.5 ns,
-    # ring_en one reference cycle later
-    variable code_at     2250.5e-9
-    variable en_at       2750.5e-9
+    # Short ring runs stop here, long enough for settle_after and 90 edges
+    variable short_stop  25e-6
 
     # The ring's period is fitted over edges from settle_after the start,
     # where the bias has settled after the code change
@@ -86,22 +83,12 @@ xload_evt    evt    vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1 m=1
     return $text
 }
 
-# Edge of a logic output at time t (s), as d_cosim's bridge gives it
-proc params::edge {vdd from to t} {
-    format "pwl(0 %g %.4fn %g %.4fn %g)" $from [expr {$t * 1e9 + 0.2}] $from \
-        [expr {$t * 1e9 + 0.4}] $to
-}
-
-# Ring at one code from a stored-code start: the core, its bias and the
-# logic's buffers and loads, as in the search of the channel bench
-proc params::ring_deck {settings code stop data} {
-    variable code_at
-    variable en_at
+# Ring at one code from a stored code, with the logic under d_cosim as in
+# the channel bench. The ring's period moves with the solver's time points
+# (V1), and d_cosim's bridges add points: at code 13, tt, the ring read
+# 0.10 % shorter with them than without, as in the channel.
+proc params::ring_deck {settings image code stop data} {
     set vdd [dict get $settings vdd]
-    set bits {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend bits [expr {($code >> $bit) & 1 ? [params::edge $vdd 0 $vdd $code_at] : 0}]
-    }
     set text [format {* wetick ring run for the model
 .include %s
 .include %s
@@ -110,24 +97,41 @@ proc params::ring_deck {settings code stop data} {
 vhold hold_source 0 0
 rhold hold_source hold 2k
 xcore en d0 d1 d2 d3 d4 ib_dac hold q1 q2 q3 q4 q5 q6 q7 ring_clk vdd vss wetick_core
+vevt evt 0 0
+vlevel0 level0 0 0
+vlevel1 level1 0 0
+vlevel2 level2 0 0
+vdir dir 0 0
 } [dict get $settings header] [dict get $settings netlist] [cosim::bias_lines]]
-    append text [params::buffer_lines $bits [params::edge $vdd 0 $vdd $en_at]]
-    append text [cosim::core_loads]
+    append text [cosim::input_lines $settings 1 $code]
+    append text [cosim::logic_lines $image $vdd]
     append text [format {
-* Same solver settings as the channel bench
-.option klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save en ring_clk q1 q2 q3 q4 q5 q6 q7
+save clk_ref en ring_clk q1 q2 q3 q4 q5 q6 q7
 tran 1n %g 0 2n
 rusage totiter accept rejected time
-wrdata %s v(en) v(ring_clk) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+wrdata %s v(clk_ref) v(en) v(ring_clk) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .endc
 .end
 } $stop $data]
     return $text
+}
+
+# The clk_ref edge at which the logic raised ring_en: the last rising
+# crossing of clk_ref before the logic's ring start, in s
+proc params::start_edge {data vdd start_ns} {
+    set edges [phases::crossings [dict get $data time] [dict get $data clk_ref] [expr {$vdd / 2.0}] 1]
+    set found ""
+    foreach edge $edges {
+        if {$edge <= $start_ns * 1e-9} { set found $edge }
+    }
+    if {$found eq "" || $start_ns * 1e-9 - $found > 5e-9} {
+        error "no clk_ref edge just before the ring start at $start_ns ns"
+    }
+    return $found
 }
 
 # Input points of a ramp up and down through every level: the input moves
@@ -456,35 +460,49 @@ namespace eval params {
     variable poll_ms 2000
 }
 
-# Runs decks, at most limit at a time. jobs is a list of {name deck}; each
-# deck's log is NAME.log beside it. Returns name -> log text.
+# Runs decks, at most limit at a time, each in its own folder, where a
+# deck's log is DECK.log. jobs is a list of {name deck}. A run that stalls
+# in the Icarus shim starts again, up to cosim's attempts. Returns name ->
+# log text.
 proc params::batch {jobs limit} {
     variable poll_ms
-    set waiting $jobs
+    set waiting [lmap job $jobs {linsert $job end 1}]
     set running {}
     set done [dict create]
+    set here [pwd]
     while {[llength $waiting] > 0 || [llength $running] > 0} {
         while {[llength $running] < $limit && [llength $waiting] > 0} {
-            lassign [lindex $waiting 0] name deck
+            lassign [lindex $waiting 0] name deck attempt
             set waiting [lrange $waiting 1 end]
             set log [file rootname $deck].log
-            lappend running [list $name $deck [cosim::start $deck $log $log.status]]
+            cd [file dirname $deck]
+            file delete -force logic.log
+            lappend running [list $name $deck $attempt [cosim::start $deck $log $log.status.$attempt]]
+            cd $here
         }
         after $poll_ms
         set still {}
         foreach entry $running {
-            lassign $entry name deck run
+            lassign $entry name deck attempt run
             set run [cosim::poll $run]
             set result [dict get $run result]
             if {$result eq "running"} {
-                lappend still [list $name $deck $run]
+                lappend still [list $name $deck $attempt $run]
+                continue
+            }
+            if {$result eq "stalled"} {
+                if {$attempt >= $::cosim::attempts} {
+                    error "ngspice stalled $attempt times on $deck"
+                }
+                puts stderr "params: ngspice stalled on $deck (attempt $attempt)"
+                lappend waiting [list $name $deck [expr {$attempt + 1}]]
                 continue
             }
             set handle [open [dict get $run path]]
             set text [read $handle]
             close $handle
             if {$result ne "0"} {
-                foreach other $still$running { catch {cosim::stop [lindex $other 2]} }
+                foreach other [concat $still $running] { catch {cosim::stop [lindex $other 3]} }
                 error "ngspice failed on $deck with status $result\n[string range $text end-2000 end]"
             }
             cosim::check_log $text $deck
@@ -496,12 +514,12 @@ proc params::batch {jobs limit} {
 }
 
 # Block runs in folder: short ring runs at codes, a long one at long_code
-# up to long_stop (s), and the ramps. Returns the parameter file's text.
+# up to long_stop (s), and the ramps. Returns the parameter file's text,
+# the readings and the runs' CPU time.
 proc params::measure {settings folder codes long_code long_stop limit} {
     variable slopes
-    variable en_at
-    variable settle_after
-    set short_stop [expr {$en_at + $settle_after + 12e-6}]
+    variable short_stop
+    set image [cosim::compile $folder]
     set jobs {}
     set data [dict create]
     foreach code [lsort -integer -unique [concat $codes $long_code]] {
@@ -510,7 +528,8 @@ proc params::measure {settings folder codes long_code long_stop limit} {
         file mkdir $run
         set path [file join $run ring.data]
         file delete -force $path
-        cosim::write [file join $run ring.sp] [params::ring_deck $settings $code $stop $path]
+        cosim::write [file join $run ring.sp] \
+            [params::ring_deck $settings [cosim::image_name $image $run] $code $stop $path]
         lappend jobs [list ring_$code [file join $run ring.sp]]
         dict set data $code $path
     }
@@ -522,14 +541,26 @@ proc params::measure {settings folder codes long_code long_stop limit} {
     }
 
     # The long ring run and the slow ramp go first, since they take longest
-    set first [lsearch -all -inline -regexp $jobs "^ring_$long_code |^ramp_[lindex [lsort -real $slopes] 0] "]
-    set jobs [concat $first [lsearch -all -inline -not -regexp $jobs "^ring_$long_code |^ramp_[lindex [lsort -real $slopes] 0] "]]
+    set slow [lindex [lsort -real $slopes] 0]
+    set pattern "^(ring_$long_code|ramp_$slow) "
+    set jobs [concat [lsearch -all -inline -regexp $jobs $pattern] \
+        [lsearch -all -inline -not -regexp $jobs $pattern]]
     set logs [params::batch $jobs $limit]
 
     set vdd [dict get $settings vdd]
     set rings [dict create]
     dict for {code path} $data {
-        dict set rings $code [params::ring_read [phases::read_data $path] $vdd $en_at]
+        set log [cosim::read_log [file dirname $path]]
+        if {![dict exists $log starts]} {
+            error "the logic never started the ring at code $code"
+        }
+        lassign [lindex [dict get $log starts] end] start_ns start_code
+        if {$start_code != $code} {
+            error "the ring run for code $code started code $start_code"
+        }
+        set samples [phases::read_data $path]
+        set edge [params::start_edge $samples $vdd $start_ns]
+        dict set rings $code [params::ring_read $samples $vdd $edge]
     }
     set ramps [dict create]
     foreach slope $slopes {

@@ -165,6 +165,20 @@ set inverted [params::ring_read [made_up_run 125e-9 7e-9 130e-9 1] 1.8 2750.5e-9
 result ring_inverted_differs [expr {abs([lindex [dict get $inverted starts] 3] - (3 / 14.0 + 0.01)) > 0.1}] \
     "starts [dict get $inverted starts]"
 
+# The clk_ref edge before the logic's ring start: rises at 250.5 ns and
+# every 500 ns after, the start logged 0.3 ns after the sixth
+set clock_times {}
+set clock_values {}
+for {set t 0.0} {$t < 4e-6} {set t [expr {$t + 0.25e-9}]} {
+    set since [expr {fmod($t - 250e-9 + 1e-6, 500e-9)}]
+    lappend clock_times $t
+    lappend clock_values [expr {$t < 250e-9 ? 0.0 : ($since < 1e-9 ? 1.8 * $since / 1e-9 : ($since < 250e-9 ? 1.8 : 0.0))}]
+}
+set clock_data [dict create time $clock_times clk_ref $clock_values]
+result start_edge [near [params::start_edge $clock_data 1.8 2750.8] 2750.5e-9 1e-12] \
+    "edge [params::start_edge $clock_data 1.8 2750.8]"
+expect_error start_edge_far {params::start_edge $clock_data 1.8 2900.0} "*no clk_ref edge just before*"
+
 set short [dict map {key values} $data {lrange $values 0 25000}]
 expect_error ring_too_short {params::ring_read $short 1.8 2750.5e-9} "*ring edges after settle*"
 set flat [dict replace $data q3 [lrepeat [llength [dict get $data time]] 0.0]]
