@@ -1030,3 +1030,63 @@ step control stays as note 5.10 left it. The ring bench now waits until
 against the converged run, and the converged run prints the settling left
 in that window (the period of its first 8 cycles over its last 8, minus
 one) for the own row ring_settled, at most 0.2 % either way.
+
+6 Model
+=======
+
+6.1 Ring runs for the model 0.10 % slow against the channel
+-----------------------------------------------------------
+
+The first ring runs for the model's table drove the core's en and code
+inputs through the kit's buffers from plain sources, with the channel's
+2 ns largest step. At code 13, tt, the ring settled at 125.246 ns (run
+measure, commit 7d2b228), while the channel's ring ran at 125.104 ns over
+its 700 cycles (run channel_tt, commit 6d7775a). The model's stamps then
+fell behind the transistors' by 18 ns at the first crossing and by 80 ns
+at the ninth, on course for about 110 ns at the last. The cause is the
+solver, not the circuit. d_cosim's bridges add time points at every logic
+event, and with them the ring reads 0.10 % shorter, as V1 found for other
+step controls. The same core with the logic under d_cosim and the stored
+code loaded ran at 125.114 ns (run cosimring). The ring runs now use the
+calibration deck's set-up with cal_load, and take their start edges from
+the clk_ref edge at which the logic raised ring_en. The model then ran at
+125.113 ns, its first edge came within 1 ps of the channel's, and the
+worst stamp difference over the 14 crossings was 17.9 ns (run measure2
+against run channel_tt).
+
+6.2 Delay law bent below 25 mV/us
+---------------------------------
+
+A least-squares line d0 + k/S through the 5, 25 and 50 mV/us ramps missed
+the 25 mV/us delay of the nfet_01v8_lvt comparators' rising crossings by
+up to 21 ns (level 4: 732, 667 and 616 ns at 5, 25 and 50 mV/us, tt, run
+ev). Their delay hardly grows between 25 and 5 mV/us, so the line through
+all three tilts away from the slopes that matter. The channel's input
+crosses its levels at 25 to 38 mV/us, so the law is now fitted through
+the 25 and 50 mV/us ramps, and the 5 mV/us ramp is the check. Its worst
+residual, 342 ns at 5 mV/us, is written in the parameter file's comment.
+
+6.3 Event-path ramps took a third of an hour
+--------------------------------------------
+
+With the channel's 2 ns largest step, one ramp through all levels at
+50 mV/us took 326 s of CPU time, and the 5 mV/us ramp would have taken
+about 2,700 s. The ring sets that step and is idle in these runs, so they
+now run at a 10 ns largest step and move the input at the ramp's slope
+only within 20 mV of each level, at 50 mV/us in between. At 50 mV/us, tt,
+every delay stayed within 5.6 ns of the 2 ns run (most within 2 ns) for
+113 s of CPU time, and the three ramps together take about 350 s (runs
+event50, event50s and ev).
+
+6.4 Ring still settling after the code change
+---------------------------------------------
+
+After the stored code is applied and the ring starts, its period grows by
+about 0.3 % over the first 10 us (code 13, tt: 124.83 ns over cycles 1 to
+21, 125.19 ns over cycles 20 to 60, then within 0.03 ns of 125.23 ns to
+100 us, run ring13_long). A constant period taken from the early cycles
+would have moved the last stamp by tens of nanoseconds. The model's period
+is therefore a line through the rising edges from 10 us after the start,
+and its second edge is that line's, so every edge from 10 us on falls on
+the transistors' within the period's scatter. The first edge keeps its
+measured time.
