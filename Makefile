@@ -17,7 +17,7 @@ LAYOUT     := $(BUILD)/layout/wetick_core.mag
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all setup netlists core-netlist layout layout-image schematic-images logic channel bench crossed crossed-table mismatch
-.PHONY: views test own-tests signoff pending clean recon
+.PHONY: views test own-tests signoff pending clean recon plots model-tone
 
 all: netlists core-netlist layout logic
 
@@ -92,6 +92,24 @@ mismatch: setup views
 recon:
 	@test -n "$(EVENTS)" || { echo "make recon: give the event list as EVENTS=path" >&2; exit 2; }
 	$(TCLSH) recon/recon.tcl $(EVENTS)
+
+# Datasheet plots from the model's block runs and a tone's event list, one
+# folder a corner (make plots PLOT_DIRS="tt=path ss=path ff=path")
+PLOT_DIRS   ?=
+PLOT_EVENTS ?= $(BUILD)/model_tone/events.list
+PLOT_LABEL  ?= model at tt
+plots:
+	@test -n "$(PLOT_DIRS)" || { echo "make plots: give the corner folders as PLOT_DIRS=\"tt=path ...\"" >&2; exit 2; }
+	$(TCLSH) scripts/plot_delay.tcl doc/comp_delay.png $(PLOT_DIRS)
+	$(TCLSH) scripts/plot_ring.tcl doc/ring_code.png $(PLOT_DIRS)
+	$(TCLSH) scripts/plot_phases.tcl doc/phase_steps.png $(PLOT_DIRS)
+	$(TCLSH) scripts/plot_spectrum.tcl doc/recon_spectrum.png $(PLOT_EVENTS) "$(PLOT_LABEL)"
+
+# The model bench's long tone from one parameter file, for the spectrum
+# plot (make model-tone MODEL_PARAMS=path)
+model-tone:
+	@test -n "$(MODEL_PARAMS)" || { echo "make model-tone: give the parameter file as MODEL_PARAMS=path" >&2; exit 2; }
+	$(TCLSH) scripts/model_tone.tcl $(MODEL_PARAMS) $(BUILD)/model_tone
 
 # Tests: the project's own, then the whole sign-off run
 test: setup views logic
