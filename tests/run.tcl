@@ -66,7 +66,7 @@ foreach {name files} {
 }
 
 # ----------------------------------------------------------------------------
-# Event decoder, phase sweep, bench readers, reconstruction and the model
+# Event decoder, phase sweep, bench readers, reconstruction, model and plots
 # ----------------------------------------------------------------------------
 
 foreach {name script} {
@@ -81,6 +81,7 @@ foreach {name script} {
     recon   tests/recon/test_recon.tcl
     params  tests/params/test_params.tcl
     model   tests/model/test_model.tcl
+    plots   tests/plots/test_plots.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]
