@@ -127,7 +127,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list
 with d_cosim and Icarus Verilog, Icarus Verilog itself, Yosys (read_slang),
 xschem, Magic (the core's layout script), Python with the klayout module
 (the layout picture), Tcl and GNU make, all with the SKY130A kit under
-`$PDK_ROOT`.
+`$PDK_ROOT`. The datasheet's plots need gnuplot with its cairo terminals
+(Debian's gnuplot-nox), which CI does not install.
 
 ## 3 Use
 
@@ -142,6 +143,15 @@ from its schematic into build/.
 
 `make recon EVENTS=path` rebuilds the uniform output of an event list and
 prints its SNDR in the 5 kHz band with the fitted tone.
+
+`make plots PLOT_DIRS="tt=path ss=path ff=path"` draws the datasheet's
+curves from the model's block runs, one folder a corner (the model bench's
+folder, or a folder of block runs beside its model.params): comparator
+delay against slope (doc/comp_delay.png), ring frequency against code
+(doc/ring_code.png) and the 14 phase steps (doc/phase_steps.png). It also
+draws the spectrum of the reconstructed tone (doc/recon_spectrum.png) from
+PLOT_EVENTS, by default the list that `make model-tone MODEL_PARAMS=path`
+writes from a parameter file with the model bench's tone and offsets.
 
 `make bench BENCH=comp CORNER=ss` runs one bench at one corner while
 designing. `make crossed BENCH=ring JOBS=4` runs one bench at the three
