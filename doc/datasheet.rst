@@ -125,6 +125,17 @@ draws 1.0 to 1.2 uA in all. A few nA steered by the first inverter's node into o
 side of stage 1 give 1 to 2 mV of hysteresis, so a resting input does not
 chatter.
 
+The delay from the input crossing its tap to hit is drawn in the next
+figure, from ramps through every level at 5, 25 and 50 mV/us with the ring
+stopped. The model takes the law d0 + k/S of each level and direction from
+the 25 and 50 mV/us ramps, where the channel's input crosses its levels
+(25 to 38 mV/us). At 5 mV/us the delays lie up to 342 ns off that law.
+
+.. figure:: comp_delay.png
+
+   Comparator delay against input slope at tt (block runs for the model,
+   schematic comparators).
+
 5.2 Event path
 --------------
 
@@ -186,6 +197,14 @@ code nearest 8 MHz it rises by 1.00 % per 10 mV of supply and by 0.18 %
 per degree at tt on the extracted core (same run); the crossed-corner
 table gives both at every corner.
 
+The model's ring table at tt is drawn in the next figure. The model
+interpolates linearly between the measured codes.
+
+.. figure:: ring_code.png
+
+   Ring frequency against DAC code at tt (block runs for the model,
+   extracted core, logic under d_cosim).
+
 The 14 latch words of one ring period, in the order the ring passes them,
 are given in the next table. The logic decodes them to the phase.
 
@@ -219,6 +238,14 @@ bench, CI run of commit c6c3a50). At tt (code 13, period 125.4 ns) the
 longest step is 10.4 ns against 9.0 ns for even phases, which bounds a
 stamp's quantisation error. A word outside the 14 states is decoded to its
 nearest state.
+
+The phase starts that the model takes from one ring run give the steps
+drawn in the next figure.
+
+.. figure:: phase_steps.png
+
+   Phase steps at tt from the model's parameters (block runs for the
+   model, extracted core).
 
 5.4 Logic
 ---------
@@ -307,6 +334,16 @@ at the largest in-band DFT bin, and its frequency is refined by
 Gauss-Newton steps. The residual's power in the band is the sum of its DFT
 bins up to 5 kHz under a 4-term Blackman-Harris window.
 ``make recon EVENTS=path`` prints the SNDR and the fitted tone of a list.
+
+The next figure shows the spectrum of the output rebuilt from the model's
+24 ms tone at tt, with the model bench's seeded comparator offsets, on the
+block runs above. The tone reads 1986.2 Hz because the list's period comes
+from the count of 127 that the search kept, while the ring runs at
+7.993 MHz (127.9 cycles a window).
+
+.. figure:: recon_spectrum.png
+
+   Spectrum of the reconstructed 2 kHz tone, model at tt (outside CI).
 
 The own tests reconstruct two generated lists of a full-scale tone 22 mHz
 below 2 kHz, over 24 ms with two wraps, stamped in steps of T/14 with T =
