@@ -35,9 +35,11 @@ and the bench or test that covers it.
      - A linear ring model and one delay a level put model time stamps
        hundreds of ns off after 88 us.
      - high
-     - The model reads a 32-code frequency table, the start delay and a
-       slope-dependent comparator delay. A latch's input load does not change
-       with hold.
+     - The model reads a frequency table of the codes measured, the start
+       edges and a slope-dependent comparator delay, all from block runs of
+       the same corner with the channel's step control. The channel loads
+       its code, so only the table at that code sets the stamps. A latch's
+       input load does not change with hold.
      - Each latch has an input inverter, so its load on the ring does not
        change with hold. The hold sweep of the phases bench prints the
        period shift a hit at every corner. The first cut's review found
@@ -45,8 +47,12 @@ and the bench or test that covers it.
        The model reads the table, the start delays and d0 + k/S a level and
        direction (Wetick real-number model, section 2), and its tests hold
        the ring period to the table within 1e-6 and a hit to d0 + k/S
-       within 1 ns. No bench runs the parameter runs and the model at each
-       corner yet, and ``channel.ts_error_ns`` is on the pending list.
+       within 1 ns. At tt the channel bench runs the block runs beside its
+       search (benches/params.tcl: ring runs under d_cosim at nine codes and
+       at the loaded code up to 100 us, ramps at 5, 25 and 50 mV/us) and
+       prints ``channel.ts_error_ns`` for the locked row model_agreement,
+       17.9 ns before CI (run measure2 against run channel_tt, failure note
+       6.1).
    * - R3
      - With the FIFO written only at evt, a resting input passes coarse wraps
        unrecorded.
@@ -90,8 +96,11 @@ and the bench or test that covers it.
      - Logic test ``logic_fifo``: a full FIFO keeps four records and writes
        one marker after the two it dropped. The logic bench around the
        model holds rec_ack low over eight crossings and wants one marker
-       before the next record. The reconstruction is not built
-       yet and is on the pending list.
+       before the next record. Own test ``recon``: a list cut on a record
+       boundary or inside a record, one record removed, two swapped, records
+       out of time order, a marker, a crossing that is not next to the
+       current band, and a missing or garbled file each stop the
+       reconstruction with an error that names the cause.
    * - R8
      - Search and sine in one whole-channel run take 20 to 45 minutes a
        corner.
@@ -317,3 +326,68 @@ failure notes and the crossed-corner tables.
      - channel bench: ``channel.cpu_s``, ``channel.steps``,
        ``channel.search_cpu_s``, ``channel.search_steps`` and
        ``channel.expected_code_used``; CI's time in the README.
+4 Review of the parts not yet built
+===================================
+
+The plan and the built logic were read once more for the parts still to
+come (FIFO, model, reconstruction, flow, CI time), by hand. The table
+below gives each finding, what was done and the bench, test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P1
+     - An evt two or three ring cycles before a coarse wrap is built into a
+       record after the wrap record, so the reader puts it 8.19 ms late.
+     - high
+     - A wrap record waits four ring_clk edges, the synchroniser delay of
+       an event, and an event due with it goes first when it carries coarse
+       16383.
+     - Logic test ``logic_fifo`` (hits in each of the last four ring cycles
+       before a wrap and in the first after it) and the logic bench around
+       the model (hits 1, 2, 3 and 4 ring cycles before a wrap and just
+       after), which fails under the planted fault
+       logic_wrap_overtakes_event.patch.
+   * - P2
+     - The ring_clk registers and an ungated FIFO take 10 to 45 uW, and the
+       channel bench, whose logic draws nothing, cannot show it.
+     - high
+     - The record register and each FIFO word are clocked through clock
+       gates that open only for a write (sky130_fd_sc_hd__dlclkp in the
+       flow), and wetick_cal's clock stops at cal_done.
+     - The flow bench prints the logic's power from the flow's power report
+       at ring_clk of 125 ns, and a goal holds it with
+       ``channel.power_uw`` to 60 uW.
+   * - P3
+     - A model fault aimed at model_agreement reruns the hour-long channel
+       bench after every other check.
+     - high
+     - The model fault (ladder_segment_length.patch) is aimed at the model
+       bench's own row model_taps, and the model bench runs at tt only.
+     - The faults check in CI's log, and CI's time in the README.
+   * - P4
+     - A model that trips at level plus offset and then adds the measured
+       delay counts the offset twice.
+     - medium
+     - The delays are measured from the input crossing its tap and hold the
+       offset. The model's offset moves its threshold and is used only by
+       the long-tone run for the SNDR row.
+     - Own test ``model``: a known offset at a known slope moves the hit by
+       offset / S once, and the delay law alone gives the hit within 1 ns.
+   * - P5
+     - Crossings during the search write records whose counters the next
+       window clears, and a burst overflows the FIFO.
+     - medium
+     - No record is written before cal_done, and a search starts only from
+       reset, which clears both pointers.
+     - Logic test ``logic_fifo`` (events during the search) and the logic
+       bench around the model (eleven crossings during the search, one while
+       the ring is stopped before its final start, and a reset with records
+       waiting).
