@@ -379,8 +379,10 @@ covers it.
      - The delays are measured from the input crossing its tap and hold the
        offset. The model's offset moves its threshold and is used only by
        the long-tone run for the SNDR row.
-     - Own test ``model``: a known offset at a known slope moves the hit by
-       offset / S once, and the delay law alone gives the hit within 1 ns.
+     - Own test ``model``: 1 mV of offset at 25 mV/us moves the rising hit
+       40 ns later and 1 mV at 10 mV/us the falling hit 100 ns earlier,
+       exactly offset / S once, and with no offset the delay law gives the
+       hit within 1 ns.
    * - P5
      - Crossings during the search write records whose counters the next
        window clears, and a burst overflows the FIFO.
