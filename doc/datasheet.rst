@@ -276,16 +276,6 @@ farther from the event. The record is built in the ring_clk domain two or
 three cycles later, and its coarse count is taken one lower when the
 prescaler has wrapped since the event.
 
-List                                    SNDR      Bound     Tone         Amplitude
-======================================  ========  ========  ===========  =========
-ideal levels                            94.84 dB  94.39 dB  1999.978 Hz  0.5721 V
-level offsets of 4.4 mV sigma, seeded   58.51 dB  58.51 dB  1999.978 Hz  0.5727 V
-======================================  ========  ========  ===========  =========
-
-The held waveform of a 0.6 V tone that spans all eight bands has a
-fundamental of 0.572 V, so the reconstructed amplitude is 4.6 % below the
-input's. That test case is kept as a listed miss (tests/known_misses.txt).
-=======
 Records are written into four words in the ring_clk domain and read in the
 clk_ref domain, with Gray pointers and two-flop synchronisers. The read
 pointer is synchronised on the coarse clock, so a freed word is seen about
@@ -352,7 +342,17 @@ repeat every half period and leave nothing in the band. The bound is the
 in-band SNDR of the held waveform itself, from exact Fourier integrals over
 36 tone periods. The figures are given in the next table.
 
-======================================  ========  ========  ===========  ==
+======================================  ========  ========  ===========  =========
+List                                    SNDR      Bound     Tone         Amplitude
+======================================  ========  ========  ===========  =========
+ideal levels                            94.84 dB  94.39 dB  1999.978 Hz  0.5721 V
+level offsets of 4.4 mV sigma, seeded   58.51 dB  58.51 dB  1999.978 Hz  0.5727 V
+======================================  ========  ========  ===========  =========
+
+The held waveform of a 0.6 V tone that spans all eight bands has a
+fundamental of 0.572 V, so the reconstructed amplitude is 4.6 % below the
+input's. That test case is kept as a listed miss (tests/known_misses.txt).
+
 6 Status
 ========
 
