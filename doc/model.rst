@@ -152,3 +152,58 @@ without its crossing, a stamp out of order and a wrong count of wrap
 records or markers each count one failure. The planted fault
 tests/faults/logic_wrap_overtakes_event.patch writes the wrap record
 without the synchroniser delay and fails three records.
+
+5 Parameters from block runs
+============================
+
+benches/params.tcl makes the parameter file from block runs of the same
+corner, through the netlists that signoff gives the bench, and each run
+has its own folder and ngspice process. The runs are given in the next
+table.
+
+===========================  ==============================================  ==========================
+Run                          Set-up                                          Parameters
+===========================  ==============================================  ==========================
+ring at a code               bias cell and extracted core, logic under        freq, start, phase
+                             d_cosim with the code loaded (cal_load), the
+                             channel's step control, to 25 us
+ring at the loaded code      the same to 100 us, past the last crossing      freq, start, phase
+ramp at 5, 25 and 50 mV/us   whole channel with the ring stopped, input       tap, delay, evt
+                             through 10 kOhm, the slope held within 20 mV
+                             of each level, 10 ns largest step
+===========================  ==============================================  ==========================
+
+The ring's period is a line through the rising ring_clk edges from 10 us
+after the start, and the second edge is that line's, because the bias
+settles for several microseconds after the code change (failure note
+6.4). The first edge is measured from the clk_ref edge at which the logic
+raised ring_en. Phase i starts where the latch word first shows it, read
+from q1 to q7 over the run's last whole period. The delay law of each
+level and direction is the line d0 + k/S through the 25 and 50 mV/us
+ramps, and the 5 mV/us ramp gives its check, written in the file's
+comment (failure note 6.2). evt's delay and width are the medians of the
+ramp nearest 30 mV/us. The hysteresis is the design's 1.4 mV, which only
+sets re-arming. The own test ``params`` checks each reader on made-up
+runs with known answers.
+
+At tt the channel bench makes these runs beside its search, at nine codes
+and at the loaded code, runs the model from that code on the channel's
+input, and prints ``ts_error_ns``, the worst difference between the
+model's and the transistors' stamps (at the transistors' period), for the
+locked row model_agreement. It also runs the model's own search on the
+table and prints ``model_code`` beside the transistors' code. Before CI
+the model matched every stamp within 17.9 ns and searched code 13 with
+counts 127 and 131, as the transistors did (run measure2 of commit
+7d2b228 against run channel_tt).
+
+The model bench makes the runs at five codes and runs the model's own
+search and a 24 ms full-scale 2 kHz tone with comparator offsets drawn
+from a fixed seed at the offset bench's sigmas (4.39 mV for the pfet_01v8
+pair, 3.18 mV for the nfet_01v8_lvt pair). The reconstruction rebuilds the
+tone, and the bench prints ``sndr_db`` for the stretch row sndr. Its own
+rows hold the model's calibrated frequency to the calibration window
+(model_calibration) and the ladder's taps to within 2 mV of their levels
+(model_taps). The planted fault ladder_segment_length.patch lengthens one
+ladder segment and fails model_taps. At tt the bench gave 52.82 dB, code
+13 at 7.9926 MHz and a tap error below 1 uV (run model_tt of commit
+1f2c0e4).
