@@ -1040,7 +1040,7 @@ one) for the own row ring_settled, at most 0.2 % either way.
 The first ring runs for the model's table drove the core's en and code
 inputs through the kit's buffers from plain sources, with the channel's
 2 ns largest step. At code 13, tt, the ring settled at 125.246 ns (run
-measure, commit 7d2b228), while the channel's ring ran at 125.104 ns over
+measure, the ring decks of commit 7d2b228), while the channel's ring ran at 125.104 ns over
 its 700 cycles (run channel_tt, commit 6d7775a). The model's stamps then
 fell behind the transistors' by 18 ns at the first crossing and by 80 ns
 at the ninth, on course for about 110 ns at the last. The cause is the
@@ -1052,7 +1052,7 @@ calibration deck's set-up with cal_load, and take their start edges from
 the clk_ref edge at which the logic raised ring_en. The model then ran at
 125.113 ns, its first edge came within 1 ps of the channel's, and the
 worst stamp difference over the 14 crossings was 17.9 ns (run measure2
-against run channel_tt).
+of commit c5eb03d against run channel_tt).
 
 6.2 Delay law bent below 25 mV/us
 ---------------------------------

@@ -194,7 +194,7 @@ locked row model_agreement. It also runs the model's own search on the
 table and prints ``model_code`` beside the transistors' code. Before CI
 the model matched every stamp within 17.9 ns and searched code 13 with
 counts 127 and 131, as the transistors did (run measure2 of commit
-7d2b228 against run channel_tt).
+c5eb03d against run channel_tt of commit 6d7775a).
 
 The model bench makes the runs at five codes and runs the model's own
 search and a 24 ms full-scale 2 kHz tone with comparator offsets drawn
@@ -206,4 +206,4 @@ rows hold the model's calibrated frequency to the calibration window
 (model_taps). The planted fault ladder_segment_length.patch lengthens one
 ladder segment and fails model_taps. At tt the bench gave 52.82 dB, code
 13 at 7.9926 MHz and a tap error below 1 uV (run model_tt of commit
-1f2c0e4).
+c5eb03d).
