@@ -16,7 +16,7 @@ CORE_NET   := $(BUILD)/core/wetick_core.spice
 LAYOUT     := $(BUILD)/layout/wetick_core.mag
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup netlists core-netlist layout layout-image logic channel bench crossed crossed-table mismatch
+.PHONY: all setup netlists core-netlist layout layout-image logic flow channel bench crossed crossed-table mismatch
 .PHONY: views test own-tests signoff pending clean
 
 all: netlists core-netlist layout logic
@@ -57,6 +57,11 @@ logic:
 	@mkdir -p $(BUILD)/logic
 	iverilog -g2012 -o $(BUILD)/logic/wetick_logic.vvp rtl/*.sv
 	yosys -q -l $(BUILD)/logic/synth.log -p "read_slang rtl/*.sv --top wetick_logic; synth -top wetick_logic; stat"
+
+# Logic through the stock OpenROAD flow in build/flow: slack at slow and
+# fast Liberty, route violations and power at 8 MHz
+flow:
+	$(TCLSH) benches/flow.tcl
 
 # Main job: the whole channel at one corner, with its event list
 # signoff sim exits non-zero while any row of the bench has no figure, so

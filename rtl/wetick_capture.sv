@@ -29,6 +29,7 @@ module wetick_capture (
     logic [2:0]  toggle_sync;
     logic [3:0]  phase;
     logic [1:0]  pre_event;
+    logic        borrow;
     logic [13:0] coarse_event;
 
     // Taken at evt
@@ -70,8 +71,11 @@ module wetick_capture (
     // Coarse count of the event
     // The record is built two or three ring cycles after the event, and the
     // counter may have stepped past the event's prescaler value since. At a
-    // wrap the borrow gives 16383, the last count of the old epoch.
-    assign coarse_event = (pre < pre_event) ? coarse - 14'd1 : coarse;
+    // wrap the borrow gives 16383, the last count of the old epoch. The
+    // borrow is forced low between records, so the word's logic does not
+    // follow the prescaler at the ring frequency.
+    assign borrow       = event_due && (pre < pre_event);
+    assign coarse_event = borrow ? coarse - 14'd1 : coarse;
 
     // Toggle synchroniser into the ring_clk domain
     always_ff @(posedge ring_clk or negedge rst_n) begin

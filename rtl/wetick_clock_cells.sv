@@ -6,8 +6,8 @@
 
 // The flow reads flow/wetick_clock_cells.v in place of this file. It holds
 // the same two modules built from the kit's sky130_fd_sc_hd__dlclkp_1 and
-// sky130_fd_sc_hd__clkinv_1, so synthesis keeps one named clock cell each
-// and the SDC can place the coarse clock on the inverter's output.
+// sky130_fd_sc_hd__clkbuf_1, so synthesis keeps one named clock cell each
+// and the SDC can place the coarse clock on the buffer's output.
 
 // Latch-based clock gate, as dlclkp: the enable is taken while clk is low
 module wetick_clock_gate (
@@ -25,11 +25,11 @@ module wetick_clock_gate (
 
 endmodule
 
-module wetick_clock_inverter (
+module wetick_clock_buffer (
     input  logic clk,
-    output logic clk_n
+    output logic buffered
 );
 
-    assign clk_n = ~clk;
+    assign buffered = clk;
 
 endmodule

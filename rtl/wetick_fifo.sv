@@ -44,7 +44,7 @@ module wetick_fifo (
     logic [2:0]  read_gray;
     logic [2:0]  read_gray_meta;
     logic [2:0]  read_gray_sync;
-    logic [23:0] words [0:3];
+    wire  [23:0] words [0:3];
     logic [1:0]  write_address;
     logic        full;
     logic        wrap_edge;
@@ -93,21 +93,10 @@ module wetick_fifo (
     assign held_free = !held_valid || write_event || drop_event;
     assign load_held = event_due && held_free;
 
-    // Record register
-    wetick_clock_gate held_gate (
-        .clk    (ring_clk),
-        .enable (load_held),
-        .gated  (held_clock)
-    );
-
-    always_ff @(posedge held_clock) begin
-        held             <= event_word;
-        held_before_wrap <= event_last_coarse;
-    end
-
     // Write control
     // Its clock runs only while a record is due or waiting, so an idle
-    // channel clocks none of these flops at the ring frequency.
+    // channel clocks none of these flops at the ring frequency. The record
+    // register's and the words' gates sit behind it for the same reason.
     wetick_clock_gate control_gate (
         .clk    (ring_clk),
         .enable (event_due || held_valid || wrapped || lost || wrap_edge),
@@ -134,28 +123,43 @@ module wetick_fifo (
         end
     end
 
+    // Record register
+    wetick_clock_gate held_gate (
+        .clk    (control_clock),
+        .enable (load_held),
+        .gated  (held_clock)
+    );
+
+    always_ff @(posedge held_clock) begin
+        held             <= event_word;
+        held_before_wrap <= event_last_coarse;
+    end
+
     // Words, each clocked only for its own write
     for (genvar slot = 0; slot < 4; slot++) begin : word_slot
         // Icarus needs the slot as a constant of its own here
         localparam logic [1:0] ADDRESS = slot;
 
-        wire word_write = write && (write_address == ADDRESS);
-        wire word_clock;
+        wire         word_write = write && (write_address == ADDRESS);
+        wire         word_clock;
+        logic [23:0] stored;
 
         wetick_clock_gate gate (
-            .clk    (ring_clk),
+            .clk    (control_clock),
             .enable (word_write),
             .gated  (word_clock)
         );
 
         always_ff @(posedge word_clock)
-            words[slot] <= write_word;
+            stored <= write_word;
+
+        assign words[slot] = stored;
     end
 
     // Read pointer into the write domain
     // Synchronised on the coarse clock, a quarter of the ring rate, to save
     // clock power. Room is then seen about 1 us after a read.
-    always_ff @(posedge coarse_clock or negedge rst_n) begin
+    always_ff @(negedge coarse_clock or negedge rst_n) begin
         if (!rst_n) begin
             read_gray_meta <= 3'd0;
             read_gray_sync <= 3'd0;

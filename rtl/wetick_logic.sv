@@ -34,7 +34,9 @@ module wetick_logic (
     logic [23:0] event_word;
     logic        event_last_coarse;
 
-    // The search stops its own clock once it is done
+    // The search stops its own clock once it is done, and its count input
+    // is held at zero, so the ring's count no longer ripples through the
+    // search's compare logic
     wetick_clock_gate calibration_gate (
         .clk    (clk_ref),
         .enable (!cal_done),
@@ -46,7 +48,7 @@ module wetick_logic (
         .rst_n       (rst_n),
         .cal_load    (cal_load),
         .cal_code_in (cal_code_in),
-        .count       ({coarse, pre}),
+        .count       (cal_done ? 16'd0 : {coarse, pre}),
         .ring_en     (ring_en),
         .count_clear (clear),
         .code        (code),

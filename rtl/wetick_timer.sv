@@ -25,16 +25,17 @@ module wetick_timer (
         else       pre_fall <= pre;
     end
 
-    // Coarse clock at ring_clk / 4
-    // pre[1] falls as the prescaler wraps from 3 to 0, so its inverse rises
-    // there and only two flops toggle at the ring frequency. The inverter is
-    // a cell of its own because the generated clock is placed on its output.
-    wetick_clock_inverter divider_output (
-        .clk   (pre[1]),
-        .clk_n (coarse_clock)
+    // Coarse count at ring_clk / 4
+    // pre[1] falls as the prescaler wraps from 3 to 0, so its falling edge
+    // clocks the counter and only two flops toggle at the ring frequency.
+    // pre[1] passes a buffer cell of its own, on whose output the generated
+    // clock is placed; the flow's clock tree step would clone an inverter.
+    wetick_clock_buffer divider_output (
+        .clk      (pre[1]),
+        .buffered (coarse_clock)
     );
 
-    always_ff @(posedge coarse_clock or posedge clear) begin
+    always_ff @(negedge coarse_clock or posedge clear) begin
         if (clear) coarse <= 14'd0;
         else       coarse <= coarse + 14'd1;
     end

@@ -66,7 +66,7 @@ foreach {name files} {
 }
 
 # ----------------------------------------------------------------------------
-# Event decoder, phase sweep and bench readers
+# Event decoder, phase sweep, bench and flow report readers
 # ----------------------------------------------------------------------------
 
 foreach {name script} {
@@ -78,6 +78,7 @@ foreach {name script} {
     phases  tests/timebase/test_phases.tcl
     cycles  tests/core/test_cycles.tcl
     decks   tests/timebase/test_decks.tcl
+    flow    tests/flow/test_flow.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]
