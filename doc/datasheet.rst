@@ -261,18 +261,79 @@ lost-records marker is written as soon as a word is free. The evt toggle is
 held until cal_done, so no record is written before the search ends, and a
 search starts only from reset, which clears both pointers.
 
-The record register, each FIFO word, the write control and the shown record
-are clocked through latch-based clock gates that open only for a load, and
-the search's clock stops at cal_done. In the flow these gates are the kit's
+The write control is clocked through a latch-based clock gate that opens
+only while a record is due or waiting, and the record register and each
+FIFO word through gates behind it that open only for their own load. The
+shown record has a gate of its own on clk_ref, and the search's clock stops
+at cal_done. In the flow these gates are the kit's
 sky130_fd_sc_hd__dlclkp_1 cells. Logic test ``logic_fifo`` covers the
 order of records, events in each of the last four ring cycles before a wrap
 and in the first after it, fourteen wraps (two with the input at rest), a
 full FIFO with its marker, events during the search, clearing at a search
 start and the handshake under a random rec_ack.
 
+5.5 Logic flow
+--------------
+
+The logic is taken through the kit's stock OpenROAD flow on sky130hd by
+``make flow`` (flow bench), which runs it in build/flow with the
+configuration, SDC and report hook in flow/. The behavioural clock gates
+and the coarse clock's buffer are replaced there by the kit's
+sky130_fd_sc_hd__dlclkp_1 and sky130_fd_sc_hd__clkbuf_1. Timing is closed
+at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty with a
+5 % derate, early and late, on cells and nets. The clocks are given in the
+next table.
+
+==========  =======  =====================================================
+Clock       Period   Source
+==========  =======  =====================================================
+clk_ref     500 ns   port, 2 MHz reference
+ring_clk    50 ns    port; the ring runs at 125 ns
+evt         50 ns    port; events are at least 3 us apart
+coarse_clk  200 ns   generated, divide by 4, on the buffer after pre[1]
+==========  =======  =====================================================
+
+Every crossing keeps a bound (set_max_delay -ignore_clock_latency, with
+its hold check false). The Gray pointers, the FIFO words, the frozen count
+and the evt toggle with its held fields are bounded to 50 ns. The prescaler
+copies taken at evt are bounded to 3 ns, because the decoded phase picks
+the copy whose edge lies at least one phase (9 ns) from evt. count_clear
+reaches the timer's asynchronous clears within 5 ns (recovery), before the
+first ring_clk edge after a restart, and its removal is timed from zero,
+since the ring is stopped while it changes. rst_n reaches the ring and evt
+domains within 250 ns of its clk_ref edge. check_setup reports no
+unconstrained path.
+
+Power is reported with the typical Liberty on the routed netlist with its
+extracted parasitics, at ring_clk of 125 ns and clk_ref of 500 ns, with the
+activity of a gate-level run of the routed netlist (flow/activity.sv): a
+stored code, the ring at 8 MHz and 50 crossings 4 us apart over 200 us,
+every record checked. The figures of the flow bench run by ``signoff sim``
+on commit c3c5faf are given in the next table.
+
+=================================  ================
+Figure                             Value
+=================================  ================
+setup slack, slow                  1.52 ns
+hold slack, slow                   0.46 ns
+setup slack, fast                  2.54 ns
+hold slack, fast                   0.12 ns
+route violations                   0
+cells (taps included)              1,904
+cell area                          14,616 um2
+power at 8 MHz, tt                 17.5 uW
+run time on 2 cores                337 s (511 s of CPU)
+=================================  ================
+
+Of the 17.5 uW, 7.7 uW is in the registers, 4.9 uW in the clock trees and
+4.8 uW in the gates. Most of it follows the ring: the prescaler, its
+falling-edge copy and the evt synchroniser clock seven flops at 8 MHz, and
+their clock tree and the coarse clock's take most of the rest. This is
+more than the plan's 7 uW for the logic.
+
 6 Status
 ========
 
 The pending list (signoff/pending) names every row that is not met and
-every part that is not built yet. The real-number model, the
-reconstruction filter and the logic flow are not built yet.
+every part that is not built yet. The real-number model and the
+reconstruction filter are not built yet.

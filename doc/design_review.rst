@@ -60,8 +60,9 @@ and the bench or test that covers it.
      - Only the 2-bit prescaler runs at ring_clk, ring_bias mirrors the DAC
        1:4, and the channel bench loads ring_clk and q1 to q7 with the
        logic's pin and wire capacitance.
-     - ``channel.power_uw`` with those loads. The flow's logic power and the
-       goal on the sum are not built yet and are on the pending list.
+     - ``channel.power_uw`` with those loads, and the flow's
+       ``flow.power_uw`` (17.5 uW at 8 MHz, tt, flow bench). The goal on the
+       sum is not set yet and is on the pending list.
    * - R5
      - At 2 um2 a device the comparator's offset sigma reaches 9.4 to
        10.6 mV against 10 mV.
@@ -156,8 +157,10 @@ what was done.
        for a write, and the logic's power is budgeted by flop count and
        clock rate.
      - The clock gates are in the RTL, and the search's clock stops at
-       cal_done. The flow's power report is not built yet and is on the
-       pending list.
+       cal_done. The flow bench's ``flow.power_uw`` gives 17.5 uW at 8 MHz
+       from a gate-level run of the routed netlist, 7.7 uW of it in
+       registers, most of them the seven flops that run at the ring
+       frequency.
    * - S4
      - An event just before a coarse wrap can be written after the wrap
        record, so the reader places it one wrap (8.19 ms) late.

@@ -60,7 +60,7 @@ build/signoff/wetick/report.json of that run.
 | SNDR, 2 kHz tone, 5 kHz band (stretch) | at least 35 dB | not measured | | | model not built | |
 | logic bench failures | at most 0 | not measured | | | model not built | |
 | logic outputs unknown after reset | at most 0 | 0 | | | logic | |
-| flow slack and route rows | | not measured | | | flow not built | |
+| flow slack and route rows | | not in that run | | | flow | |
 
 The channel bench also prints its run statistics and the worst distance of
 a stamp from the median delay of its comparator type and direction (45.8,
@@ -71,6 +71,13 @@ search took 1,572 s of CPU time for 60,804 time points and the channel run
 the first cut is drawn in doc/channel_tt.png, which
 scripts/plot_channel.tcl made from that run's events.txt (signoff sim,
 2026-12-19).
+
+The flow bench, run by `signoff sim` on commit c3c5faf outside CI, met
+all five flow rows: setup and hold slack of 1.52 and 0.46 ns at slow
+Liberty and 2.54 and 0.12 ns at fast, with the 5 % derate, and no route
+violation. It reported 17.5 uW of logic power at 8 MHz, tt, for 1,904
+cells (taps included), and took 337 s on 2 cores (Logic flow section of
+the datasheet).
 
 The project's own rows hold the plan's budgets that the specification
 leaves to the design. Their figures are given in the next table, from the
@@ -140,8 +147,10 @@ from its schematic into build/.
 | `make channel` | runs the whole channel at typical: the code search on the core with the logic under d_cosim, then the channel from that code on one period of a 10 kHz, 1.2 Vpp sine. It prints the simulated time every 5 us while it runs, then the event list, the crossing counts and the power, and exits by the two crossing rows alone |
 | `make test` | starts `signoff run` whole on each configuration in signoff/ (the channel's and the drawn core's), runs the project's own tests beside them, prints each run's report and signoff/pending |
 
-`make bench BENCH=comp CORNER=ss` runs one bench at one corner while
-designing. `make crossed BENCH=ring JOBS=4` runs one bench at the three
+`make flow` takes the logic through the kit's stock OpenROAD flow in
+build/flow and prints its slack at slow and fast Liberty, its route
+violations and its power at 8 MHz. `make bench BENCH=comp CORNER=ss` runs
+one bench at one corner while designing. `make crossed BENCH=ring JOBS=4` runs one bench at the three
 corners and at the ten crossed corners of benches/crossed.toml (process
 against supply and temperature, passives against transistors) and writes its
 table to doc/crossed/. `make mismatch SAMPLES=20` runs the DAC carry and
@@ -159,6 +168,7 @@ The tree is laid out by views.
 | layout/ | core.tcl, the Magic script that draws the core (`make layout`) |
 | benches/ | ngspice decks, the Tcl of the command benches, and the crossed-corner configuration |
 | rtl/ | the calibration, timer, capture and record FIFO logic |
+| flow/ | the OpenROAD flow's script, configuration, SDC, report hook and power run |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | own tests, cases/ (inputs written here), faults/ (planted bugs) |
 | doc/ | datasheet, design review, failure notes, crossed-corner tables |
