@@ -66,7 +66,8 @@ foreach {name files} {
 }
 
 # ----------------------------------------------------------------------------
-# Event decoder, phase sweep, bench readers, reconstruction, model and plots
+# Event decoder, phase sweep, bench and flow report readers, reconstruction,
+# model and plots
 # ----------------------------------------------------------------------------
 
 foreach {name script} {
@@ -82,6 +83,7 @@ foreach {name script} {
     params  tests/params/test_params.tcl
     model   tests/model/test_model.tcl
     plots   tests/plots/test_plots.tcl
+    flow    tests/flow/test_flow.tcl
 } {
     set status [catch {exec tclsh $script 2>@1} output]
     puts [string trimright $output]
