@@ -30,13 +30,13 @@ export HOLD_SLACK_MARGIN  = 0.1
 export CORE_UTILIZATION   = 35
 export PLACE_DENSITY      = 0.55
 
-# Clock trees of small buffers, without dummy loads or latency-balancing
-# delay buffers. Left to itself the tree builder put clkbuf_16 everywhere
-# (about 1.4 uW each at 8 MHz) and balanced the gated branches with delay
-# buffers, for trees of 5 to 30 sinks whose skew hardly matters at these
-# periods; hold is repaired after the tree as usual.
+# Clock trees of clkbuf_1, without dummy loads or latency-balancing delay
+# buffers. Left to itself the tree builder put clkbuf_16 everywhere (about
+# 1.4 uW each at 8 MHz) and balanced the gated branches with delay buffers,
+# for trees of 5 to 60 sinks whose skew hardly matters at these periods;
+# hold is repaired after the tree as usual.
 export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets \
-                            -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
+                            -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1 \
                             -dont_use_dummy_load -no_insertion_delay -delay_buffer_derate 0
 
 # Worst slack of both checks at both corners, into 6_corner_slack.rpt
