@@ -309,27 +309,27 @@ extracted parasitics, at ring_clk of 125 ns and clk_ref of 500 ns, with the
 activity of a gate-level run of the routed netlist (flow/activity.sv): a
 stored code, the ring at 8 MHz and 50 crossings 4 us apart over 200 us,
 every record checked. The figures of the flow bench run by ``signoff sim``
-on commit c3c5faf are given in the next table.
+on commit fa21dd5 are given in the next table.
 
 =================================  ================
 Figure                             Value
 =================================  ================
-setup slack, slow                  1.52 ns
-hold slack, slow                   0.46 ns
-setup slack, fast                  2.54 ns
-hold slack, fast                   0.12 ns
+setup slack, slow                  1.64 ns
+hold slack, slow                   0.38 ns
+setup slack, fast                  2.55 ns
+hold slack, fast                   0.14 ns
 route violations                   0
-cells (taps included)              1,904
-cell area                          14,616 um2
-power at 8 MHz, tt                 17.5 uW
-run time on 2 cores                337 s (511 s of CPU)
+cells (taps included)              1,931
+cell area                          14,722 um2
+power at 8 MHz, tt                 16.6 uW
+run time on 2 cores                354 s (554 s of CPU)
 =================================  ================
 
-Of the 17.5 uW, 7.7 uW is in the registers, 4.9 uW in the clock trees and
-4.8 uW in the gates. Most of it follows the ring: the prescaler, its
+Of the 16.6 uW, 7.6 uW is in the registers, 5.3 uW in the gates and
+3.7 uW in the clock trees. Most of it follows the ring: the prescaler, its
 falling-edge copy and the evt synchroniser clock seven flops at 8 MHz, and
-their clock tree and the coarse clock's take most of the rest. This is
-more than the plan's 7 uW for the logic.
+the gates that decode the prescaler and the coarse count toggle with them.
+This is more than the plan's 7 uW for the logic.
 
 6 Status
 ========

@@ -61,7 +61,7 @@ and the bench or test that covers it.
        1:4, and the channel bench loads ring_clk and q1 to q7 with the
        logic's pin and wire capacitance.
      - ``channel.power_uw`` with those loads, and the flow's
-       ``flow.power_uw`` (17.5 uW at 8 MHz, tt, flow bench). The goal on the
+       ``flow.power_uw`` (16.6 uW at 8 MHz, tt, flow bench). The goal on the
        sum is not set yet and is on the pending list.
    * - R5
      - At 2 um2 a device the comparator's offset sigma reaches 9.4 to
@@ -157,8 +157,8 @@ what was done.
        for a write, and the logic's power is budgeted by flop count and
        clock rate.
      - The clock gates are in the RTL, and the search's clock stops at
-       cal_done. The flow bench's ``flow.power_uw`` gives 17.5 uW at 8 MHz
-       from a gate-level run of the routed netlist, 7.7 uW of it in
+       cal_done. The flow bench's ``flow.power_uw`` gives 16.6 uW at 8 MHz
+       from a gate-level run of the routed netlist, 7.6 uW of it in
        registers, most of them the seven flops that run at the ring
        frequency.
    * - S4

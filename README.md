@@ -72,11 +72,11 @@ the first cut is drawn in doc/channel_tt.png, which
 scripts/plot_channel.tcl made from that run's events.txt (signoff sim,
 2026-12-19).
 
-The flow bench, run by `signoff sim` on commit c3c5faf outside CI, met
-all five flow rows: setup and hold slack of 1.52 and 0.46 ns at slow
-Liberty and 2.54 and 0.12 ns at fast, with the 5 % derate, and no route
-violation. It reported 17.5 uW of logic power at 8 MHz, tt, for 1,904
-cells (taps included), and took 337 s on 2 cores (Logic flow section of
+The flow bench, run by `signoff sim` on commit fa21dd5 outside CI, met
+all five flow rows: setup and hold slack of 1.64 and 0.38 ns at slow
+Liberty and 2.55 and 0.14 ns at fast, with the 5 % derate, and no route
+violation. It reported 16.6 uW of logic power at 8 MHz, tt, for 1,931
+cells (taps included), and took 354 s on 2 cores (Logic flow section of
 the datasheet).
 
 The project's own rows hold the plan's budgets that the specification
