@@ -28,6 +28,10 @@ namespace eval channel {
     variable model_codes   {0 4 8 12 16 20 24 28 31}
     variable model_stop    100e-6
     variable model_limit   2
+
+    # The delay law is fitted from 25 mV/us up, so the 5 mV/us check ramp
+    # runs in the model bench alone
+    variable model_slopes  {25 50}
 }
 
 # Block runs and the model's parameter file at the loaded code
@@ -35,9 +39,11 @@ proc channel::model_params {settings folder code} {
     variable model_codes
     variable model_stop
     variable model_limit
+    variable model_slopes
     set blocks [file join $folder model]
     file mkdir $blocks
-    set measured [params::measure $settings $blocks $model_codes $code $model_stop $model_limit]
+    set measured [params::measure $settings $blocks $model_codes $code $model_stop $model_limit \
+        $model_slopes]
     set path [file join $blocks model.params]
     cosim::write $path [dict get $measured text]
     dict set measured path $path

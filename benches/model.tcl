@@ -109,7 +109,7 @@ proc model_bench::main {} {
     set blocks [file join $folder blocks]
     file mkdir $blocks
     set measured [params::measure $settings $blocks $codes $phase_code \
-        $params::short_stop $limit]
+        $params::short_stop $limit $params::slopes]
     set path [file join $folder model.params]
     cosim::write $path [dict get $measured text]
     set taps [dict get [lindex [dict values [dict get $measured ramps]] 0] tap]

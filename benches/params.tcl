@@ -21,7 +21,7 @@ namespace eval params {
     variable ramp_hi     1.425
     variable ramp_from   5e-6
     variable ramp_rest   5e-6
-    variable ramp_lead   0.02
+    variable ramp_lead   {10 0.01 1000 0.02}
     variable fast_slope  50
 
     # Short ring runs stop here, long enough for settle_after and 90 edges
@@ -145,18 +145,24 @@ proc params::ramp_points {slope vref_lo vref_hi} {
     variable ramp_lead
     variable fast_slope
     set step [expr {($vref_hi - $vref_lo) / 8.0}]
+
+    # Slow ramps cross less of the input during the comparator's delay, so
+    # they need less lead: ramp_lead pairs a highest slope with its lead
+    foreach {highest lead} $ramp_lead {
+        if {$slope <= $highest} break
+    }
     set t $ramp_from
     set v $ramp_lo
     set points [list 0 $v $t $v]
     set legs {}
     foreach level {1 2 3 4 5 6 7} {
         set tap [expr {$vref_lo + $level * $step}]
-        lappend legs [expr {$tap - $ramp_lead}] $fast_slope [expr {$tap + $ramp_lead}] $slope
+        lappend legs [expr {$tap - $lead}] $fast_slope [expr {$tap + $lead}] $slope
     }
     lappend legs $ramp_hi $fast_slope rest $ramp_rest
     foreach level {7 6 5 4 3 2 1} {
         set tap [expr {$vref_lo + $level * $step}]
-        lappend legs [expr {$tap + $ramp_lead}] $fast_slope [expr {$tap - $ramp_lead}] $slope
+        lappend legs [expr {$tap + $lead}] $fast_slope [expr {$tap - $lead}] $slope
     }
     lappend legs $ramp_lo $fast_slope rest $ramp_rest
     foreach {target rate} $legs {
@@ -171,10 +177,10 @@ proc params::ramp_points {slope vref_lo vref_hi} {
     return $points
 }
 
-# Ramps through every level at slope mV/us, ring stopped. The largest
-# step is 10 ns, because the ring that sets the channel's 2 ns is idle:
-# at 50 mV/us, tt, every delay moved by under 6 ns against 2 ns, for a
-# third of the CPU time.
+# Ramps through every level at slope mV/us, ring stopped, with the
+# channel's 2 ns largest step. A 10 ns step took a third of the time but
+# put hit on the step's grid and evt into hit's own step at ff, so evt's
+# delay read zero (failure note 6.3).
 proc params::event_deck {settings slope} {
     variable ramp_from
     set vdd [dict get $settings vdd]
@@ -206,7 +212,7 @@ xchannel vin vref_lo vref_hi ibias en d0 d1 d2 d3 d4 ring_clk q1 q2 q3 q4 q5 q6 
 .control
 set num_threads=1
 save vin evt xchannel.hit xchannel.l1 xchannel.l2 xchannel.l3 xchannel.l4 xchannel.l5 xchannel.l6 xchannel.l7
-tran 1n %g 0 10n
+tran 1n %g 0 2n
 rusage totiter accept rejected time
 } $stop]
 
@@ -514,10 +520,9 @@ proc params::batch {jobs limit} {
 }
 
 # Block runs in folder: short ring runs at codes, a long one at long_code
-# up to long_stop (s), and the ramps. Returns the parameter file's text,
+# up to long_stop (s), and the ramps at slopes. Returns the parameter file's text,
 # the readings and the runs' CPU time.
-proc params::measure {settings folder codes long_code long_stop limit} {
-    variable slopes
+proc params::measure {settings folder codes long_code long_stop limit slopes} {
     variable short_stop
     set image [cosim::compile $folder]
     set jobs {}

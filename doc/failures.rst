@@ -1071,12 +1071,20 @@ residual, 342 ns at 5 mV/us, is written in the parameter file's comment.
 
 With the channel's 2 ns largest step, one ramp through all levels at
 50 mV/us took 326 s of CPU time, and the 5 mV/us ramp would have taken
-about 2,700 s. The ring sets that step and is idle in these runs, so they
-now run at a 10 ns largest step and move the input at the ramp's slope
-only within 20 mV of each level, at 50 mV/us in between. At 50 mV/us, tt,
-every delay stayed within 5.6 ns of the 2 ns run (most within 2 ns) for
-113 s of CPU time, and the three ramps together take about 350 s (runs
-event50, event50s and ev).
+about 2,700 s (runs event50 and ev, tt). The ramps now move the input at
+their slope only near each level (within 10 mV at 5 mV/us, within 20 mV
+above 10 mV/us, which covers the comparator's delay) and at 50 mV/us in
+between.
+
+Attempt 1 also took a 10 ns largest step, since the ring that sets the
+channel's 2 ns is idle in these runs. At 50 mV/us, tt, every delay stayed
+within 5.6 ns of the 2 ns run for a third of the CPU time (runs event50
+and event50s). At ff the 25 mV/us ramp then failed: hit and evt switched
+inside one 10 ns step, hit's crossing fell on the step's grid, and evt's
+interpolated rise came before hit's, so evt_down_1 found no edge (run
+model_ff of commit 9433fee). The ramps went back to the 2 ns step, and
+the channel bench runs only the 25 and 50 mV/us ramps that the delay law
+is fitted from. The 5 mV/us check runs in the model bench.
 
 6.4 Ring still settling after the code change
 ---------------------------------------------

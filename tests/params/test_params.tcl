@@ -62,8 +62,8 @@ expect_error fit_negative {params::fit [dict create -5 [ramp_for 5] 25 [ramp_for
 # Ramp points
 # ----------------------------------------------------------------------------
 
-# Within 20 mV of each level the input moves at the ramp's slope: the slow
-# leg of level 1 (0.43 V to 0.47 V) lasts 8 us at 5 mV/us
+# Within 10 mV of each level the input moves at a 5 mV/us ramp's slope:
+# the slow leg of level 1 (0.44 V to 0.46 V) lasts 4 us
 set points [params::ramp_points 5 0.3 1.5]
 set legs {}
 foreach {t v} $points { lappend legs [list $t $v] }
@@ -71,9 +71,18 @@ set slow ""
 for {set index 1} {$index < [llength $legs]} {incr index} {
     lassign [lindex $legs $index-1] t0 v0
     lassign [lindex $legs $index] t1 v1
-    if {[near $v0 0.43 1e-9] && [near $v1 0.47 1e-9]} { set slow [expr {$t1 - $t0}] }
+    if {[near $v0 0.44 1e-9] && [near $v1 0.46 1e-9]} { set slow [expr {$t1 - $t0}] }
 }
-result ramp_slow_leg [expr {$slow ne "" && [near $slow 8e-6 1e-12]}] "slow leg $slow s"
+result ramp_slow_leg [expr {$slow ne "" && [near $slow 4e-6 1e-12]}] "slow leg $slow s"
+
+# At 25 mV/us the lead is 20 mV: level 7 falls from 1.37 V to 1.33 V in
+# 1.6 us
+set points25 [params::ramp_points 25 0.3 1.5]
+set slow25 ""
+foreach {t0 v0} [lrange $points25 0 end-2] {t1 v1} [lrange $points25 2 end] {
+    if {[near $v0 1.37 1e-9] && [near $v1 1.33 1e-9]} { set slow25 [expr {$t1 - $t0}] }
+}
+result ramp_lead_25 [expr {$slow25 ne "" && [near $slow25 1.6e-6 1e-12]}] "slow leg $slow25 s"
 set ordered 1
 for {set index 1} {$index < [llength $legs]} {incr index} {
     if {[lindex $legs $index 0] <= [lindex $legs $index-1 0]} { set ordered 0 }
