@@ -1082,7 +1082,7 @@ within 5.6 ns of the 2 ns run for a third of the CPU time (runs event50
 and event50s). At ff the 25 mV/us ramp then failed: hit and evt switched
 inside one 10 ns step, hit's crossing fell on the step's grid, and evt's
 interpolated rise came before hit's, so evt_down_1 found no edge (run
-model_ff of commit 9433fee). The ramps went back to the 2 ns step, and
+model_ff of commit a94eb72). The ramps went back to the 2 ns step, and
 the channel bench runs only the 25 and 50 mV/us ramps that the delay law
 is fitted from. The 5 mV/us check runs in the model bench.
 
