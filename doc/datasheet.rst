@@ -107,6 +107,17 @@ of the power budget, because of leakage at 85 C. The whole channel draws
 109.84 uW at ff and 34.87 uW at ss (channel bench, CI run of commit
 c6c3a50).
 
+The channel's records at tt are drawn in the next figure over its input,
+one period of a 10 kHz, 1.2 Vpp sine through 10 kOhm. Each record is
+placed at its stamp's time and its level. All 14 are correct, and at tt the
+model's stamps lie within 17.9 ns of them (run channel_tt2 of commit
+93dc1ee, signoff sim).
+
+.. figure:: channel_tt.png
+
+   Input and stamped crossings of the whole channel at tt (transistors,
+   extracted core, logic under d_cosim).
+
 5 Blocks
 ========
 
@@ -130,6 +141,17 @@ figure, from ramps through every level at 5, 25 and 50 mV/us with the ring
 stopped. The model takes the law d0 + k/S of each level and direction from
 the 25 and 50 mV/us ramps, where the channel's input crosses its levels
 (25 to 38 mV/us). At 5 mV/us the delays lie up to 342 ns off that law.
+
+The schematics of the two comparator types are drawn in the next two
+figures.
+
+.. figure:: schematic_comp_p.png
+
+   comp_p, the pfet_01v8 comparator of levels 1 to 3 (xschem).
+
+.. figure:: schematic_comp_n.png
+
+   comp_n, the nfet_01v8_lvt comparator of levels 4 to 7 (xschem).
 
 .. figure:: comp_delay.png
 
@@ -159,6 +181,19 @@ as mult, which the kit's mismatch model spreads as that many separate
 units. With en low the ring stops with r1 high and ring_clk low, and the
 latch word reads 1010101 (phase 13). Each latch has an input inverter, so
 its load on the ring does not change with hold.
+
+The ring's schematic is drawn in the next figure, and the drawn core
+(ring, DAC, latches and ring_bias, made by layout/core.tcl) in the one
+after it.
+
+.. figure:: schematic_ring.png
+
+   ring, seven current-starved stages with their latch-load copies
+   (xschem).
+
+.. figure:: core_layout.png
+
+   Layout of the time-base core (Magic, drawn by layout/core.tcl).
 
 The unit devices of the DAC and ring_bias are given in the next table.
 
