@@ -110,14 +110,34 @@ vdir dir 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk_ref en ring_clk q1 q2 q3 q4 q5 q6 q7
+save clk_ref en d0 d1 d2 d3 d4 ring_clk q1 q2 q3 q4 q5 q6 q7
 tran 1n %g 0 2n
 rusage totiter accept rejected time
-wrdata %s v(clk_ref) v(en) v(ring_clk) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+wrdata %s v(clk_ref) v(en) v(d0) v(d1) v(d2) v(d3) v(d4) v(ring_clk) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .endc
 .end
 } $stop $data]
     return $text
+}
+
+# The DAC code that reached the core at the end of a ring run. Under a
+# heavy load the Icarus shim has dropped one of several logic outputs that
+# changed together, so a ring run at code 13 ran at code 4 while its log
+# said 13 (failure note 6.5).
+proc params::applied_code {data vdd} {
+    set code 0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {![dict exists $data d$bit]} {
+            error "the ring run saved no d$bit"
+        }
+        set level [lindex [dict get $data d$bit] end]
+        if {$level > 0.8 * $vdd} {
+            incr code [expr {1 << $bit}]
+        } elseif {$level >= 0.2 * $vdd} {
+            error "d$bit ends at [format %.3f $level] V, neither low nor high"
+        }
+    }
+    return $code
 }
 
 # The clk_ref edge at which the logic raised ring_en: the last rising
@@ -552,26 +572,49 @@ proc params::measure {settings folder codes long_code long_stop limit slopes} {
         [lsearch -all -inline -not -regexp $jobs $pattern]]
     set logs [params::batch $jobs $limit]
 
+    # Each ring run must have run its code; a run that lost a code bit in
+    # the shim runs again, twice at most
     set vdd [dict get $settings vdd]
     set rings [dict create]
-    dict for {code path} $data {
-        set log [cosim::read_log [file dirname $path]]
-        if {![dict exists $log starts]} {
-            error "the logic never started the ring at code $code"
+    set rerun_seconds 0.0
+    for {set round 1} {1} {incr round} {
+        set again {}
+        dict for {code path} $data {
+            if {[dict exists $rings $code]} continue
+            set samples [phases::read_data $path]
+            set applied [params::applied_code $samples $vdd]
+            if {$applied != $code} {
+                if {$round >= 3} {
+                    error "the ring run for code $code ran code $applied $round times"
+                }
+                puts stderr "params: the ring run for code $code ran code $applied; it runs again"
+                lappend again [list ring_$code [file join [file dirname $path] ring.sp]]
+                continue
+            }
+            set log [cosim::read_log [file dirname $path]]
+            if {![dict exists $log starts]} {
+                error "the logic never started the ring at code $code"
+            }
+            lassign [lindex [dict get $log starts] end] start_ns start_code
+            if {$start_code != $code} {
+                error "the ring run for code $code started code $start_code"
+            }
+            set edge [params::start_edge $samples $vdd $start_ns]
+            dict set rings $code [params::ring_read $samples $vdd $edge]
         }
-        lassign [lindex [dict get $log starts] end] start_ns start_code
-        if {$start_code != $code} {
-            error "the ring run for code $code started code $start_code"
+        if {[llength $again] == 0} break
+        set rerun [params::batch $again $limit]
+        dict for {name text} $rerun {
+            set rerun_seconds [expr {$rerun_seconds + [lindex [cosim::rusage [dict get $logs $name]] 0]}]
         }
-        set samples [phases::read_data $path]
-        set edge [params::start_edge $samples $vdd $start_ns]
-        dict set rings $code [params::ring_read $samples $vdd $edge]
+        set logs [dict merge $logs $rerun]
     }
+
     set ramps [dict create]
     foreach slope $slopes {
         dict set ramps $slope [params::event_read [dict get $logs ramp_$slope]]
     }
-    set seconds 0.0
+    set seconds $rerun_seconds
     dict for {name text} $logs {
         set seconds [expr {$seconds + [lindex [cosim::rusage $text] 0]}]
     }

@@ -1098,3 +1098,18 @@ is therefore a line through the rising edges from 10 us after the start,
 and its second edge is that line's, so every edge from 10 us on falls on
 the transistors' within the period's scatter. The first edge keeps its
 measured time.
+
+6.5 Ring run at the wrong code under load
+-----------------------------------------
+
+In the first CI run with the model (commit 7e7b7db), about 24 ngspice
+processes shared 8 cores, and five of the channel bench's ten ring runs at
+tt ran at another code than their logic's log gave: codes 12, 13, 24, 28
+and 31 ran as 4, 4, 16, 20 and 23, so the table lost its shape, the
+model's ring ran at 168.6 ns and ts_error_ns read 23,555 ns. The same deck
+at code 13 with the same logic image ran at code 13 when it was run again
+alone. The Icarus shim had dropped one or two of the DAC bits that change
+on the same clk_ref edge, with no time reversal in the log. Every ring run
+now saves d0 to d4, its code is read from their levels at the end of the
+run, and a run that ran another code is run again, twice at most, before
+the bench fails.

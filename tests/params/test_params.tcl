@@ -188,6 +188,15 @@ result start_edge [near [params::start_edge $clock_data 1.8 2750.8] 2750.5e-9 1e
     "edge [params::start_edge $clock_data 1.8 2750.8]"
 expect_error start_edge_far {params::start_edge $clock_data 1.8 2900.0} "*no clk_ref edge just before*"
 
+# Code bits at the end of a run: 13 is d0, d2 and d3 high; a bit halfway
+# fails, and so does a missing one
+set bits [dict create d0 {0 1.79} d1 {0 0.01} d2 {0 1.8} d3 {0 1.78} d4 {0 0.0}]
+result applied_code [expr {[params::applied_code $bits 1.8] == 13}] "[params::applied_code $bits 1.8]"
+set bits [dict create d0 {0 0.0} d1 {0 1.8} d2 {0 0.0} d3 {0 0.0} d4 {0 1.8}]
+result applied_code_other [expr {[params::applied_code $bits 1.8] == 18}] "[params::applied_code $bits 1.8]"
+expect_error applied_code_half {params::applied_code [dict replace $bits d2 {0 0.9}] 1.8} "*d2 ends at 0.900 V*"
+expect_error applied_code_missing {params::applied_code [dict remove $bits d4] 1.8} "*saved no d4*"
+
 set short [dict map {key values} $data {lrange $values 0 25000}]
 expect_error ring_too_short {params::ring_read $short 1.8 2750.5e-9} "*ring edges after settle*"
 set flat [dict replace $data q3 [lrepeat [llength [dict get $data time]] 0.0]]
