@@ -72,8 +72,10 @@ and the bench or test that covers it.
        1:4, and the channel bench loads ring_clk and q1 to q7 with the
        logic's pin and wire capacitance.
      - ``channel.power_uw`` with those loads, and the flow's
-       ``flow.power_uw`` (16.6 uW at 8 MHz, tt, flow bench). The goal on the
-       sum is not set yet and is on the pending list.
+       ``flow.power_uw`` (16.6 uW at 8 MHz, tt, flow bench), and the goal
+       ``channel_logic_power_uw`` on their sum (at most 60 uW). The sum is
+       68.8 uW at tt, and the goal is on the pending list until the core's
+       read path is repaired (D1).
    * - R5
      - At 2 um2 a device the comparator's offset sigma reaches 9.4 to
        10.6 mV against 10 mV.

@@ -1113,3 +1113,23 @@ on the same clk_ref edge, with no time reversal in the log. Every ring run
 now saves d0 to d4, its code is read from their levels at the end of the
 run, and a run that ran another code is run again, twice at most, before
 the bench fails.
+
+7 Logic
+=======
+
+7.1 Logic power twice the plan's
+--------------------------------
+
+The plan gives the logic 7 uW at 8 MHz. The flow's power report, with the
+activity of a gate-level run of the routed netlist (a stored code, the
+ring at 8 MHz and 50 crossings 4 us apart), gave 18.5 uW on the first
+routed netlist, 17.5 uW once the record register and word gates sat behind
+the write-control gate and the search's count and borrow were held still
+between uses (flow bench run of commit c3c5faf), and 16.6 uW with clock
+trees of clkbuf_1 in place of clkbuf_2 and clkbuf_4 (commit fa21dd5). What
+is left follows the ring: the prescaler, its falling-edge copy and the evt
+synchroniser clock seven flops at 8 MHz, and their clock tree and the
+gates that decode the prescaler toggle with them. With the channel's
+52.24 uW at tt, the sum is 68.8 uW against the goal's 60 uW. The channel's
+share comes down with the core's read path (design review D1), and the
+goal stays on the pending list until then.
