@@ -455,7 +455,7 @@ input's. That test case is kept as a listed miss (tests/known_misses.txt).
 Every block, bench and part that the specification names is built. The
 pending list (signoff/pending) holds one item, the goal on the channel's
 power plus the logic's. The channel draws 52.24 uW at tt on the extracted
-core and the logic 16.6 uW at 8 MHz, 68.8 uW against 60 uW. Most of the
+core and the logic 16.6 uW at 8 MHz, 68.9 uW against 60 uW. Most of the
 channel's excess is crowbar current in the core's read inverters and latch
 outputs that follow the ring. The locked power row, which judges the
 channel alone, is met.

@@ -74,7 +74,7 @@ and the bench or test that covers it.
      - ``channel.power_uw`` with those loads, and the flow's
        ``flow.power_uw`` (16.6 uW at 8 MHz, tt, flow bench), and the goal
        ``channel_logic_power_uw`` on their sum (at most 60 uW). The sum is
-       68.8 uW at tt, and the goal is on the pending list until the core's
+       68.9 uW at tt, and the goal is on the pending list until the core's
        read path is repaired (D1).
    * - R5
      - At 2 um2 a device the comparator's offset sigma reaches 9.4 to
@@ -326,8 +326,10 @@ failure notes and the crossed-corner tables.
      - The time-base benches take a 2 ns largest step, and the channel
        starts beside the search from the expected code and again only if
        the search finds another (failure note 5.10). .ci/run on a fresh
-       clone of commit d30da66 took 76 minutes on 8 cores. The search and
-       channel at tt took 1,572 s and 4,152 s of CPU side by side.
+       clone of commit 895d564 took 73 minutes on 8 cores, with the model's
+       block runs beside the channel at tt. There the search, the channel
+       and the block runs took 1,161 s, 3,398 s and 5,415 s of CPU side by
+       side.
      - channel bench: ``channel.cpu_s``, ``channel.steps``,
        ``channel.search_cpu_s``, ``channel.search_steps`` and
        ``channel.expected_code_used``; CI's time in the README.
@@ -376,7 +378,9 @@ covers it.
      - high
      - The model fault (ladder_segment_length.patch) is aimed at the model
        bench's own row model_taps, and the model bench runs at tt only.
-     - The faults check in CI's log, and CI's time in the README.
+     - The faults check in CI's log: the three faults were caught in 737 s
+       at the end of the run of commit 895d564, most of it the model bench's
+       rerun at tt. CI's time is in the README.
    * - P4
      - A model that trips at level plus offset and then adds the measured
        delay counts the offset twice.

@@ -1130,6 +1130,6 @@ trees of clkbuf_1 in place of clkbuf_2 and clkbuf_4 (commit fa21dd5). What
 is left follows the ring: the prescaler, its falling-edge copy and the evt
 synchroniser clock seven flops at 8 MHz, and their clock tree and the
 gates that decode the prescaler toggle with them. With the channel's
-52.24 uW at tt, the sum is 68.8 uW against the goal's 60 uW. The channel's
+52.24 uW at tt, the sum is 68.9 uW against the goal's 60 uW. The channel's
 share comes down with the core's read path (design review D1), and the
 goal stays on the pending list until then.

@@ -34,77 +34,81 @@ more than the bias and the ring. At reset the logic searches the ring's
 
 The table below gives every row of the specification with its figure at
 each corner. The time-base core (ring, DAC, phase latches and ring_bias)
-is drawn, and the ring, dac, phases, cal and channel benches simulate its
-extraction (capacitance only). The comparators, pulse generators, OR tree,
-encoder, ladder and bias are schematic netlists in every bench, the
-channel's included. The last column says which. All figures come from one
-whole `signoff run signoff/wetick.toml`, made by .ci/run on a fresh clone
-of commit d30da66 on 2026-12-21; its report is
-build/signoff/wetick/report.json of that run.
+is drawn, and the ring, dac, phases, cal, channel and model benches
+simulate its extraction (capacitance only). The comparators, pulse
+generators, OR tree, encoder, ladder and bias are schematic netlists in
+every bench, the channel's included. The last columns say which bench and
+which view. All figures come from one whole `signoff run
+signoff/wetick.toml`, made by .ci/run on a fresh clone of commit 895d564 on
+2026-12-21; its report is build/signoff/wetick/report.json of that run.
 
-| Row | Limit | tt | ss | ff | Bench | Core |
+| Row | Limit | tt | ss | ff | Bench | View |
 |---|---|---|---|---|---|---|
-| channel crossings correct | at least 14 | 14 | 14 | 14 | channel | extracted |
-| channel crossings wrong | at most 0 | 0 | 0 | 0 | channel | extracted |
-| calibrated code | | 13 | 7 | 24 | cal | extracted |
-| calibrated frequency | 7.68 to 8.32 MHz | 7.992 | 8.055 | 7.975 | cal | extracted |
-| search done after reset release | at most 100 us | 86.75 | 86.75 | 86.75 | cal | extracted |
-| ring cycles at code 0, 5 to 10 us after the supply ramp | at least 10 | 25 | 31 | 19 | ring | extracted |
-| ring cycles at code 31 | at least 10 | 61 | 68 | 46 | ring | extracted |
+| channel crossings correct | at least 14 | 14 | 14 | 14 | channel | transistors, extracted core |
+| channel crossings wrong | at most 0 | 0 | 0 | 0 | channel | transistors, extracted core |
+| calibrated code | | 13 | 7 | 24 | cal | extracted core |
+| calibrated frequency | 7.68 to 8.32 MHz | 7.992 | 8.055 | 7.975 | cal | extracted core |
+| search done after reset release | at most 100 us | 86.75 | 86.75 | 86.75 | cal | extracted core |
+| ring cycles at code 0, 5 to 10 us after the supply ramp | at least 10 | 25 | 31 | 19 | ring | extracted core |
+| ring cycles at code 31 | at least 10 | 61 | 68 | 46 | ring | extracted core |
 | comparator delay spread, pfet_01v8 pair | at most 1 us | 0.531 | 0.380 | 0.602 | comp | schematic |
 | comparator delay spread, nfet_01v8_lvt pair | at most 1 us | 0.298 | 0.101 | 0.400 | comp | schematic |
 | offset sigma, pfet_01v8 pair (30 samples) | at most 10 mV | 4.39 | | | offset | schematic |
 | offset sigma, nfet_01v8_lvt pair (30 samples) | at most 10 mV | 3.18 | | | offset | schematic |
-| power, all supplies, ladder and bias input | at most 60 uW at tt | 52.24 | 34.87 | 109.84 | channel | extracted |
-| model time stamps against transistors | at most 100 ns | not measured | | | model not built | |
-| SNDR, 2 kHz tone, 5 kHz band (stretch) | at least 35 dB | not measured | | | model not built | |
-| logic bench failures | at most 0 | not measured | | | model not built | |
-| logic outputs unknown after reset | at most 0 | 0 | | | logic | |
-| flow slack and route rows | | not in that run | | | flow | |
+| power, all supplies, ladder and bias input | at most 60 uW at tt | 52.24 | 34.87 | 109.84 | channel | transistors, extracted core |
+| model time stamps against transistors | at most 100 ns | 8.9 | | | channel | model against transistors |
+| SNDR, 2 kHz tone, 5 kHz band (stretch) | at least 35 dB | 52.58 | | | model | model |
+| logic bench failures | at most 0 | 0 | | | logic | RTL and model |
+| logic outputs unknown after reset | at most 0 | 0 | | | logic | RTL |
+| setup slack, slow Liberty, 5 % derate | at least 0 ns | 1.64 | | | flow | routed logic |
+| hold slack, slow Liberty, 5 % derate | at least 0 ns | 0.38 | | | flow | routed logic |
+| setup slack, fast Liberty, 5 % derate | at least 0 ns | 2.55 | | | flow | routed logic |
+| hold slack, fast Liberty, 5 % derate | at least 0 ns | 0.14 | | | flow | routed logic |
+| detailed-route violations | at most 0 | 0 | | | flow | routed logic |
 
 The channel bench also prints its run statistics and the worst distance of
 a stamp from the median delay of its comparator type and direction (45.8,
 32.8 and 51.5 ns at tt, ss and ff). The channel ran beside the search from
 the expected code, which the search confirmed at every corner. At tt the
-search took 1,572 s of CPU time for 60,804 time points and the channel run
-4,152 s for 68,901 time points. The event list of a channel run at tt of
-the first cut is drawn in doc/channel_tt.png, which
-scripts/plot_channel.tcl made from that run's events.txt (signoff sim,
-2026-12-19).
-
-The flow bench, run by `signoff sim` on commit fa21dd5 outside CI, met
-all five flow rows: setup and hold slack of 1.64 and 0.38 ns at slow
-Liberty and 2.55 and 0.14 ns at fast, with the 5 % derate, and no route
-violation. It reported 16.6 uW of logic power at 8 MHz, tt, for 1,931
-cells (taps included), and took 354 s on 2 cores (Logic flow section of
-the datasheet).
+search took 1,161 s of CPU time for 60,804 time points, the channel run
+3,398 s for 68,901 time points, and the model's block runs beside them
+5,415 s. The model searched code 13 on its own table, as the transistors
+did, and its 14 stamps lie within one phase step (8.9 ns) of the
+transistors'. The model bench gave code 13 at 7.9926 MHz on its five-code
+table. The channel's records at tt are drawn in doc/channel_tt.png, which
+scripts/plot_channel.tcl made from the events.txt of a channel run at tt
+(run channel_tt2 of commit 93dc1ee, signoff sim, the same 14 stamps).
 
 The project's own rows hold the plan's budgets that the specification
 leaves to the design. Their figures are given in the next table, from the
 same run.
 
-| Own row | Limit | tt | ss | ff | Core |
+| Own row | Limit | tt | ss | ff | View |
 |---|---|---|---|---|---|
-| stage-2 swing past the inverter trip point (R1) | at least 0.1 V | 0.749 | 0.666 | 0.712 | |
-| tail drain-source voltage at 0.75 V (R9) | at least 100 mV | 501 | 235 | 793 | |
-| least hysteresis | at least 1 mV | 1.242 | 1.263 | 1.236 | |
-| largest hysteresis | at most 2 mV | 1.550 | 1.492 | 1.606 | |
-| extra edges on 38 uV/us ramps | at most 0 | 0 | 0 | 0 | |
-| extra or missing pulses on 38 uV/us ramps | at most 0 | 0 | 0 | 0 | |
-| pulse width on 38 uV/us ramps | 25 to 60 ns | 36.5 to 42.3 | 48.3 to 50.5 | 30.0 to 37.4 | |
-| comparator rms noise, estimate from .noise | at most 166.6 uV | 121.5 | 125.8 | 115.7 | |
-| pulse width, event bench | 25 to 60 ns | 37.4 to 41.7 | 48.4 to 51.3 | 31.2 to 36.1 | |
-| hit to evt | 5 to 20 ns | 10.3 | 15.6 | 7.1 | |
-| level and dir valid before evt | at least 3 ns | 10.3 | 15.5 | 7.1 | |
-| wrong codes at evt, of 14 | at most 0 | 0 | 0 | 0 | |
-| ring code-31/code-0 ratio | at least 2.1 | 2.42 | 2.15 | 2.39 | extracted |
-| code 0 below 7.68 MHz | at least 5 % | 34.4 | 17.5 | 49.8 | extracted |
-| code 31 above 8.32 MHz | at least 5 % | 46.4 | 63.4 | 11.0 | extracted |
-| step at the code nearest 8 MHz | at most 4 % | 2.85 | 3.06 | 2.35 | extracted |
-| settling left in the ring bench's 16-cycle window | -0.2 to 0.2 % | 0.002 | 0.003 | 0.002 | extracted |
-| DAC carry steps, 3 mismatch samples at tt | 0 to 6 % | 1.75 to 5.49 | | | extracted |
-| phase steps, of T/14 | 0.75 to 1.25 | 0.898 to 1.159 | 0.855 to 1.133 | 0.876 to 1.173 | extracted |
-| phase steps, 3 mismatch samples at tt | 0.75 to 1.25 | 0.797 to 1.242 | | | extracted |
+| stage-2 swing past the inverter trip point (R1) | at least 0.1 V | 0.749 | 0.666 | 0.712 | schematic |
+| tail drain-source voltage at 0.75 V (R9) | at least 100 mV | 501 | 235 | 793 | schematic |
+| least hysteresis | at least 1 mV | 1.242 | 1.263 | 1.236 | schematic |
+| largest hysteresis | at most 2 mV | 1.550 | 1.492 | 1.606 | schematic |
+| extra edges on 38 uV/us ramps | at most 0 | 0 | 0 | 0 | schematic |
+| extra or missing pulses on 38 uV/us ramps | at most 0 | 0 | 0 | 0 | schematic |
+| pulse width on 38 uV/us ramps | 25 to 60 ns | 36.5 to 42.3 | 48.3 to 50.5 | 30.0 to 37.4 | schematic |
+| comparator rms noise, estimate from .noise | at most 166.6 uV | 121.5 | 125.8 | 115.7 | schematic |
+| pulse width, event bench | 25 to 60 ns | 37.4 to 41.7 | 48.4 to 51.3 | 31.2 to 36.1 | schematic |
+| hit to evt | 5 to 20 ns | 10.3 | 15.6 | 7.1 | schematic |
+| level and dir valid before evt | at least 3 ns | 10.3 | 15.5 | 7.1 | schematic |
+| wrong codes at evt, of 14 | at most 0 | 0 | 0 | 0 | schematic |
+| ring code-31/code-0 ratio | at least 2.1 | 2.42 | 2.15 | 2.39 | extracted core |
+| code 0 below 7.68 MHz | at least 5 % | 34.4 | 17.5 | 49.8 | extracted core |
+| code 31 above 8.32 MHz | at least 5 % | 46.4 | 63.4 | 11.0 | extracted core |
+| step at the code nearest 8 MHz | at most 4 % | 2.85 | 3.06 | 2.35 | extracted core |
+| settling left in the ring bench's 16-cycle window | -0.2 to 0.2 % | 0.002 | 0.003 | 0.002 | extracted core |
+| DAC carry steps, 3 mismatch samples at tt | 0 to 6 % | 1.75 to 5.49 | | | extracted core |
+| phase steps, of T/14 | 0.75 to 1.25 | 0.898 to 1.159 | 0.855 to 1.133 | 0.876 to 1.173 | extracted core |
+| phase steps, 3 mismatch samples at tt | 0.75 to 1.25 | 0.797 to 1.242 | | | extracted core |
+| model's calibrated frequency on its table | 7.68 to 8.32 MHz | 7.993 | | | model |
+| largest ladder tap error | at most 2 mV | 0.000 | | | schematic |
+| logic power at 8 MHz (stretch, carries the goal) | | 16.64 | | | routed logic |
+| goal: channel power plus logic power | at most 60 uW | 68.88 | | | |
 
 The phases bench also prints the mean shift of the ring a hit (0.074,
 0.533 and 0.006 ns at tt, ss and ff, 0.30 to 0.41 ns in the samples). The
@@ -115,15 +119,19 @@ and the period's supply and temperature coefficients (1.00 % per 10 mV and
 Wetick crossed corners, section 2; every ring row is met at every
 crossing there (crossed ring run of commit 7fdffbf).
 
-Everything not met or not built yet is on the pending list
-(signoff/pending). The whole `signoff run` is the check of record; it
-prints SIGNOFF OPEN while that list has rows. In the run above it ended in
-SIGNOFF OPEN: 41 of 48 row items met, and every failing item was on the
-pending list (the model, logic bench and flow rows of parts not built
-yet). The planted comp fault was caught, `signoff run
-signoff/core.toml` gave SIGNOFF PASS with its layout fault caught, and the
-own tests gave 12 passed, 0 failed. .ci/run exited with status 0 after
-76 minutes (4,587 s) on 8 cores.
+Everything not met is on the pending list (signoff/pending), which now
+holds one item: the goal on the channel's power plus the logic's, 68.88 uW
+against 60 uW. The channel's share comes down with the repair of the
+core's read path (design review D1). The whole `signoff run` is the check
+of record; it prints SIGNOFF OPEN while that list has rows. In the run
+above it ended in SIGNOFF OPEN: every row of the specification and every
+own row was met, and the goal was the only failing item. The three
+planted faults (comp, ladder, logic) were caught, `signoff run
+signoff/core.toml` gave SIGNOFF PASS with its layout fault caught, and
+the own tests gave 18 passed, 0 failed (one listed miss, the
+reconstruction's amplitude against the input's 0.6 V, because the held
+staircase's fundamental is 0.572 V). .ci/run exited with status 0 after
+73 minutes (4,399 s) on 8 cores.
 
 ## 2 Tools
 
