@@ -333,6 +333,7 @@ failure notes and the crossed-corner tables.
      - channel bench: ``channel.cpu_s``, ``channel.steps``,
        ``channel.search_cpu_s``, ``channel.search_steps`` and
        ``channel.expected_code_used``; CI's time in the README.
+
 4 Review of the parts not yet built
 ===================================
 
