@@ -140,7 +140,8 @@ The delay from the input crossing its tap to hit is drawn in the next
 figure, from ramps through every level at 5, 25 and 50 mV/us with the ring
 stopped. The model takes the law d0 + k/S of each level and direction from
 the 25 and 50 mV/us ramps, where the channel's input crosses its levels
-(25 to 38 mV/us). At 5 mV/us the delays lie up to 342 ns off that law.
+(25 to 38 mV/us). At 5 mV/us the delays lie up to 341 ns off that law at
+tt (CI run of commit 895d564).
 
 The schematics of the two comparator types are drawn in the next two
 figures.
@@ -155,8 +156,10 @@ figures.
 
 .. figure:: comp_delay.png
 
-   Comparator delay against input slope at tt (block runs for the model,
-   schematic comparators).
+   Comparator delay against input slope at tt, ss and ff (the model
+   bench's block runs, schematic comparators; tt from the CI run of commit
+   895d564, ss and ff from signoff sim runs model_ss and model_ff of the
+   same bench).
 
 5.2 Event path
 --------------
@@ -232,13 +235,14 @@ code nearest 8 MHz it rises by 1.00 % per 10 mV of supply and by 0.18 %
 per degree at tt on the extracted core (same run); the crossed-corner
 table gives both at every corner.
 
-The model's ring table at tt is drawn in the next figure. The model
-interpolates linearly between the measured codes.
+The model bench's ring tables at the three corners are drawn in the next
+figure. The model interpolates linearly between the measured codes.
 
 .. figure:: ring_code.png
 
-   Ring frequency against DAC code at tt (block runs for the model,
-   extracted core, logic under d_cosim).
+   Ring frequency against DAC code at tt, ss and ff (the model bench's
+   ring runs, extracted core, logic under d_cosim; same runs as the
+   delay figure).
 
 The 14 latch words of one ring period, in the order the ring passes them,
 are given in the next table. The logic decodes them to the phase.
@@ -274,13 +278,13 @@ longest step is 10.4 ns against 9.0 ns for even phases, which bounds a
 stamp's quantisation error. A word outside the 14 states is decoded to its
 nearest state.
 
-The phase starts that the model takes from one ring run give the steps
-drawn in the next figure.
+The phase starts that the model takes from one ring run at each corner
+give the steps drawn in the next figure.
 
 .. figure:: phase_steps.png
 
-   Phase steps at tt from the model's parameters (block runs for the
-   model, extracted core).
+   Phase steps at tt, ss and ff from the model's parameters (same runs as
+   the delay figure, extracted core).
 
 5.4 Logic
 ---------
@@ -421,15 +425,16 @@ Gauss-Newton steps. The residual's power in the band is the sum of its DFT
 bins up to 5 kHz under a 4-term Blackman-Harris window.
 ``make recon EVENTS=path`` prints the SNDR and the fitted tone of a list.
 
-The next figure shows the spectrum of the output rebuilt from the model's
-24 ms tone at tt, with the model bench's seeded comparator offsets, on the
-block runs above. The tone reads 1986.2 Hz because the list's period comes
-from the count of 127 that the search kept, while the ring runs at
-7.993 MHz (127.9 cycles a window).
+The next figure shows the spectrum of the output rebuilt from the model
+bench's 24 ms tone at tt, with its seeded comparator offsets (CI run of
+commit 895d564, 52.58 dB). The model's search kept code 13 with a count
+of 128, so the list's period is 125 ns while the table's ring runs at
+7.9926 MHz, and the tone reads that ratio off 2 kHz.
 
 .. figure:: recon_spectrum.png
 
-   Spectrum of the reconstructed 2 kHz tone, model at tt (outside CI).
+   Spectrum of the reconstructed 2 kHz tone, model at tt (model bench,
+   CI run of commit 895d564).
 
 The own tests reconstruct two generated lists of a full-scale tone 22 mHz
 below 2 kHz, over 24 ms with two wraps, stamped in steps of T/14 with T =

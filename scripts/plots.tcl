@@ -137,9 +137,10 @@ proc plots::read_params {path} {
             }
             phase {
                 lassign $values index fraction
+                # Phase 0 can start just before the ring_clk rise
                 if {![string is integer -strict $index] || $index < 0 || $index > 13
-                        || $fraction < 0 || $fraction >= 1} {
-                    error "$where: phase needs an index 0 to 13 and a fraction from 0 to below 1"
+                        || $fraction < -0.5 || $fraction >= 1} {
+                    error "$where: phase needs an index 0 to 13 and a fraction from -0.5 to below 1"
                 }
                 if {[dict exists $result phase $index]} {
                     error "$where: phase $index given twice"

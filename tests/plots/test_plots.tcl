@@ -67,7 +67,9 @@ expect_error freq_twice {plots::read_params [variant freq_twice {{^freq 14 } "fr
 expect_error code_range {plots::read_params [variant code_range {{^freq 14 } "freq 32 8.2"}]} \
     "*code 0 to 31*"
 expect_error phase_fraction {plots::read_params [variant phase_fraction {{^phase 13 } "phase 13 1.02"}]} \
-    "*fraction from 0 to below 1*"
+    "*fraction from -0.5 to below 1*"
+set early [plots::read_params [variant phase_early {{^phase  0 } "phase 0 -0.00005"}]]
+result phase_early [expr {[dict get $early phase 0] == -0.00005}] "phase 0 [dict get $early phase 0]"
 
 # ----------------------------------------------------------------------------
 # Phase steps
