@@ -86,21 +86,22 @@ The figures of every row, at each corner, are in the results table of the
 README, with the run that made each. The supply current of each block at
 tt is given in the next table, with the run that made each figure.
 
-======================================  ============  ======================
-Block                                   Current       Run
-======================================  ============  ======================
-ladder, from the references             2.0 uA        comp bench, tt
-comparator, comp_p (with 200 nA bias)   1.03 uA       comparator operating point, tt
-comparator, comp_n (with 200 nA bias)   1.16 uA       comparator operating point, tt
-pulse generators, OR tree and encoder   0.72 uA       event bench, tt (idle)
-core at code 13 (extracted)             18.7 uA       run power_core_i, tt
-whole channel                           52.24 uW      channel bench, tt, CI run
-======================================  ============  ======================
+========================================================  ============  =================================
+Block                                                     Current       Run
+========================================================  ============  =================================
+ladder, from the references                               2.0 uA        comp bench, tt
+comparator, comp_p (with 200 nA bias)                     1.03 uA       comparator operating point, tt
+comparator, comp_n (with 200 nA bias)                     1.16 uA       comparator operating point, tt
+pulse generators, OR tree and encoder                     0.72 uA       event bench, tt (idle)
+core at code 13 (extracted)                               18.7 uA       run power_core_i, tt
+whole channel, logic not counted                          52.24 uW      channel bench, tt, CI run
+channel and logic (not within the specification's 60 uW)  68.9 uW       goal row, tt, CI run of 895d564
+========================================================  ============  =================================
 
 The first four rows come from the block benches of 2026-12-19 and the
-core's from failure note 5.9. The CI run is that of commit c6c3a50. The
-core's read inverters still draw about 5 uA of crowbar current at tt
-(failure note 5.9).
+core's from failure note 5.9. The channel's CI run is that of commit
+c6c3a50. The core's read inverters still draw about 5 uA of crowbar
+current at tt (failure note 5.9).
 
 The idle current of the event path is 2.39 uA at ff, over its 1.5 uA share
 of the power budget, because of leakage at 85 C. The whole channel draws
@@ -459,8 +460,8 @@ input's. That test case is kept as a listed miss (tests/known_misses.txt).
 
 Every block, bench and part that the specification names is built. The
 pending list (signoff/pending) holds one item, the goal on the channel's
-power plus the logic's. The channel draws 52.24 uW at tt on the extracted
-core and the logic 16.6 uW at 8 MHz, 68.9 uW against 60 uW. Most of the
-channel's excess is crowbar current in the core's read inverters and latch
-outputs that follow the ring. The locked power row, which judges the
-channel alone, is met.
+power plus the logic's. The specification's total power, with the logic
+counted, is not met: 68.9 uW against 60 uW at tt. The analog channel alone
+draws 52.24 uW on the extracted core, and the logic 16.6 uW at 8 MHz. Most
+of the channel's excess is crowbar current in the core's read inverters and
+latch outputs that follow the ring.

@@ -55,7 +55,7 @@ signoff/wetick.toml`, made by .ci/run on a fresh clone of commit 895d564 on
 | comparator delay spread, nfet_01v8_lvt pair | at most 1 us | 0.298 | 0.101 | 0.400 | comp | schematic |
 | offset sigma, pfet_01v8 pair (30 samples) | at most 10 mV | 4.39 | | | offset | schematic |
 | offset sigma, nfet_01v8_lvt pair (30 samples) | at most 10 mV | 3.18 | | | offset | schematic |
-| power, all supplies, ladder and bias input | at most 60 uW at tt | 52.24 | 34.87 | 109.84 | channel | transistors, extracted core |
+| power of the analog channel (all supplies, ladder and bias input; logic not counted) | at most 60 uW at tt | 52.24 | 34.87 | 109.84 | channel | transistors, extracted core |
 | model time stamps against transistors | at most 100 ns | 8.9 | | | channel | model against transistors |
 | SNDR, 2 kHz tone, 5 kHz band (stretch) | at least 35 dB | 52.58 | | | model | model |
 | logic bench failures | at most 0 | 0 | | | logic | RTL and model |
@@ -120,18 +120,18 @@ Wetick crossed corners, section 2; every ring row is met at every
 crossing there (crossed ring run of commit 7fdffbf).
 
 Everything not met is on the pending list (signoff/pending), which now
-holds one item: the goal on the channel's power plus the logic's, 68.88 uW
-against 60 uW. The channel's share comes down with the repair of the
-core's read path (design review D1). The whole `signoff run` is the check
-of record; it prints SIGNOFF OPEN while that list has rows. In the run
-above it ended in SIGNOFF OPEN: every row of the specification and every
-own row was met, and the goal was the only failing item. The three
-planted faults (comp, ladder, logic) were caught, `signoff run
-signoff/core.toml` gave SIGNOFF PASS with its layout fault caught, and
-the own tests gave 18 passed, 0 failed (one listed miss, the
-reconstruction's amplitude against the input's 0.6 V, because the held
-staircase's fundamental is 0.572 V). .ci/run exited with status 0 after
-73 minutes (4,399 s) on 8 cores.
+holds one item: the goal on the channel's power plus the logic's. The
+whole `signoff run` is the check of record; it prints SIGNOFF OPEN while
+that list has rows. In the run above it ended in SIGNOFF OPEN: every
+locked row and every own row was met. The specification's total power,
+with the logic counted, is 68.88 uW at tt against 60 uW and is not met
+(the goal on the pending list). The channel's share comes down with the
+repair of the core's read path (design review D1). The three planted
+faults (comp, ladder, logic) were caught, `signoff run signoff/core.toml`
+gave SIGNOFF PASS with its layout fault caught, and the own tests gave 18
+passed, 0 failed (one listed miss, the reconstruction's amplitude against
+the input's 0.6 V, because the held staircase's fundamental is 0.572 V).
+.ci/run exited with status 0 after 73 minutes (4,399 s) on 8 cores.
 
 ## 2 Tools
 
