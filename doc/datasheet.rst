@@ -462,7 +462,7 @@ Every block, bench and part that the specification names is built. The
 pending list (signoff/pending) holds one item, the goal on the channel's
 power plus the logic's. The specification's total power, with the logic
 counted, is not met: 68.9 uW against 60 uW at tt. The analog channel alone
-draws 52.24 uW on the extracted core, and the logic 16.6 uW at 8 MHz. The
-8.9 uW over the limit is about the 9 uW of crowbar current left in the
-core's read inverters and latch outputs that follow the ring (failure note
-5.9).
+draws 52.24 uW on the extracted core, and the logic 16.6 uW at 8 MHz
+(channel and flow benches of the CI run of commit 895d564). The 8.9 uW
+over the limit is about the 9 uW of crowbar current left in the core's
+read inverters and latch outputs that follow the ring (failure note 5.9).
