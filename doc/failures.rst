@@ -1133,3 +1133,17 @@ gates that decode the prescaler toggle with them. With the channel's
 52.24 uW at tt, the sum is 68.9 uW against the goal's 60 uW. The channel's
 share comes down with the core's read path (design review D1), and the
 goal stays on the pending list until then.
+
+7.2 Flow bench timed out under CI's load
+----------------------------------------
+
+The flow bench's time-out was 15 minutes, set from one run of 354 s on 2
+cores (commit fa21dd5). In the CI run of commit 1d06216 the flow had
+reached the fourth iteration of detailed routing when the time-out ended
+it, so the five flow rows and the logic's power had no figure and the run
+ended in SIGNOFF FAIL; every other row was met. Alone on the same machine,
+``tclsh flow/run.tcl`` on that commit took 623 s (1,048 s of CPU), most of
+it pin access and detailed routing (six iterations, 722 violations down
+to 0), and gave the same slacks, no violations and 16.641 uW. The flow
+shares 8 cores with about a dozen other runs in CI, so the time-out is now
+40 minutes, four times the run alone. No figure, row or limit changed.
